@@ -1,0 +1,83 @@
+LIMOS whole-circuit conversion: analog blocks on transistors, control logic as RTL
+.param range=1
+.include $ROOT/spice/limos_analog.spice
+
+* SUPPLIES AND REFERENCE
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vref vref_src 0 1.2
+rref vref_src vref 1k
+
+* ANALOG
+xana vdda vddd 0 vref rst range_in cmp limos_analog
+ccmp cmp 0 10f
+
+* operating-point guess for the self-biased loop, which also has a zero-current solution
+.nodeset v(xana.vbp)={vdd-0.9} v(xana.vbpc)={vdd-1.5} v(xana.vtop)=1.98 v(xana.fb)=1.2 v(xana.vbn)=0.65 v(xana.vbn_sink)=0.56
+
+* CLOCK AND CONTROLS, 1.2 V PADS
+* rising clock edges at 25 ns + k 50 ns; start is one clock wide, after the 32 reset clocks
+vclk clk_src 0 pulse(0 {vddd} 25n 1n 1n 24n 50n)
+vrstn rst_n_src 0 pwl(0 0 100n 0 101n {vddd})
+vstart start_src 0 pwl(0 0 2.005u 0 2.006u {vddd} 2.055u {vddd} 2.056u 0)
+vrange range_src 0 {range*vddd}
+rclk clk_src clk 100
+rrstn rst_n_src rst_n 100
+rstart start_src start 100
+rrange range_src range_pin 100
+cclk clk 0 10f
+crstn rst_n 0 10f
+cstart start 0 10f
+crange range_pin 0 10f
+
+* LOGIC
+* din = {cmp, range, start, rst_n, clk}, dout = {udf, ovf, done, code[9:0], range_q, rst_ramp}
+ain [cmp range_pin start rst_n clk] [d_cmp d_range d_start d_rst_n d_clk] bridge_in
+actrl [d_cmp d_range d_start d_rst_n d_clk]
++ [d_udf d_ovf d_done d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2
++ d_code1 d_code0 d_range_q d_rst_ramp] limos_ctrl
+aout [d_udf d_ovf d_done d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2
++ d_code1 d_code0 d_range_q d_rst_ramp]
++ [udf ovf done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 range_q rst_ramp_dig]
++ bridge_out
+* logic outputs drive the up-shifters through an output stage's resistance
+rrst rst_ramp_dig rst 1k
+rrq range_q range_in 1k
+.model bridge_in adc_bridge in_low={vddd/3} in_high={2*vddd/3} rise_delay=10p fall_delay=10p
+.model bridge_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.5n t_fall=0.5n
+.model limos_ctrl d_cosim simulation="ivlng" delay=200p sim_args=["$ROOT/build/rtl/limos_ctrl.vvp"]
+
+* fine 1024 clocks, fast 256
+.tran 5n {3u + 51.2u - 38.4u*range}
+
+.control
+save vddd cmp rst done ovf udf code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ xana.vramp xana.vsense i(vdda)
+run
+let vhalf = v(vddd)[0] / 2
+
+* RAMP RELEASE AND CROSSING
+meas tran release_s when v(rst)=vhalf fall=1
+meas tran done_s when v(done)=vhalf rise=1
+meas tran cmp_release_volts find v(cmp) at=release_s
+let cmp_at_release = cmp_release_volts gt vhalf
+let sample_s = done_s + 25n
+let code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9
+  meas tran bit_volts find v(code$bit) at=sample_s
+  let code = code + weight * (bit_volts gt vhalf)
+  let weight = 2 * weight
+end
+meas tran ovf_volts find v(ovf) at=sample_s
+meas tran udf_volts find v(udf) at=sample_s
+let ovf = ovf_volts gt vhalf
+let udf = udf_volts gt vhalf
+* no crossing after an overflow or underflow, so nothing else rests on cross_s
+meas tran cross_s when v(cmp)=vhalf rise=1 from=release_s
+meas tran ivdda_avg avg i(vdda) from=release_s to=done_s
+let ivdda_ua = -1e6 * ivdda_avg
+let vsense_mv = 1000 * v(xana.vsense)[length(v(xana.vsense)) - 1]
+print code ovf udf cmp_at_release ivdda_ua vsense_mv
+.endc
+.end

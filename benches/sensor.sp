@@ -1,0 +1,38 @@
+LIMOS sensor: DC temperature sweep of the reference loop and the core
+* SUPPLIES AND REFERENCE
+vdda vdda 0 {vdd}
+vref vref_src 0 1.2
+rref vref_src vref 1k
+* DEVICE UNDER TEST
+xota vdda 0 vref fb vbp vtop vbn limos_ota
+xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink limos_bias
+xcore vdda 0 vtop vbp vbpc vbn_sink rst_hv range_hv range_hvb vsense vramp limos_core
+* operating-point guess for the self-biased loop, which also has a zero-current solution
+.nodeset v(vbp)={vdd-0.9} v(vbpc)={vdd-1.5} v(vtop)=1.98 v(fb)=1.2 v(vbn)=0.65 v(vbn_sink)=0.56
+
+* fine range, reset off; the ramp current flows into a held VRAMP
+vrst rst_hv 0 0
+vrange range_hv 0 0
+vrangeb range_hvb 0 {vdd}
+vramp vramp 0 0.5
+.control
+dc temp -20 120 5
+let t = -20 + 5 * vector(29)
+let y = v(vsense)
+let i = i(vramp)
+let r = y / i
+* BEST-FIT LINES
+let tm = mean(t)
+let ym = mean(y)
+let rm = mean(r)
+let slope = mean((t - tm) * (y - ym)) / mean((t - tm) * (t - tm))
+let rslope = mean((t - tm) * (r - rm)) / mean((t - tm) * (t - tm))
+let dev_c = vecmax(abs(y - ym - slope * (t - tm))) / abs(slope)
+let dev_code_c = vecmax(abs(r - rm - rslope * (t - tm))) / abs(rslope)
+let span_mv = 1000 * (y[length(y) - 1] - y[0])
+let vsense_min_v = vecmin(y)
+let iramp_cold_na = 1e9 * i[0]
+let iramp_hot_na = 1e9 * i[length(i) - 1]
+print dev_c dev_code_c span_mv vsense_min_v iramp_cold_na iramp_hot_na
+.endc
+.end

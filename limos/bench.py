@@ -1,0 +1,99 @@
+"""Command benches of LIMOS: the trimmed temperature sweep and the supply shift."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import convert, measure, trim
+
+SWEEP_C = (-20, 0, 25, 45, 65, 85, 100, 120)
+TRIM_C = (25, 100)
+SUPPLIES_V = (3.0, 3.3, 3.6)
+RAMP_WINDOW_V = (0.15, 1.05)
+
+
+def label(temp):
+    return f"{temp:g}".replace("-", "minus")
+
+
+def sweep(range_name):
+    header, netlist, folder = convert.environment_paths()
+    results = convert.run_all([convert.Job(temp, range_name) for temp in SWEEP_C], header, netlist, folder)
+    conversions = [(result.job.temp, result.code) for result in results]
+    for result in results:
+        print(f"code_at_{label(result.job.temp)} = {result.code}")
+        print(f"ovf_at_{label(result.job.temp)} = {result.ovf}")
+        print(f"udf_at_{label(result.job.temp)} = {result.udf}")
+    errors, words = measure.trimmed_errors(range_name, conversions, *TRIM_C)
+    for temp, error in errors.items():
+        print(f"err_at_{label(temp)}_c = {error:.4f}")
+    bits = trim.RANGES[range_name]
+    codes = dict(conversions)
+    print(f"gain_word = {words.gain}")
+    print(f"offset_word = {words.offset}")
+    print(f"err_abs_c = {measure.worst_abs(errors.values()):.4f}")
+    print(f"code_min = {codes[min(SWEEP_C)]}")
+    print(f"code_max = {codes[max(SWEEP_C)]}")
+    print(f"span_frac = {measure.span_fraction(codes[min(SWEEP_C)], codes[max(SWEEP_C)], bits):.4f}")
+
+
+def supply(range_name):
+    header, netlist, folder = convert.environment_paths()
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    jobs = [convert.Job(point, range_name, 3.3) for point in TRIM_C] + [convert.Job(temp, range_name, volts) for volts in SUPPLIES_V]
+    results = convert.run_all(jobs, header, netlist, folder)
+    trimmed, shifted = results[:len(TRIM_C)], results[len(TRIM_C):]
+    words = trim.derive_words(range_name, TRIM_C[0], trimmed[0].code, TRIM_C[1], trimmed[1].code)
+    for result in shifted:
+        if result.ovf or result.udf:
+            raise convert.ConversionError(f"{result.job.name}: no crossing (ovf {result.ovf}, udf {result.udf})")
+        volts = f"{result.job.vdda:g}".replace(".", "v")
+        print(f"code_at_{volts} = {result.code}")
+        print(f"cross_us_at_{volts} = {result.cross_us:.5f}")
+    print(f"gain_word = {words.gain}")
+    print(f"shift_abs_c = {measure.supply_shift_c([result.cross_us * 1e-6 for result in shifted], words.gain):.4f}")
+
+
+def ramp():
+    """After the ramp deck: INL of the fine ramp and the fast-to-fine slope ratio over the sensor's span."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    fine_time, fine = measure.read_wrdata(folder / "ramp_fine.txt", ["vramp", "vsense"])
+    fast_time, fast = measure.read_wrdata(folder / "ramp_fast.txt", ["vramp", "vsense"])
+    # the span of the sensor over -20 to 120 C lies within these levels at every corner
+    low, high = RAMP_WINDOW_V[0], min(RAMP_WINDOW_V[1], 0.95 * float(fine["vramp"].max()))
+    fine_slope = measure.ramp_slope(fine_time, fine["vramp"], low, high)
+    fast_slope = measure.ramp_slope(fast_time, fast["vramp"], low, high)
+    print(f"window_low_v = {low:.3f}")
+    print(f"window_high_v = {high:.3f}")
+    print(f"slope_fine_v_per_us = {fine_slope * 1e-6:.6f}")
+    print(f"slope_fast_v_per_us = {fast_slope * 1e-6:.6f}")
+    print(f"inl_lsb = {measure.ramp_inl_lsb(fine_time, fine['vramp'], low, high):.4f}")
+    print(f"inl_fast_lsb = {measure.ramp_inl_lsb(fast_time, fast['vramp'], low, high):.4f}")
+    print(f"ratio = {measure.slope_ratio(fine_slope, fast_slope):.5f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m limos.bench")
+    parser.add_argument("bench", choices=("sweep", "supply", "ramp"))
+    parser.add_argument("--range", dest="range_name", choices=tuple(trim.RANGES))
+    options = parser.parse_args(argv)
+    if options.range_name is None:
+        # signoff passes a corner's or row's parameter range as SIGNOFF_RANGE: 1 fast, 0 fine
+        given = os.environ.get("SIGNOFF_RANGE", "1")
+        if given not in ("0", "1"):
+            parser.error(f"SIGNOFF_RANGE is {given!r}; it takes 1 (fast) or 0 (fine)")
+        options.range_name = "fast" if given == "1" else "fine"
+    try:
+        if options.bench == "ramp":
+            ramp()
+        else:
+            (sweep if options.bench == "sweep" else supply)(options.range_name)
+    except (convert.ConversionError, measure.MeasureError, trim.TrimError) as error:
+        print(f"{parser.prog}: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

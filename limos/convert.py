@@ -1,0 +1,117 @@
+"""Whole-circuit conversions for the command benches: one folder and one single-threaded ngspice a run."""
+
+import concurrent.futures
+import dataclasses
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "conversion.sp"
+RANGES = {"fine": 0, "fast": 1}
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILURE = re.compile(r"^\s*(Error\b(?!: measure\s+cross_s\b)|ERROR\b|Fatal|error:)|Timestep too small|simulation\(s\) aborted|Unable to open", re.M)
+FIGURES = ("code", "ovf", "udf", "cmp_at_release", "ivdda_ua", "vsense_mv", "release_s")
+
+
+class ConversionError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Job:
+    temp: float
+    range_name: str
+    vdda: float = None  # the corner's supply when None
+
+    @property
+    def name(self):
+        supply = "" if self.vdda is None else f"_{self.vdda:g}V"
+        return f"{self.range_name}_{self.temp:g}C{supply}".replace("-", "m")
+
+
+@dataclasses.dataclass
+class Conversion:
+    job: Job
+    code: int
+    ovf: int
+    udf: int
+    cmp_at_release: int
+    cross_us: float  # ramp release to the comparator's edge; None without a crossing
+    ivdda_ua: float
+    vsense_mv: float
+    log: Path
+
+
+def deck_text(job, header, netlist, folder):
+    """The conversion deck at one temperature, range and supply, after the corner's header."""
+    if job.range_name not in RANGES:
+        raise ConversionError(f"range {job.range_name!r} is not one of {', '.join(RANGES)}")
+    header_lines = Path(header).read_text().splitlines()
+    drop = (r"\.temp\b",) + ((r"\.param\s+vdd\s*=",) if job.vdda is not None else ())
+    kept = [line for line in header_lines if not any(re.match(pattern, line.strip(), re.I) for pattern in drop)]
+    body = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()[1:]
+    body = [line for line in body if not re.match(r"\.param\s+range\s*=|\.end\s*$", line.strip(), re.I)]
+    # ngspice lowers the case of a path in sim_args, so the compiled logic is linked into the folder
+    logic = folder / "limos_ctrl.vvp"
+    logic.unlink(missing_ok=True)
+    logic.symlink_to(ROOT / "build" / "rtl" / "limos_ctrl.vvp")
+    body = [re.sub(r'sim_args=\["[^"]*"\]', 'sim_args=["./limos_ctrl.vvp"]', line) for line in body]
+    lines = [f"* LIMOS conversion {job.name}", *kept, f".temp {job.temp:g}", f".param range={RANGES[job.range_name]}"]
+    if job.vdda is not None:
+        lines.append(f".param vdd={job.vdda:g}")
+    lines += [f'.include "{netlist}"', *body, ".end", ""]
+    return "\n".join(lines)
+
+
+def parse(text, job, log):
+    if failure := FAILURE.search(text):
+        line = text[text.rfind("\n", 0, failure.start()) + 1:text.find("\n", failure.end())]
+        raise ConversionError(f"{job.name}: ngspice failed: {line.strip()[:160]} (see {log})")
+    temperatures = {round(float(value), 3) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+    if temperatures != {round(job.temp, 3)}:
+        raise ConversionError(f"{job.name}: ran at {sorted(temperatures)} C, not {job.temp:g} C (see {log})")
+    values = {}
+    for line in text.splitlines():
+        if match := VALUE.match(line):
+            values[match[1].lower()] = float(match[2])
+    missing = [name for name in FIGURES if name not in values]
+    if missing:
+        raise ConversionError(f"{job.name}: the deck printed no {', '.join(missing)} (see {log})")
+    flags = {name: int(round(values[name])) for name in ("code", "ovf", "udf", "cmp_at_release")}
+    cross_us = 1e6 * (values["cross_s"] - values["release_s"]) if "cross_s" in values else None
+    if cross_us is None and not (flags["ovf"] or flags["udf"]):
+        raise ConversionError(f"{job.name}: no comparator edge after the release, yet no overflow (see {log})")
+    return Conversion(job, cross_us=cross_us, ivdda_ua=values["ivdda_ua"], vsense_mv=values["vsense_mv"], log=log, **flags)
+
+
+def run(job, header, netlist, base):
+    folder = Path(base) / job.name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "conversion.sp"
+    deck.write_text(deck_text(job, header, netlist, folder))
+    log = folder / "conversion.log"
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT, env=environment)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise ConversionError(f"{job.name}: ngspice exit code {done.returncode} (see {log})")
+    return parse(text, job, log)
+
+
+def run_all(jobs, header, netlist, base, workers=None):
+    """Each job in its own folder, a few at a time; any failure fails the whole set."""
+    workers = workers or int(os.environ.get("LIMOS_WORKERS", "4"))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(run, job, header, netlist, base) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def environment_paths():
+    """The header, cell netlist and run folder that signoff gives a command bench."""
+    try:
+        return tuple(Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        raise ConversionError(f"{missing.args[0]} is not set: run this bench through signoff") from None

@@ -1,0 +1,35 @@
+# Works both as `make -C rtl` and included from the repository root.
+RTL_DIR   := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
+RTL_BUILD := $(RTL_DIR)/../build/rtl
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+YOSYS     ?= yosys
+
+LIMOS_CTRL_SOURCES := $(RTL_DIR)/limos_ctrl_cosim.sv $(RTL_DIR)/limos_ctrl.sv
+LIMOS_CTRL_VVP     := $(RTL_BUILD)/limos_ctrl.vvp
+LIMOS_CTRL_TB_VVP  := $(RTL_BUILD)/limos_ctrl_tb.vvp
+
+.PHONY: rtl rtl-tb rtl-synth rtl-clean
+
+rtl: $(LIMOS_CTRL_VVP)
+
+$(LIMOS_CTRL_VVP): $(LIMOS_CTRL_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s limos_ctrl_cosim -o $@ $^
+
+$(LIMOS_CTRL_TB_VVP): $(RTL_DIR)/tb/limos_ctrl_tb.sv $(RTL_DIR)/limos_ctrl.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s limos_ctrl_tb -o $@ $^
+
+# Self-checking testbench
+rtl-tb: $(LIMOS_CTRL_TB_VVP)
+	$(VVP) -n $<
+
+# Quick synthesis check, no latches allowed
+rtl-synth:
+	@mkdir -p $(RTL_BUILD)
+	$(YOSYS) -q -l $(RTL_BUILD)/limos_ctrl_synth.log \
+	  -p "read_slang $(RTL_DIR)/limos_ctrl.sv; synth -top limos_ctrl; select -assert-none t:\$$_DLATCH*; stat"
+
+rtl-clean:
+	rm -f $(LIMOS_CTRL_VVP) $(LIMOS_CTRL_TB_VVP) $(RTL_BUILD)/limos_ctrl_synth.log

@@ -1,0 +1,101 @@
+// Conversion control of the LIMOS single-slope converter.
+`timescale 1ns / 1ps
+
+module limos_ctrl (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic       range,     // 1 fast 8 bit, 0 fine 10 bit
+  input  logic       cmp,       // asynchronous, rises when the ramp passes the sensor
+  output logic       rst_ramp,
+  output logic       range_q,
+  output logic [9:0] code,
+  output logic       done,      // level, set at the end of a conversion, cleared at the next start
+  output logic       ovf,
+  output logic       udf
+);
+
+  localparam int unsigned SETTLE = 32;  // reset clocks before a start is taken
+
+  typedef enum logic [1:0] {IDLE, ARM, RUN} state_t;
+
+  state_t     state;
+  logic [9:0] count;  // reset clocks while idle, ramp clocks while running
+  logic [9:0] full_scale;
+  logic       settled;
+  logic       cmp_meta;
+  logic       cmp_sync;
+
+  assign full_scale = range_q ? 10'd255 : 10'd1023;
+  assign settled    = count == 10'(SETTLE - 1);
+
+  // SYNCHRONISER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cmp_meta <= 1'b0;
+      cmp_sync <= 1'b0;
+    end else begin
+      cmp_meta <= cmp;
+      cmp_sync <= cmp_meta;
+    end
+  end
+
+  // CONTROL
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state    <= IDLE;
+      count    <= '0;
+      rst_ramp <= 1'b1;
+      range_q  <= 1'b0;
+      code     <= '0;
+      done     <= 1'b0;
+      ovf      <= 1'b0;
+      udf      <= 1'b0;
+    end else begin
+      case (state)
+        IDLE: begin
+          if (start && settled) begin
+            state   <= ARM;
+            range_q <= range;
+            code    <= '0;
+            done    <= 1'b0;
+            ovf     <= 1'b0;
+            udf     <= 1'b0;
+          end else if (!settled) begin
+            count <= count + 10'd1;
+          end
+        end
+
+        // Last reset clock: the comparator is checked before the ramp is released,
+        // because a level that is already high would never give a crossing.
+        ARM: begin
+          count <= '0;
+          if (cmp_sync) begin
+            state <= IDLE;
+            done  <= 1'b1;
+            udf   <= 1'b1;
+          end else begin
+            state    <= RUN;
+            rst_ramp <= 1'b0;
+          end
+        end
+
+        RUN: begin
+          if (cmp_sync || count == full_scale) begin
+            state    <= IDLE;
+            count    <= '0;
+            rst_ramp <= 1'b1;
+            code     <= count;
+            ovf      <= !cmp_sync;
+            done     <= 1'b1;
+          end else begin
+            count <= count + 10'd1;
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule

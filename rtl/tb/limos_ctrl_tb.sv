@@ -1,0 +1,281 @@
+// Self-checking testbench of limos_ctrl, with a reset test that counts unknown outputs.
+`timescale 1ns / 1ps
+
+module limos_ctrl_tb;
+
+  localparam real PERIOD = 50.0;  // 20 MHz
+  localparam real NEVER  = 1.0e4; // crossing beyond both full scales
+
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic       start;
+  logic       range;
+  logic       cmp;
+  logic       rst_ramp;
+  logic       range_q;
+  logic [9:0] code;
+  logic       done;
+  logic       ovf;
+  logic       udf;
+
+  int failures       = 0;
+  int reset_unknowns = 0;
+  int checks         = 0;
+  bit armed          = 1'b0;  // set once the reset test has started
+
+  limos_ctrl dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // CHECKS
+  task automatic check(input string what, input logic condition);
+    checks++;
+    if (condition !== 1'b1) begin
+      failures++;
+      $display("FAIL at %0t ns: %s (code %0d ovf %b udf %b done %b rst_ramp %b range_q %b)",
+               $time, what, code, ovf, udf, done, rst_ramp, range_q);
+    end
+  endtask
+
+  task automatic count_unknowns(input string when);
+    logic [14:0] outputs;
+    outputs = {udf, ovf, done, code, range_q, rst_ramp};
+    for (int index = 0; index < 15; index++)
+      if ($isunknown(outputs[index])) begin
+        reset_unknowns++;
+        $display("UNKNOWN at %0t ns: output bit %0d %s", $time, index, when);
+      end
+  endtask
+
+  // MONITORS
+  always @(range_q)
+    if (armed && rst_n === 1'b1)
+      check("range_q changes only while the ramp is in reset", rst_ramp === 1'b1);
+
+  always @(code)
+    if (armed && range_q === 1'b1)
+      check("fast codes keep bits 9 and 8 at zero", code[9:8] === 2'b00);
+
+  always @(posedge clk)
+    if (armed) begin
+      #1;
+      count_unknowns("while clocked");
+    end
+
+  // CONVERSION
+  // The comparator rises `crossing` clocks after the clock edge that releases the ramp.
+  // It is scheduled from the falling edge before START, so crossing >= -1.5.
+  task automatic convert(input logic fast, input real crossing);
+    int   full_scale;
+    int   expected_code;
+    int   expected_clocks;
+    logic expected_ovf;
+    int   ramp_clocks;
+
+    full_scale      = fast ? 255 : 1023;
+    expected_code   = int'($floor(crossing)) + 2;
+    expected_clocks = int'($floor(crossing)) + 3;
+    expected_ovf    = expected_code > full_scale;
+    if (expected_ovf) begin
+      expected_code   = full_scale;
+      expected_clocks = full_scale + 1;
+    end
+
+    @(negedge clk);
+    start = 1'b1;
+    range = fast;
+    fork
+      #((1.5 + crossing) * PERIOD) cmp = 1'b1;
+    join_none
+
+    @(posedge clk);
+    #1;
+    check("start clears done and the results", done === 1'b0 && code === '0 && ovf === 1'b0 && udf === 1'b0);
+    check("range latched at start", range_q === fast);
+    check("ramp still in reset in the start clock", rst_ramp === 1'b1);
+
+    @(negedge clk);
+    start = 1'b0;
+    range = !fast;
+
+    @(posedge clk);
+    #1;
+    check("ramp released on the clock after start", rst_ramp === 1'b0);
+
+    // Start pulses and range changes while running must be ignored
+    ramp_clocks = 0;
+    while (rst_ramp === 1'b0 && ramp_clocks <= 1100) begin
+      start = ramp_clocks % 7 == 5;
+      range = ramp_clocks % 2;
+      @(posedge clk);
+      #1;
+      ramp_clocks++;
+    end
+    disable fork;
+    start = 1'b0;
+
+    check($sformatf("%s crossing %.2f: code %0d", fast ? "fast" : "fine", crossing, expected_code),
+          code === 10'(expected_code));
+    check("overflow flag", ovf === expected_ovf);
+    check("no underflow", udf === 1'b0);
+    check("done at the end", done === 1'b1);
+    check("range_q kept", range_q === fast);
+    check($sformatf("ramp released for %0d clocks", expected_clocks), ramp_clocks == expected_clocks);
+    $display("%s crossing %7.2f clocks: code %4d ovf %b ramp %4d clocks", fast ? "fast" : "fine",
+             crossing, code, ovf, ramp_clocks);
+
+    // Comparator follows the ramp reset
+    #10 cmp = 1'b0;
+  endtask
+
+  // Comparator already high before the release
+  task automatic underflow(input logic fast);
+    @(negedge clk);
+    cmp = 1'b1;
+    repeat (3) @(negedge clk);
+    start = 1'b1;
+    range = fast;
+    @(negedge clk);
+    start = 1'b0;
+    @(posedge clk);
+    #1;
+    check("underflow ends at once", done === 1'b1 && udf === 1'b1 && code === '0 && ovf === 1'b0);
+    check("underflow keeps the ramp in reset", rst_ramp === 1'b1);
+    for (int index = 0; index < 5; index++) begin
+      @(posedge clk);
+      #1;
+      check("ramp stays in reset after underflow", rst_ramp === 1'b1);
+    end
+    $display("%s underflow: code %4d udf %b", fast ? "fast" : "fine", code, udf);
+    cmp = 1'b0;
+  endtask
+
+  // Wait for the reset clocks after a conversion, checking that the results hold
+  task automatic settle();
+    logic [12:0] results;
+    results = {udf, ovf, done, code};
+    repeat (31) @(posedge clk);
+    #1;
+    check("results hold until the next start", {udf, ovf, done, code} === results);
+  endtask
+
+  // A start sampled 31 clocks after the end must be ignored; the range probe shows it
+  task automatic early_start();
+    logic kept_range;
+    kept_range = range_q;
+    repeat (30) @(posedge clk);
+    @(negedge clk);
+    start = 1'b1;
+    range = !kept_range;
+    @(posedge clk);
+    #1;
+    check("start ignored before 32 reset clocks", range_q === kept_range && rst_ramp === 1'b1);
+    start = 1'b0;
+  endtask
+
+  // SEQUENCE
+  initial begin
+    int gap;
+
+    // Reset with unknown inputs
+    rst_n = 1'b0;
+    start = 1'bx;
+    range = 1'bx;
+    cmp   = 1'bx;
+    armed = 1'b1;
+    #1;
+    count_unknowns("in reset");
+    check("reset state", rst_ramp === 1'b1 && done === 1'b0 && code === '0 && ovf === 1'b0
+                         && udf === 1'b0 && range_q === 1'b0);
+    repeat (3) @(posedge clk);
+    #1;
+    count_unknowns("in reset, clocked with unknown inputs");
+
+    // Release; a start at the 31st clock is ignored, at the 32nd taken
+    @(negedge clk);
+    start = 1'b0;
+    range = 1'b0;
+    cmp   = 1'b0;
+    rst_n = 1'b1;
+    early_start();
+    convert(1'b1, 100.5);
+
+    // Crossings around the synchroniser
+    settle();
+    convert(1'b1, 0.5);
+    settle();
+    convert(1'b1, -0.5);
+    settle();
+    convert(1'b1, -1.3);
+    settle();
+    underflow(1'b1);
+    settle();
+    underflow(1'b0);
+
+    // Fast full scale
+    settle();
+    convert(1'b1, 252.7);
+    settle();
+    convert(1'b1, 253.5);
+    settle();
+    convert(1'b1, 254.5);
+    settle();
+    convert(1'b1, NEVER);
+
+    // Fine range, and the hold-off after a conversion
+    early_start();
+    convert(1'b0, 600.5);
+    settle();
+    convert(1'b0, 37.25);
+    settle();
+    convert(1'b0, 1021.5);
+    settle();
+    convert(1'b0, 1022.5);
+    settle();
+    convert(1'b0, NEVER);
+
+    // A start held high repeats conversions, 32 reset clocks apart
+    settle();
+    @(negedge clk);
+    start = 1'b1;
+    range = 1'b1;
+    wait (rst_ramp === 1'b0);
+    wait (done === 1'b1);
+    gap = 0;
+    while (rst_ramp === 1'b1 && gap < 100) begin
+      @(posedge clk);
+      #1;
+      gap++;
+    end
+    check("held start restarts after 32 reset clocks and the start clock", gap == 33);
+    $display("held start: ramp in reset for %0d clocks between conversions", gap);
+    @(negedge clk);
+    start = 1'b0;
+    wait (done === 1'b1);
+
+    // Reset in the middle of a conversion
+    settle();
+    @(negedge clk);
+    start = 1'b1;
+    range = 1'b0;
+    @(negedge clk);
+    start = 1'b0;
+    repeat (100) @(posedge clk);
+    #7 rst_n = 1'b0;
+    #1;
+    count_unknowns("after reset in a conversion");
+    check("reset in a conversion", rst_ramp === 1'b1 && done === 1'b0 && code === '0);
+    @(negedge clk);
+    rst_n = 1'b1;
+    early_start();
+    convert(1'b0, 500.5);
+
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $display("reset_unknowns = %0d", reset_unknowns);
+    if (failures != 0 || reset_unknowns != 0)
+      $fatal(1, "limos_ctrl testbench failed");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,204 @@
+import os
+import subprocess
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+from limos.trim import (
+    RANGES,
+    TrimError,
+    Words,
+    apply_words,
+    check_words,
+    derive_words,
+    main,
+    read_codes,
+    read_words,
+    readout,
+    round_accumulator,
+    round_half_up,
+    trim,
+    write_words,
+)
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+HALF_LSB = Fraction(1, 512)
+
+
+def error_of(call, *arguments):
+    with pytest.raises(TrimError) as caught:
+        call(*arguments)
+    return str(caught.value)
+
+
+# ARITHMETIC
+
+
+def test_rounding_rule_is_one_rule():
+    assert [round_half_up(Fraction(value, 2)) for value in (5, -5, 3, -3)] == [3, -2, 2, -1]
+    assert all(round_accumulator(value) == round_half_up(Fraction(value, 64)) for value in range(-300, 300))
+
+
+def test_known_line():
+    codes = read_codes(CASES / "line_fast.txt")
+    records = codes.table["fast"]
+    t1, t2 = "-48.2890625", "67.61474609375"
+    words = derive_words("fast", t1, codes.code("fast", t1), t2, codes.code("fast", t2))
+    assert words == Words(13963, 1601)
+
+    def worst(trial):
+        return max(
+            abs(Fraction(apply_words("fast", trial, code), 256) - temperature)
+            for temperature, (code, _) in records.items()
+        )
+
+    assert worst(words) <= HALF_LSB
+    assert worst(Words(2 * words.gain, words.offset)) > 1
+    assert worst(Words(words.gain, -words.offset)) > 1
+
+
+@pytest.mark.parametrize(
+    "range_name, t1, code1, t2, code2",
+    [
+        ("fast", 25, 97, 100, 185),
+        ("fine", 25, 370, 100, 722),
+        ("fast", 25, 150, 100, 238),
+        ("fine", -20, 101, 120, 777),
+    ],
+)
+def test_points_in_either_order(range_name, t1, code1, t2, code2):
+    assert derive_words(range_name, t1, code1, t2, code2) == derive_words(range_name, t2, code2, t1, code1)
+
+
+def test_files_in_either_order(tmp_path):
+    forward, backward = tmp_path / "forward.txt", tmp_path / "backward.txt"
+    trim(CASES / "both_ranges.txt", "fast", 25, 100, forward)
+    trim(CASES / "both_ranges.txt", "fast", "100", "25.0", backward)
+    assert forward.read_text() == backward.read_text()
+
+
+# DR10: MID-SCALE REFERENCE
+
+
+@pytest.mark.parametrize("range_name", ["fast", "fine"])
+def test_corner_codes_fit_at_mid_scale(range_name):
+    codes = read_codes(CASES / "corner_codes.txt")
+    code25, code100 = codes.code(range_name, 25), codes.code(range_name, 100)
+    words = derive_words(range_name, 25, code25, 100, code100)
+
+    middle = 2 ** (RANGES[range_name] - 1)
+    offset_at_code_zero = round_half_up(words.offset - Fraction(middle * words.gain, 64))
+    assert offset_at_code_zero < -(2**15)
+    assert -(2**15) <= words.offset < 2**15
+
+    assert abs(apply_words(range_name, words, code25) / 256 - 25) <= 1 / 128
+    assert abs(apply_words(range_name, words, code100) / 256 - 100) <= 1 / 128
+    assert apply_words(range_name, words, 0) == -(2**15)
+
+
+def test_accumulator_overflow_refused():
+    check_words("fast", Words(65535, -2))
+    assert "24-bit accumulator" in error_of(check_words, "fast", Words(65535, -3))
+    assert "fine code 0 overflows the 24-bit accumulator" in error_of(derive_words, "fine", 25, 500, 100, 520)
+
+
+@pytest.mark.parametrize(
+    "points, message",
+    [
+        ((25, 97, 100, 97), "equal codes (97)"),
+        ((25, 185, 100, 97), "codes fall as temperature rises"),
+        ((25, 100, 100, 101), "GAIN 1228800 (75.000 C/LSB) is too large"),
+        ((25, 0, 100, 185), "is the UDF code"),
+        ((25, 97, 25, 185), "both trim points are at 25 C"),
+        ((25, 97, 150, 185), "outside the TEMP span"),
+    ],
+)
+def test_bad_trim_points(points, message):
+    assert message in error_of(derive_words, "fast", *points)
+
+
+# FILES
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("garbled_fields.txt", ":2: expected 3 fields 'range temp_c code', got 2"),
+        ("garbled_temperature.txt", ":2: temperature '25C' is not a decimal number"),
+        ("garbled_code.txt", ":3: code 256 is outside the fast range 0..255"),
+        ("garbled_range.txt", ":1: unknown range 'slow'"),
+        ("duplicate.txt", ":3: second fast conversion at 25 C (first on line 1)"),
+    ],
+)
+def test_garbled_codes_file(name, message):
+    assert str(CASES / name) + message in error_of(read_codes, CASES / name)
+
+
+def test_missing_codes_file(tmp_path):
+    missing = tmp_path / "none.txt"
+    assert error_of(trim, missing, "fast", 25, 100, tmp_path / "words.txt") == f"codes file {missing} not found"
+    assert not (tmp_path / "words.txt").exists()
+
+
+def test_missing_trim_temperature(tmp_path):
+    message = error_of(trim, CASES / "both_ranges.txt", "fast", 25, 45, tmp_path / "words.txt")
+    expected = f"codes file {CASES / 'both_ranges.txt'} has no fast conversion at 45 C"
+    assert message == expected + " (its fast temperatures are 25, 100)"
+
+
+# DR9: ONE WORD PAIR A RANGE
+
+
+def test_words_per_range(tmp_path):
+    path = tmp_path / "words.txt"
+    fine = trim(CASES / "both_ranges.txt", "fine", 25, 100, path)
+    fast = trim(CASES / "both_ranges.txt", "fast", 25, 100, path)
+    table = read_words(path)
+    assert table == {"fine": fine, "fast": fast}
+    assert trim(CASES / "both_ranges.txt", "fine", 25, 100, path) == fine
+    assert read_words(path)["fast"] == fast
+
+    assert abs(readout(table, "fast", 97) / 256 - 25) <= 1 / 128
+    assert abs(readout(table, "fine", 370) / 256 - 25) <= 1 / 128
+    assert abs(readout(table, "fine", 4 * 97) / 256 - 25) > 2
+    assert abs(apply_words("fast", fine, 97) / 256 - 25) > 2
+
+
+def test_words_file_kept_on_error(tmp_path):
+    path = tmp_path / "words.txt"
+    path.write_text("fine gain 3491\nfine offset 14145\n")
+    before = path.read_bytes()
+
+    assert "24-bit accumulator" in error_of(write_words, path, "fast", Words(65535, -3))
+    assert path.read_bytes() == before
+
+    path.write_text("fine gain 3491\nfine offset\n")
+    garbled = path.read_bytes()
+    assert ":2: expected 3 fields" in error_of(trim, CASES / "both_ranges.txt", "fast", 25, 100, path)
+    assert path.read_bytes() == garbled
+    assert sorted(os.listdir(tmp_path)) == ["words.txt"]
+
+
+# COMMAND LINE
+
+
+def test_command_line(tmp_path, capsys):
+    words = tmp_path / "words.txt"
+    arguments = ["--codes", str(CASES / "both_ranges.txt"), "--range", "fast", "--t1", "25", "--t2", "100"]
+    assert main(arguments + ["--words", str(words)]) == 0
+    assert capsys.readouterr().out == "GAIN = 13964\nOFFSET = 13164\nSLOPE = 0.852295 C/LSB\n"
+
+    assert main(["--readout", "--words", str(words), "--range", "fast", "--code", "97"]) == 0
+    assert capsys.readouterr().out == "TEMP = 6400\nT = 25.0000 C\n"
+
+    run = subprocess.run(
+        [sys.executable, "-m", "limos.trim", "--readout", "--words", str(words), "--range", "fine", "--code", "97"],
+        cwd=ROOT,
+        capture_output=True,
+        text=True,
+    )
+    assert (run.returncode, run.stdout) == (2, "")
+    assert run.stderr == "python3 -m limos.trim: error: no fine words: trim the fine range first\n"
