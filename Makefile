@@ -11,9 +11,17 @@ RANGE ?= fast
 T1 ?= 25
 T2 ?= 100
 
-.PHONY: all netlists rtl sim sweep trim test signoff clean
+.PHONY: all setup netlists rtl sim sweep trim test signoff clean crossing
 
-all: netlists rtl
+all: setup netlists rtl
+
+# Python packages and the xschem user folder; runs again only when requirements.txt changes
+setup: build/setup.done
+
+build/setup.done: requirements.txt
+	@mkdir -p build $(HOME)/.xschem
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -35,11 +43,25 @@ sweep: all
 trim: all
 	$(PYTHON) -m limos.cli trim --corner $(CORNER) --range $(RANGE) --t1 $(T1) --t2 $(T2)
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# pytest, then every sign-off configuration whole, with the time each took
 test: all
 	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config || exit 1; \
+	  echo "$$config took $$(( $$(date +%s) - start )) s"; \
+	done
 
 signoff: all
-	signoff run signoff/limos.toml
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build
+
+# Trimmed sweep with transistors and passives of different corners, by hand outside CI
+PROCESS ?= ff
+PASSIVES ?= wcs
+crossing: all
+	$(PYTHON) scripts/crossing.py --process $(PROCESS) --passives $(PASSIVES) --range $(RANGE)

@@ -14,6 +14,7 @@ ccmp cmp 0 10f
 
 * operating-point guess for the self-biased loop, which also has a zero-current solution
 .nodeset v(xana.vbp)={vdd-0.9} v(xana.vbpc)={vdd-1.5} v(xana.vtop)=1.98 v(xana.fb)=1.2 v(xana.vbn)=0.65 v(xana.vbn_sink)=0.56
+.nodeset v(xana.rst_hv)={vdd} v(xana.rst_hvb)=0 v(xana.range_hv)={range*vdd} v(xana.range_hvb)={vdd-range*vdd}
 
 * CLOCK AND CONTROLS, 1.2 V PADS
 * rising clock edges at 25 ns + k 50 ns; start is one clock wide, after the 32 reset clocks

@@ -1,6 +1,7 @@
 LIMOS reference loop: loop gain broken at FB
 * SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 vref vref_src 0 1.2
 rref vref_src vref 1k
 * LOOP, BROKEN BETWEEN THE STRING TAP AND THE OTA INPUT
@@ -12,8 +13,11 @@ vinject inject 0 dc 0 ac 1
 * operating-point guess for the self-biased loop, which also has a zero-current solution
 .nodeset v(vbp)={vdd-0.9} v(vbpc)={vdd-1.5} v(vtop)=1.98 v(fb)=1.2 v(vbn)=0.65 v(vbn_sink)=0.56
 
-* LOADS: CORE IN THE FINE RANGE, RAMP HELD IN RESET
+* LOADS: CORE IN THE FINE RANGE WITH ITS RAMP IN RESET, COMPARATOR ON VBP AND VBPC
 xcore vdda 0 vtop vbp vbpc vbn_sink vdda 0 vdda vsense vramp limos_core
+xcmp vdda 0 vsense vramp vbp vbpc cmp_hv limos_cmp
+xdn vddd 0 cmp_hv cmp limos_dnshift
+ccmp cmp 0 10f
 .control
 ac dec 20 1 1g
 let lg = -v(fb) / v(fb_in)

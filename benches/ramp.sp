@@ -22,6 +22,7 @@ rrst rst_src rst 1k
 rrange range_src range_in 1k
 xuprst vdda vddd 0 rst rst_hv rst_hvb limos_upshift
 xuprange vdda vddd 0 range_in range_hv range_hvb limos_upshift
+.nodeset v(rst_hv)={vdd} v(rst_hvb)=0 v(range_hv)={range*vdd} v(range_hvb)={vdd-range*vdd}
 
 * NEXT STAGE: COMPARATOR AND DOWN-SHIFTER
 xcmp vdda 0 vsense vramp vbp vbpc cmp_hv limos_cmp

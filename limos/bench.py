@@ -48,7 +48,7 @@ def supply(range_name):
     for result in shifted:
         if result.ovf or result.udf:
             raise convert.ConversionError(f"{result.job.name}: no crossing (ovf {result.ovf}, udf {result.udf})")
-        volts = f"{result.job.vdda:g}".replace(".", "v")
+        volts = f"{result.job.vdda:.1f}".replace(".", "v")
         print(f"code_at_{volts} = {result.code}")
         print(f"cross_us_at_{volts} = {result.cross_us:.5f}")
     print(f"gain_word = {words.gain}")

@@ -38,10 +38,16 @@ def signoff_sim(bench, corner, **params):
     lines = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}")]
     if done.returncode != 0 or len(lines) != 1 or ":" not in lines[0]:
         raise CliError(f"'{' '.join(command)}' failed:\n{text.strip()}")
-    figures = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", lines[0].split(":", 1)[1]))
+    figures = {}
+    # a figure that varied within the run prints as a range (0..1.2): only single values are kept
+    for name, value in re.findall(r"(\w+)=([^,\s]+)", lines[0].split(":", 1)[1]):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            pass
     if not figures:
         raise CliError(f"'{' '.join(command)}' printed no figures:\n{text.strip()}")
-    return {name: float(value) for name, value in figures.items()}
+    return figures
 
 
 def convert(corner, temp, range_name):

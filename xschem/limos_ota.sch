@@ -49,8 +49,8 @@ T {MILLER NETWORK} 800 320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 800 440 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 410 0 1 {name=l21 lab=VBP}
 C {lab_pin.sym} 800 470 0 1 {name=l22 lab=CZ}
-T {1.35 pF: phase margin above 60 deg at all three corners} 860 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=R1 w=0.5e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {1.35 pF: with the nulling resistor, phase margin 65 to 71 deg at the three corners with the comparator on VBP} 860 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=R1 w=0.5e-6 l=300e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 570 0 1 {name=l23 lab=CZ}
 C {lab_pin.sym} 800 630 0 1 {name=l24 lab=VTOP}
-T {about 52 kOhm nulling resistor, above 1/gm of the pass device: moves the right-half-plane zero out} 860 590 0 0 0.2 0.2 {}
+T {about 156 kOhm nulling resistor, well above 1/gm of the pass device: turns the right-half-plane zero into a left-half-plane one below the second pole} 860 590 0 0 0.2 0.2 {}
