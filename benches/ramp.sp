@@ -48,10 +48,14 @@ reset
 tran 20n 15.2u
 wrdata ramp_fast.txt v(vramp) v(vsense)
 meas tran leak_fast_a avg i(vleak) from=4u to=14u
-* the held source delivers what the off devices draw from the ramp node
-let leak_worst_pa = 1e12 * max(abs(tran1.leak_fine_a), abs(leak_fast_a))
+meas tran unit_fast_a avg i(vunit) from=4u to=14u
+* the held source carries what the off devices and junctions take from or give to the ramp
+* node; each range's leakage is taken against its own ramp current, as the slope error it makes
+let leak_fine_pct = 100 * abs(tran1.leak_fine_a) / tran1.unit_fine_a
+let leak_fast_pct = 100 * abs(leak_fast_a) / unit_fast_a
+let leak_pct = max(leak_fine_pct, leak_fast_pct)
 let i_fine_na = 1e9 * tran1.unit_fine_a
-let leak_pct = 100 * leak_worst_pa * 1e-12 / (tran1.unit_fine_a)
-print leak_worst_pa i_fine_na leak_pct
+let i_fast_na = 1e9 * unit_fast_a
+print i_fine_na i_fast_na leak_fine_pct leak_fast_pct leak_pct
 .endc
 .end

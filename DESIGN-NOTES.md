@@ -23,14 +23,19 @@ alone deviates 3.43 C (sensor_linearity, missed), and VSENSE / I deviates 0.04 C
 composition, so VTOP stays free of the string's TC. The same choice answers DR4: rppd's +170 ppm/K is
 swamped by the deliberate TC.
 
-## Window over the corners (window_high, span_half, open)
+## Window over the corners (span_half, open)
 
 The ramp starts at VSS, so the sensor's offset VSENSE(-20 C) costs codes. It moves from 0.19 V (slow) to
 0.31 V (typ) and 0.44 V (fast) against a span of 0.6 V, and rhigh moves the ramp current by -16% and
-+24% at the resistor corners. With one fixed capacitor the slow corner overflows at 120 C and the fast
-corner fills 36% of the codes (sweep_fast at slow and fast, first cut). A ramp-capacitor trim chosen
-before the two-point trim, or a ramp start that follows the stack's offset, are the candidates for the
-corner issue.
++24% at the resistor corners. With one fixed capacitor the fast code spans 93 to 223 at typ, 74 to 254 at
+slow and 94 to 185 at fast, so the slow corner touches the top of the window and the fast corner fills
+36% of the codes (sweep_fast in the signoff run of the first cut). A ramp-capacitor trim chosen before
+the two-point trim, or a ramp start that follows the stack's offset, are the candidates for the corner
+issue.
+
+The crossed corner of the second review (case R2-1) is worse. With ff transistors and wcs resistors and
+capacitors at 3.3 V (`make crossing PROCESS=ff PASSIVES=wcs`), the fast code is 183 at -20 C, 205 at
+0 C, 234 at 25 C and overflows from 45 C, so no two-point trim can be made.
 
 ## Start-up locked with the cascodes off
 
@@ -44,6 +49,15 @@ With the isolbox n-wells on VTOP, the fall of VBP at start-up pushed VTOP to -0.
 network, and ngspice stopped with "timestep too small" at VTOP (the isolbox model is made for reverse
 bias only). Fix: the isolation n-wells are on VDDA, which keeps them reverse biased. They stay clear of
 VSENSE's path, so nothing else moves.
+
+## Start-up bench passed without its start-up device
+
+With the start-up device removed (the planted fault of DR8) the first startup bench still settled in
+3.5 us. It started from `.ic` with `uic`, which left the inner nodes of the kit's capacitors and
+resistors at 0 V; the first step discharged the Miller capacitor through its 55 mOhm series resistor and
+kicked VBP down, which started the loop. Fix: the `.ic` values are held through the initial operating
+point (no `uic`), so every node starts consistent with the zero-current state. The bench now gives 2.5 to
+2.8 us with the device and 40 us (no start) without it.
 
 ## Start-up device fighting the OTA at -20 C
 
@@ -71,6 +85,35 @@ ran.
 In the d_cosim wrapper an adc_bridge gives x between its thresholds, and 0 to x to 1 is two rising edges
 in Verilog, so the first cosim run gave 202 for 102. Fix: the wrapper keeps each input's last known level.
 
+## Comparator
+
+Single-block runs of limos_cmp against a 1 MOhm, 0.5 pF source on INP and a MIM ramp on INN:
+
+- The fine-ramp delay was 170 to 200 ns: the input device's Cgd coupled the 1 V pre-decision swing of
+  stage 1 into the high-impedance sensor node. Fix: a follower from OUT clamps stage 1 just below its trip
+  point, and two diodes clamp OUT at 1.7 to 2.1 V. The delay is now 100 to 131 ns at 22 mV/us.
+- The delay drifted 50 ns over -20 to 120 C, from the wide load cascode's drain on OUT and the second
+  stage's overdrive at high temperature. Fix: a small cascode and the OUT clamp; 19 to 20 ns now.
+- The offset sigma was 7.8 mV with the NMOS mirror in moderate inversion. Fix: a 2u/8u mirror in strong
+  inversion; the headroom it costs is won back with the input pair's n-well on VDDA (on its source the
+  comparator did not switch at the lowest inputs). 2.5 mV sigma from 40 samples at typ and slow.
+- A systematic offset of -1 to -2 mV with 0.7 mV drift came from the second stage's current density
+  differing from the mirror's. Fix: equal W/L and current density, L = 3u.
+- Without bias the output must still be defined: a detector on VBP pulls OUT to VSS once VDDA - VBP is
+  below about 0.4 V, so CMP reads high and the logic reports UDF. A first detector gated straight by VBP
+  drew 0.6 to 2.3 uA while biased; it is now gated over two diodes.
+
+## Up-shifter contention
+
+At ss, -20 C, VDDA 3.6 V and VDDD 1.08 V the first latch load (0.5u/0.5u) left only 1.2 times margin
+against the thick-oxide pull-down driven at 1.08 V. Fix: a 0.3u/1u load, 3 times margin.
+
+## Ramp leakage measured against the wrong current
+
+The first ramp bench took the fast range's leakage (311 pA at ff, 120 C, mostly the junctions of the
+steered units' nodes) against the fine current and printed 0.052%. Each range's leakage is a slope error
+against that range's own current, so the bench now prints the worse of 0.016% (fine) and 0.013% (fast).
+
 ## Trim words at the ends of the range
 
 Refusing every GAIN/OFFSET pair with which some code reads beyond +-128 C would refuse ordinary trims,
@@ -94,3 +137,10 @@ range 66 s (`make sim`).
   rebuilds the temperature vector from the sweep's start and step.
 - signoff's `--at range=...` reaches a command bench as SIGNOFF_RANGE.
 - `python3 -m pytest` finds the package only with `pythonpath = .` in pytest.ini.
+- The kit's MOS subcircuits compute as, ad, ps and pd from w and ng when they are left at 0, so schematic
+  runs carry junction capacitance without them.
+- `.ic` with `uic` leaves every node it does not name at 0 V, including the inner nodes of the kit's
+  capacitor and resistor subcircuits, and the first step then jolts the circuit. The startup bench holds
+  its `.ic` values through the initial operating point instead (no `uic`).
+- In ngspice, `set temp` is ignored after `reset`, and .param values are not visible in `.control`.
+- The hv PCells draw at most 10 um a finger.
