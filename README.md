@@ -33,11 +33,33 @@ removes.
 
 ## Results
 
-Figures from the CI run of `make test` (`signoff run signoff/limos.toml`) on the commit that carries
-this table, all on the schematic (no layout is extracted yet). "pending" rows are listed in
-signoff/pending with their reason.
+All figures are on the schematic, since no layout is extracted yet. Pending rows are listed with their
+reason in signoff/pending.
 
-RESULTS_TABLE
+| Row (limit) | typ | slow | fast | Status |
+|---|---|---|---|---|
+| error_fast_trimmed, fast range after trim (at most 3 C) | 0.65 C | 1.09 C | 1.88 C | met, schematic only |
+| whole_typ, project row (at most 3 C, typ) | 0.65 C | | | met |
+| window_low, fast code at -20 C (at least 1) | 93 | 74 | 94 | met |
+| window_high, fast code at 120 C (at most 254) | 223 | 254 | 185 | met, no margin at slow |
+| span_half (at least 0.5) | 0.508 | 0.703 | 0.356 | pending |
+| sensor_linearity, VSENSE (at most 1 C) | 3.43 C | 3.37 C | 3.51 C | pending |
+| ramp_inl, fine (at most 1 LSB) | 0.020 | 0.017 | 0.050 | met |
+| slope_ratio, 10 samples a corner (4.00 +-1%) | 3.98 to 4.01 over all 30 samples | | | met |
+| supply_shift, 3.0 to 3.6 V (at most 2 C; stretch 0.5 C) | 0.05 to 0.11 C over the corners | | | met, stretch met |
+| analog_current (at most 150 uA, typ) | 22.4 uA | | | met |
+| ota_phase_margin (at least 45 deg) | 67.4 | 70.8 | 64.9 | met |
+| ref_startup (at most 20 us) | 2.50 us | 2.51 us | 2.77 us | met |
+| cmp_low_at_release, project row (DR2) | 0 | 0 | 0 | met |
+| error_fine_model, model_vs_transistors | | | | pending: no model yet |
+| logic_bench, logic_reset, flow rows | | | | pending: not built yet |
+
+The run is `.ci/run` on a fresh clone of commit 4c2b2ae (2026-12-24, 4 min 22 s on 8 cores): pytest
+52 passed, then `signoff run signoff/limos.toml`, SIGNOFF OPEN with every failure on the pending list.
+The planted fault "start-up device removed" was caught. Other figures of the same run: sensor span
+584 to 611 mV, VSENSE at -20 C 0.19 V (slow) to 0.44 V (fast), code-equivalent sensor deviation
+(VSENSE over the ramp current) 0.04 C, 0.50 C and 0.72 C, ramp leakage at most 0.016% of the ramp
+current (fast corner, 120 C).
 
 ## Use
 
