@@ -122,8 +122,10 @@ only words that can overflow the 24-bit accumulator.
 
 ## Conversion times
 
-One whole-circuit conversion on this machine, one ngspice thread, typical corner: fast range 22 s, fine
-range 66 s (`make sim`).
+One whole-circuit conversion on this machine, one ngspice thread, typical corner, 27 C, timed with
+`time make sim CORNER=typ TEMP=27 RANGE=...` on a built tree (wall clock, including make's checks):
+fast range 25 s (CODE = 137), fine range 80 s (CODE = 540). An earlier run of the same commands gave
+22 s and 66 s; the spread is the machine's load.
 
 ## Tool facts met here
 
