@@ -60,6 +60,8 @@ The planted fault "start-up device removed" was caught. Other figures of the sam
 584 to 611 mV, VSENSE at -20 C 0.19 V (slow) to 0.44 V (fast), code-equivalent sensor deviation
 (VSENSE over the ramp current) 0.04 C, 0.50 C and 0.72 C, ramp leakage at most 0.016% of the ramp
 current (fast corner, 120 C).
+A second `.ci/run` on a fresh clone of commit 6625371 (the same circuit, documents changed only)
+took 3 min 17 s and gave the same figures and the same SIGNOFF OPEN.
 
 ## Use
 
