@@ -45,17 +45,18 @@ trim: all
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# pytest, then every sign-off configuration whole, with the time each took
+# pytest, then the sign-off
 test: all
 	$(PYTHON) -m pytest -q tests
+	@$(MAKE) --no-print-directory signoff
+
+# every sign-off configuration whole, with the time each took
+signoff: all
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config || exit 1; \
 	  echo "$$config took $$(( $$(date +%s) - start )) s"; \
 	done
-
-signoff: all
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

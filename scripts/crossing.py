@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,7 +16,10 @@ from limos import bench, convert, measure, trim  # noqa: E402
 MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 PROCESSES = ("tt", "ss", "ff")
 PASSIVES = ("typ", "wcs", "bcs")
-LEAVES = ("limos_ota", "limos_bias", "limos_core", "limos_cmp", "limos_dnshift", "limos_upshift")
+# the leaf cells and simulator options of the sign-off configuration, so that the two stay the same
+CONFIG = tomllib.loads((ROOT / "signoff" / "limos.toml").read_text())
+LEAVES = CONFIG["library"]["cells"]
+OPTIONS = CONFIG["spice"]["options"]
 
 
 def header(process, passives, vdd, vddd, temp):
@@ -23,7 +27,7 @@ def header(process, passives, vdd, vddd, temp):
     diode = process if process in ("ss", "ff") else "tt"
     lines = [f".lib {folder}/cornerMOSlv.lib mos_{process}", f".lib {folder}/cornerMOShv.lib mos_{process}",
              f".lib {folder}/cornerRES.lib res_{passives}", f".lib {folder}/cornerCAP.lib cap_{passives}",
-             f".lib {folder}/cornerDIO.lib dio_{diode}", ".option seed=1 method=gear reltol=1e-4",
+             f".lib {folder}/cornerDIO.lib dio_{diode}", f".option seed=1 {OPTIONS}",
              f".temp {temp:g}", f".param vdd={vdd:g}", f".param vddd={vddd:g}"]
     return "\n".join(lines) + "\n"
 
