@@ -78,7 +78,7 @@ kept in the Review status table.
    * - R2-1
      - Fast transistors with slow resistors and capacitors: the full scale shrinks while the sensor's offset grows, so readings above about 76 C overflow. The locked corners never cross passives with transistors.
      - high
-     - Open. The first cut already overflows at the slow corner and fills only 36% of the codes at the fast corner, so the window needs a full-scale trim (a static ramp-capacitor trim chosen before the two-point trim) or a ramp start that follows the stack's offset.
+     - Open. The first cut already reaches code 254 of 255 at the slow corner and fills only 36% of the codes at the fast corner, so the window needs a full-scale trim (a static ramp-capacitor trim chosen before the two-point trim) or a ramp start that follows the stack's offset.
      - sweep_fast at the locked corners; a crossed run of sweep_fast by hand (make crossing), recorded in the design notes
    * - R2-2
      - A supply shift taken from whole codes rounds 2.28 C to 1.82 C and can print 0 for 0.73 C, and differences from 3.3 V miss a total of -1.82 to +1.82 C.
