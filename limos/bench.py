@@ -73,17 +73,28 @@ def ramp():
     print(f"ratio = {measure.slope_ratio(fine_slope, fast_slope):.5f}")
 
 
+def range_from_signoff(given):
+    """The range that signoff passes as the parameter SIGNOFF_RANGE, 1 fast and 0 fine; signoff sim
+    --at=range=1 writes it as a real number, 1.0."""
+    try:
+        value = float(given)
+    except ValueError:
+        value = None
+    if value not in (0.0, 1.0):
+        raise ValueError(f"SIGNOFF_RANGE is {given!r}; it takes 1 (fast) or 0 (fine)")
+    return "fast" if value == 1.0 else "fine"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m limos.bench")
     parser.add_argument("bench", choices=("sweep", "supply", "ramp"))
     parser.add_argument("--range", dest="range_name", choices=tuple(trim.RANGES))
     options = parser.parse_args(argv)
     if options.range_name is None:
-        # signoff passes a corner's or row's parameter range as SIGNOFF_RANGE: 1 fast, 0 fine
-        given = os.environ.get("SIGNOFF_RANGE", "1")
-        if given not in ("0", "1"):
-            parser.error(f"SIGNOFF_RANGE is {given!r}; it takes 1 (fast) or 0 (fine)")
-        options.range_name = "fast" if given == "1" else "fine"
+        try:
+            options.range_name = range_from_signoff(os.environ.get("SIGNOFF_RANGE", "1"))
+        except ValueError as error:
+            parser.error(str(error))
     try:
         if options.bench == "ramp":
             ramp()

@@ -137,7 +137,9 @@ fast range 25 s (CODE = 137), fine range 80 s (CODE = 540). An earlier run of th
 - In `.control`, `wrdata file v(a) -i(v1)` is read as a subtraction; write `i(v1)` and change the sign.
 - The scale of a `dc temp` sweep is named `temp-sweep`, which an expression cannot name; the sensor deck
   rebuilds the temperature vector from the sweep's start and step.
-- signoff's `--at range=...` reaches a command bench as SIGNOFF_RANGE.
+- signoff's `--at range=...` reaches a command bench as SIGNOFF_RANGE, written as a real number: `--at
+  range=1` gives `1.0`. The command benches took only `1` or `0`, so `make sweep` stopped with an
+  error at its first corner; they now take both spellings.
 - `python3 -m pytest` finds the package only with `pythonpath = .` in pytest.ini.
 - The kit's MOS subcircuits compute as, ad, ps and pd from w and ng when they are left at 0, so schematic
   runs carry junction capacitance without them.
