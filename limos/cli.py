@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import trim
+from . import bench, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/limos.toml"
@@ -14,6 +14,7 @@ CORNERS = ("typ", "slow", "fast")
 TEMP_RANGE_C = (-20.0, 120.0)
 RANGE_PARAM = {"fine": 0, "fast": 1}
 TRIM_FOLDER = ROOT / "build" / "trim"
+SIM_FOLDER = ROOT / "build" / "cli"
 
 
 class CliError(Exception):
@@ -30,57 +31,66 @@ def temperature(text):
     return value
 
 
-def signoff_sim(bench, corner, **params):
-    """One bench at one corner; returns its printed figures."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner] + [f"--at={name}={value:g}" for name, value in params.items()]
+def printed_figures(line, folder):
+    """The figures of a bench's summary line. Where signoff cuts the line short ("and 8 more"), the
+    figures are read whole from the log of the bench's one command run in the folder."""
+    if not re.search(r" and \d+ more$", line):
+        return dict(re.findall(r"(\w+)=([^,\s]+)", line.split(":", 1)[1]))
+    logs = sorted(folder.glob("spec/*/*/command.log"))
+    if len(logs) != 1:
+        raise CliError(f"the summary line is cut short and {len(logs)} command logs are in {folder}, not one: {line}")
+    return dict(re.findall(r"(?m)^(\w+) = (\S+)$", logs[0].read_text()))
+
+
+def signoff_sim(bench_name, corner, names, **params):
+    """One bench at one corner, in a folder of its own; returns the named figures, each of which must be
+    a single number."""
+    folder = SIM_FOLDER / f"{bench_name}_{corner}"
+    command = (["signoff", "sim", CONFIG, bench_name, "--corner", corner, "--out", str(folder.relative_to(ROOT))]
+               + [f"--at={name}={value:g}" for name, value in params.items()])
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
-    lines = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}")]
+    lines = [line for line in text.splitlines() if line.startswith(f"{bench_name} {corner}")]
     if done.returncode != 0 or len(lines) != 1 or ":" not in lines[0]:
         raise CliError(f"'{' '.join(command)}' failed:\n{text.strip()}")
+    printed = printed_figures(lines[0], folder)
     figures = {}
-    # a figure that varied within the run prints as a range (0..1.2): only single values are kept
-    for name, value in re.findall(r"(\w+)=([^,\s]+)", lines[0].split(":", 1)[1]):
+    for name in names:
+        if name not in printed:
+            raise CliError(f"'{' '.join(command)}' printed no {name}:\n{text.strip()}")
         try:
-            figures[name] = float(value)
+            figures[name] = float(printed[name])
         except ValueError:
-            pass
-    if not figures:
-        raise CliError(f"'{' '.join(command)}' printed no figures:\n{text.strip()}")
+            # a figure that varied within the run prints as a range (0..1.2)
+            raise CliError(f"'{' '.join(command)}' printed {name}={printed[name]}, not a single number") from None
     return figures
 
 
 def convert(corner, temp, range_name):
-    figures = signoff_sim("conversion", corner, temp=temp, range=RANGE_PARAM[range_name])
-    if "code" not in figures:
-        raise CliError(f"the conversion at {corner}, {temp:g} C printed no code: {figures}")
-    return figures
+    return signoff_sim("conversion", corner, ("code", "ovf", "udf"), temp=temp, range=RANGE_PARAM[range_name])
 
 
 def command_sim(options):
     figures = convert(options.corner, options.temp, options.range_name)
-    flags = "".join(f" {name.upper()}" for name in ("ovf", "udf") if figures.get(name))
+    flags = "".join(f" {name.upper()}" for name in ("ovf", "udf") if figures[name])
     print(f"corner {options.corner}, {options.temp:g} C, {options.range_name} range: CODE = {int(figures['code'])}{flags}")
 
 
 def command_sweep(options):
-    print(f"Error after trim at 25 and 100 C, {options.range_name} range, whole circuit on transistors (C)")
-    temps = None
+    print(f"Error after trim at {bench.TRIM_C[0]} and {bench.TRIM_C[1]} C, {options.range_name} range, whole circuit on transistors (C)")
+    columns = [f"err_at_{bench.label(temp)}_c" for temp in bench.SWEEP_C]
+    print(f"{'corner':8}" + "".join(f"{temp:>7g} C" for temp in bench.SWEEP_C) + f"{'worst':>9}")
     for corner in CORNERS:
-        figures = signoff_sim("sweep_fast", corner, range=RANGE_PARAM[options.range_name])
-        errors = {name: value for name, value in figures.items() if re.fullmatch(r"err_at_\w+_c", name)}
-        if temps is None:
-            temps = [name[len("err_at_"):-len("_c")].replace("minus", "-") for name in errors]
-            print(f"{'corner':8}" + "".join(f"{temp + ' C':>9}" for temp in temps) + f"{'worst':>9}")
-        print(f"{corner:8}" + "".join(f"{value:9.2f}" for value in errors.values()) + f"{figures['err_abs_c']:9.2f}")
+        figures = signoff_sim("sweep_fast", corner, columns + ["err_abs_c"], range=RANGE_PARAM[options.range_name])
+        print(f"{corner:8}" + "".join(f"{figures[name]:9.2f}" for name in columns) + f"{figures['err_abs_c']:9.2f}")
 
 
 def command_trim(options):
     points = []
     for temp in (options.t1, options.t2):
         figures = convert(options.corner, temp, options.range_name)
-        if figures.get("ovf") or figures.get("udf"):
-            raise CliError(f"the conversion at {temp:g} C has no crossing (ovf {figures.get('ovf')}, udf {figures.get('udf')})")
+        if figures["ovf"] or figures["udf"]:
+            raise CliError(f"the conversion at {temp:g} C has no crossing (ovf {figures['ovf']:g}, udf {figures['udf']:g})")
         points.append((temp, int(figures["code"])))
     TRIM_FOLDER.mkdir(parents=True, exist_ok=True)
     codes = TRIM_FOLDER / f"codes_{options.corner}.txt"

@@ -140,6 +140,9 @@ fast range 25 s (CODE = 137), fine range 80 s (CODE = 540). An earlier run of th
 - signoff's `--at range=...` reaches a command bench as SIGNOFF_RANGE, written as a real number: `--at
   range=1` gives `1.0`. The command benches took only `1` or `0`, so `make sweep` stopped with an
   error at its first corner; they now take both spellings.
+- `signoff sim` cuts a bench's summary line after 30 figures ("and 8 more"), although its help says it
+  prints all that a bench prints. sweep_fast prints 38, so `make sweep` reads them from the bench's
+  command log in its own `--out` folder when the line is cut, and fails if that log is not there.
 - `python3 -m pytest` finds the package only with `pythonpath = .` in pytest.ini.
 - The kit's MOS subcircuits compute as, ad, ps and pd from w and ng when they are left at 0, so schematic
   runs carry junction capacitance without them.
