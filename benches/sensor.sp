@@ -6,21 +6,24 @@ rref vref_src vref 1k
 * DEVICE UNDER TEST
 xota vdda 0 vref fb vbp vtop vbn limos_ota
 xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink limos_bias
-xcore vdda 0 vtop vbp vbpc vbn_sink rst_hv range_hv range_hvb vsense vramp limos_core
+xcore vdda 0 vtop vbp vbpc vbn_sink rst_hv range_hv range_hvb 0 0 0 0 vsense vramp limos_core
 * operating-point guess for the self-biased loop, which also has a zero-current solution
 .nodeset v(vbp)={vdd-0.9} v(vbpc)={vdd-1.5} v(vtop)=1.98 v(fb)=1.2 v(vbn)=0.65 v(vbn_sink)=0.56
 
-* fine range, reset off; the ramp current flows into a held VRAMP
+* fine range, reset off; the ramp current flows into a held VRAMP and on into the pedestal
+* node, as it does through the capacitor during a ramp, so BOT is the pedestal itself
 vrst rst_hv 0 0
 vrange range_hv 0 0
 vrangeb range_hvb 0 {vdd}
-vramp vramp 0 0.5
+vramp vramp xcore.bot 0.4
 .control
 dc temp -20 120 5
 let t = -20 + 5 * vector(29)
 let y = v(vsense)
 let i = i(vramp)
-let r = y / i
+let ped = v(xcore.bot)
+* the code is the sensor's voltage above the pedestal over the ramp current
+let r = (y - ped) / i
 * BEST-FIT LINES
 let tm = mean(t)
 let ym = mean(y)
@@ -33,6 +36,8 @@ let span_mv = 1000 * (y[length(y) - 1] - y[0])
 let vsense_min_v = vecmin(y)
 let iramp_cold_na = 1e9 * i[0]
 let iramp_hot_na = 1e9 * i[length(i) - 1]
-print dev_c dev_code_c span_mv vsense_min_v iramp_cold_na iramp_hot_na
+let vped_cold_mv = 1000 * ped[0]
+let vped_hot_mv = 1000 * ped[length(ped) - 1]
+print dev_c dev_code_c span_mv vsense_min_v iramp_cold_na iramp_hot_na vped_cold_mv vped_hot_mv
 .endc
 .end

@@ -17,9 +17,20 @@ def label(temp):
     return f"{temp:g}".replace("-", "minus")
 
 
+def full_scale(header, netlist, folder, vdda=None):
+    """FSTRIM from two fast conversions at the smallest capacitor, as the part is trimmed."""
+    results = convert.run_all([convert.Job(temp, "fast", vdda, 0) for temp in TRIM_C], header, netlist, folder)
+    for result in results:
+        print(f"code_at_{label(result.job.temp)}_fs0 = {result.code}")
+    chosen = trim.choose_fstrim(TRIM_C[0], results[0].code, TRIM_C[1], results[1].code)
+    print(f"fstrim = {chosen.setting}")
+    return chosen.setting
+
+
 def sweep(range_name):
     header, netlist, folder = convert.environment_paths()
-    results = convert.run_all([convert.Job(temp, range_name) for temp in SWEEP_C], header, netlist, folder)
+    setting = full_scale(header, netlist, folder)
+    results = convert.run_all([convert.Job(temp, range_name, None, setting) for temp in SWEEP_C], header, netlist, folder)
     conversions = [(result.job.temp, result.code) for result in results]
     for result in results:
         print(f"code_at_{label(result.job.temp)} = {result.code}")
@@ -41,7 +52,9 @@ def sweep(range_name):
 def supply(range_name):
     header, netlist, folder = convert.environment_paths()
     temp = float(os.environ["SIGNOFF_TEMP"])
-    jobs = [convert.Job(point, range_name, 3.3) for point in TRIM_C] + [convert.Job(temp, range_name, volts) for volts in SUPPLIES_V]
+    setting = full_scale(header, netlist, folder, 3.3)
+    jobs = ([convert.Job(point, range_name, 3.3, setting) for point in TRIM_C]
+            + [convert.Job(temp, range_name, volts, setting) for volts in SUPPLIES_V])
     results = convert.run_all(jobs, header, netlist, folder)
     trimmed, shifted = results[:len(TRIM_C)], results[len(TRIM_C):]
     words = trim.derive_words(range_name, TRIM_C[0], trimmed[0].code, TRIM_C[1], trimmed[1].code)
@@ -56,21 +69,28 @@ def supply(range_name):
 
 
 def ramp():
-    """After the ramp deck: INL of the fine ramp and the fast-to-fine slope ratio over the sensor's span."""
+    """After the ramp deck: INL of the fine ramp and the fast-to-fine slope ratio over the sensor's span,
+    with every FSTRIM unit off and with every one on; the worse of the two is the figure."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    fine_time, fine = measure.read_wrdata(folder / "ramp_fine.txt", ["vramp", "vsense"])
-    fast_time, fast = measure.read_wrdata(folder / "ramp_fast.txt", ["vramp", "vsense"])
-    # the span of the sensor over -20 to 120 C lies within these levels at every corner
-    low, high = RAMP_WINDOW_V[0], min(RAMP_WINDOW_V[1], 0.95 * float(fine["vramp"].max()))
-    fine_slope = measure.ramp_slope(fine_time, fine["vramp"], low, high)
-    fast_slope = measure.ramp_slope(fast_time, fast["vramp"], low, high)
-    print(f"window_low_v = {low:.3f}")
-    print(f"window_high_v = {high:.3f}")
-    print(f"slope_fine_v_per_us = {fine_slope * 1e-6:.6f}")
-    print(f"slope_fast_v_per_us = {fast_slope * 1e-6:.6f}")
-    print(f"inl_lsb = {measure.ramp_inl_lsb(fine_time, fine['vramp'], low, high):.4f}")
-    print(f"inl_fast_lsb = {measure.ramp_inl_lsb(fast_time, fast['vramp'], low, high):.4f}")
-    print(f"ratio = {measure.slope_ratio(fine_slope, fast_slope):.5f}")
+    inl, ratios = {}, {}
+    for trims, suffix in (("off", ""), ("on", "_on")):
+        fine_time, fine = measure.read_wrdata(folder / f"ramp_fine{suffix}.txt", ["vramp", "vsense"])
+        fast_time, fast = measure.read_wrdata(folder / f"ramp_fast{suffix}.txt", ["vramp", "vsense"])
+        # the span of the sensor over -20 to 120 C lies within these levels at every corner
+        low, high = RAMP_WINDOW_V[0], min(RAMP_WINDOW_V[1], 0.95 * float(fine["vramp"].max()))
+        fine_slope = measure.ramp_slope(fine_time, fine["vramp"], low, high)
+        fast_slope = measure.ramp_slope(fast_time, fast["vramp"], low, high)
+        inl[trims] = measure.ramp_inl_lsb(fine_time, fine["vramp"], low, high)
+        ratios[trims] = measure.slope_ratio(fine_slope, fast_slope)
+        print(f"window_high_v_trims_{trims} = {high:.3f}")
+        print(f"slope_fine_v_per_us_trims_{trims} = {fine_slope * 1e-6:.6f}")
+        print(f"slope_fast_v_per_us_trims_{trims} = {fast_slope * 1e-6:.6f}")
+        print(f"inl_lsb_trims_{trims} = {inl[trims]:.4f}")
+        print(f"inl_fast_lsb_trims_{trims} = {measure.ramp_inl_lsb(fast_time, fast['vramp'], low, high):.4f}")
+        print(f"ratio_trims_{trims} = {ratios[trims]:.5f}")
+    print(f"window_low_v = {RAMP_WINDOW_V[0]:.3f}")
+    print(f"inl_lsb = {max(inl.values()):.4f}")
+    print(f"ratio = {max(ratios.values(), key=lambda ratio: abs(ratio - 4)):.5f}")
 
 
 def range_from_signoff(given):

@@ -24,11 +24,12 @@ class Job:
     temp: float
     range_name: str
     vdda: float = None  # the corner's supply when None
+    fstrim: int = 0
 
     @property
     def name(self):
         supply = "" if self.vdda is None else f"_{self.vdda:g}V"
-        return f"{self.range_name}_{self.temp:g}C{supply}".replace("-", "m")
+        return f"{self.range_name}_{self.temp:g}C{supply}_fs{self.fstrim}".replace("-", "m")
 
 
 @dataclasses.dataclass
@@ -52,13 +53,14 @@ def deck_text(job, header, netlist, folder):
     drop = (r"\.temp\b",) + ((r"\.param\s+vdd\s*=",) if job.vdda is not None else ())
     kept = [line for line in header_lines if not any(re.match(pattern, line.strip(), re.I) for pattern in drop)]
     body = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()[1:]
-    body = [line for line in body if not re.match(r"\.param\s+range\s*=|\.end\s*$", line.strip(), re.I)]
+    body = [line for line in body if not re.match(r"\.param\s+(range|fstrim)\s*=|\.end\s*$", line.strip(), re.I)]
     # ngspice lowers the case of a path in sim_args, so the compiled logic is linked into the folder
     logic = folder / "limos_ctrl.vvp"
     logic.unlink(missing_ok=True)
     logic.symlink_to(ROOT / "build" / "rtl" / "limos_ctrl.vvp")
     body = [re.sub(r'sim_args=\["[^"]*"\]', 'sim_args=["./limos_ctrl.vvp"]', line) for line in body]
-    lines = [f"* LIMOS conversion {job.name}", *kept, f".temp {job.temp:g}", f".param range={RANGES[job.range_name]}"]
+    lines = [f"* LIMOS conversion {job.name}", *kept, f".temp {job.temp:g}", f".param range={RANGES[job.range_name]}",
+             f".param fstrim={job.fstrim}"]
     if job.vdda is not None:
         lines.append(f".param vdd={job.vdda:g}")
     lines += [f'.include "{netlist}"', *body, ".end", ""]

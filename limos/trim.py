@@ -26,7 +26,8 @@ so that the line with the rounded GAIN passes through the points' midpoint.
 
 Files. A codes file holds one conversion a line, `range temp_c code` (for
 example `fast 25 97`). A words file holds `range gain value` and `range offset
-value` lines (for example `fast gain 13964`), both words of each trimmed range.
+value` lines (for example `fast gain 13964`), both words of each trimmed range,
+and at most one `fstrim value` line, the full-scale setting of both ranges.
 Both take '#' comments and blank lines.
 """
 
@@ -157,7 +158,8 @@ def check_words(range_name, words):
 # TRIM
 
 
-def derive_words(range_name, t1, code1, t2, code2):
+def check_points(range_name, t1, code1, t2, code2):
+    """Two conversions of one range that a trim can use: inside the range, apart, and rising."""
     t1, t2 = to_temperature(t1), to_temperature(t2)
     top = 2 ** bits(range_name) - 1
     for temperature, code in ((t1, code1), (t2, code2)):
@@ -175,13 +177,17 @@ def derive_words(range_name, t1, code1, t2, code2):
     for temperature in (t1, t2):
         if not TEMP_MIN <= temperature * 2**TEMP_FRACTION_BITS <= TEMP_MAX:
             raise TrimError(f"trim temperature {show(temperature)} C is outside the TEMP span -128..+127.996 C")
-
-    slope = (t2 - t1) / (code2 - code1)
-    if slope < 0:
+    if (t2 - t1) / (code2 - code1) < 0:
         raise TrimError(
             f"codes fall as temperature rises ({code1} at {show(t1)} C, {code2} at {show(t2)} C);"
             f" the {range_name} codes must rise"
         )
+    return t1, t2
+
+
+def derive_words(range_name, t1, code1, t2, code2):
+    t1, t2 = check_points(range_name, t1, code1, t2, code2)
+    slope = (t2 - t1) / (code2 - code1)
     gain = round_half_up(slope * 2**GAIN_FRACTION_BITS)
     if gain > GAIN_MAX:
         raise TrimError(f"GAIN {gain} ({float(slope):.3f} C/LSB) is too large: at most {GAIN_MAX} (4 C/LSB)")
@@ -196,6 +202,70 @@ def derive_words(range_name, t1, code1, t2, code2):
     words = Words(gain, offset)
     check_words(range_name, words)
     return words
+
+
+# FULL-SCALE TRIM
+#
+# FSTRIM adds its own value in capacitor units to the FIXED_UNITS that always load the ramp, so a
+# setting scales the ramp part of every code by (FIXED_UNITS + FSTRIM)/FIXED_UNITS. The comparator's
+# delay and the synchroniser add LATENCY_CODES counts that do not scale. The setting is chosen from two
+# fast conversions at the smallest capacitor (setting 0), which cannot clip where a larger one can.
+
+FSTRIM_SETTINGS = range(16)
+FIXED_UNITS = 11
+LATENCY_CODES = 3
+WINDOW_CODES = (8, 247)
+ENDS_C = (-20, 120)
+SPAN_TARGET = Fraction(55, 100)
+
+
+@dataclass(frozen=True)
+class FullScale:
+    setting: int
+    cold: Fraction  # fast code extrapolated to the cold end of the range
+    hot: Fraction
+
+    @property
+    def span(self):
+        return (self.hot - self.cold) / 2 ** RANGES["fast"]
+
+    @property
+    def inside(self):
+        return WINDOW_CODES[0] <= self.cold and self.hot <= WINDOW_CODES[1]
+
+
+def predict(t1, code1, t2, code2, setting):
+    """The fast codes at the ends of the range at a setting, from two conversions at setting 0."""
+    t1, t2 = to_temperature(t1), to_temperature(t2)
+    scale = Fraction(FIXED_UNITS + setting, FIXED_UNITS)
+
+    def at(temperature):
+        ramp = code1 - LATENCY_CODES + Fraction(code2 - code1) * (temperature - t1) / (t2 - t1)
+        return LATENCY_CODES + ramp * scale
+
+    return FullScale(setting, at(ENDS_C[0]), at(ENDS_C[1]))
+
+
+def choose_fstrim(t1, code1, t2, code2):
+    """The setting whose span is nearest SPAN_TARGET with both ends inside WINDOW_CODES."""
+    check_points("fast", t1, code1, t2, code2)
+    candidates = [predict(t1, code1, t2, code2, setting) for setting in FSTRIM_SETTINGS]
+    passing = [candidate for candidate in candidates if candidate.inside]
+    if not passing:
+        first, last = candidates[0], candidates[-1]
+        raise TrimError(
+            f"no FSTRIM setting puts the fast codes at {ENDS_C[0]} and {ENDS_C[1]} C inside"
+            f" {WINDOW_CODES[0]}..{WINDOW_CODES[1]}: they extrapolate to {float(first.cold):.1f} and"
+            f" {float(first.hot):.1f} at setting {first.setting}, {float(last.cold):.1f} and"
+            f" {float(last.hot):.1f} at setting {last.setting}"
+        )
+    return min(passing, key=lambda candidate: (abs(candidate.span - SPAN_TARGET), candidate.setting))
+
+
+def check_fstrim(setting):
+    if isinstance(setting, bool) or not isinstance(setting, int) or setting not in FSTRIM_SETTINGS:
+        raise TrimError(f"FSTRIM {setting!r} is outside {FSTRIM_SETTINGS.start}..{FSTRIM_SETTINGS.stop - 1}")
+    return setting
 
 
 # CODES FILE
@@ -268,10 +338,21 @@ def read_codes(path):
 # WORDS FILE
 
 
-def read_words(path):
-    found = {}
+def parse_words(path):
+    """The FSTRIM setting (None if the file has none) and the words of each trimmed range."""
+    found, fstrim = {}, None
     for number, fields in records(read_text(path, "words")):
         where = f"{path}:{number}"
+        if fields[0] == "fstrim":
+            if len(fields) != 2 or not INTEGER.fullmatch(fields[1]):
+                raise TrimError(f"{where}: expected 'fstrim value' with an integer value")
+            if fstrim is not None:
+                raise TrimError(f"{where}: second fstrim")
+            try:
+                fstrim = check_fstrim(int(fields[1]))
+            except TrimError as error:
+                raise TrimError(f"{where}: {error}") from None
+            continue
         if len(fields) != 3:
             raise TrimError(f"{where}: expected 3 fields 'range gain|offset value', got {len(fields)}")
         range_name, word, value_text = fields
@@ -297,11 +378,17 @@ def read_words(path):
             except TrimError as error:
                 raise TrimError(f"words file {path}: {error}") from None
             table[range_name] = words
-    return table
+    return fstrim, table
 
 
-def format_words(table):
+def read_words(path):
+    return parse_words(path)[1]
+
+
+def format_words(table, fstrim=None):
     lines = ["# LIMOS trim words, T = (CODE - 2^(N-1))*GAIN/2^14 + OFFSET/2^8"]
+    if fstrim is not None:
+        lines.append(f"fstrim {fstrim}")
     for range_name in RANGES:
         if range_name in table:
             lines.append(f"{range_name} gain {table[range_name].gain}")
@@ -309,11 +396,22 @@ def format_words(table):
     return "\n".join(lines) + "\n"
 
 
-def write_words(path, range_name, words):
+def write_words(path, range_name, words, fstrim=None):
+    """Add or replace one range's words. Both ranges share the capacitor, so words trimmed at another
+    FSTRIM setting are refused rather than mixed."""
     check_words(range_name, words)
+    if fstrim is not None:
+        check_fstrim(fstrim)
     path = os.fspath(path)
-    table = read_words(path) if os.path.lexists(path) else {}
+    kept, table = parse_words(path) if os.path.lexists(path) else (None, {})
+    others = [name for name in table if name != range_name]
+    if fstrim is not None and kept is not None and kept != fstrim and others:
+        raise TrimError(
+            f"words file {path} holds {', '.join(others)} words trimmed at FSTRIM {kept}, and this"
+            f" {range_name} trim is at FSTRIM {fstrim}: trim both ranges at one setting, into a new file"
+        )
     table[range_name] = words
+    fstrim = kept if fstrim is None else fstrim
 
     # Temporary file and rename, so that a failed write leaves the old file whole
     folder = os.path.dirname(path) or "."
@@ -323,7 +421,7 @@ def write_words(path, range_name, words):
         raise TrimError(f"cannot write words file {path}: {error.strerror}") from None
     try:
         with os.fdopen(descriptor, "w", encoding="utf-8") as stream:
-            stream.write(format_words(table))
+            stream.write(format_words(table, fstrim))
             stream.flush()
             os.fsync(stream.fileno())
         mask = os.umask(0)
@@ -339,12 +437,12 @@ def write_words(path, range_name, words):
     return table
 
 
-def trim(codes_path, range_name, t1, t2, words_path):
+def trim(codes_path, range_name, t1, t2, words_path, fstrim=None):
     codes = read_codes(codes_path)
     code1 = codes.code(range_name, t1)
     code2 = codes.code(range_name, t2)
     words = derive_words(range_name, t1, code1, t2, code2)
-    write_words(words_path, range_name, words)
+    write_words(words_path, range_name, words, fstrim)
     return words
 
 
@@ -354,35 +452,57 @@ def trim(codes_path, range_name, t1, t2, words_path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m limos.trim", description="LIMOS two-point trim and readout.")
     parser.add_argument("--readout", action="store_true", help="read a code out with the words file")
+    parser.add_argument("--choose", action="store_true",
+                        help="choose FSTRIM from the fast codes at --t1 and --t2, converted at FSTRIM 0")
     parser.add_argument("--codes", help="codes file, 'range temp_c code' lines")
-    parser.add_argument("--range", dest="range_name", choices=RANGES, required=True)
+    parser.add_argument("--range", dest="range_name", choices=RANGES)
     parser.add_argument("--t1", help="first trim temperature, C")
     parser.add_argument("--t2", help="second trim temperature, C")
-    parser.add_argument("--words", required=True, help="words file, written by trim and read by --readout")
+    parser.add_argument("--words", help="words file, written by trim and read by --readout")
+    parser.add_argument("--fstrim", type=int, help="FSTRIM setting at which the codes were converted, kept with the words")
     parser.add_argument("--code", type=int, help="raw code for --readout")
     arguments = parser.parse_args(argv)
 
-    if arguments.readout:
-        if arguments.code is None:
-            parser.error("--readout needs --code")
-        if arguments.codes or arguments.t1 or arguments.t2:
-            parser.error("--readout takes no --codes, --t1 or --t2")
-    else:
+    if arguments.readout and arguments.choose:
+        parser.error("--readout and --choose are separate steps")
+    if arguments.choose:
         missing = [f"--{name}" for name in ("codes", "t1", "t2") if getattr(arguments, name) is None]
+        if missing:
+            parser.error(f"--choose needs {', '.join(missing)}")
+        if arguments.words or arguments.code is not None or arguments.fstrim is not None:
+            parser.error("--choose takes no --words, --code or --fstrim")
+    elif arguments.readout:
+        if arguments.code is None or arguments.words is None or arguments.range_name is None:
+            parser.error("--readout needs --range, --words and --code")
+        if arguments.codes or arguments.t1 or arguments.t2 or arguments.fstrim is not None:
+            parser.error("--readout takes no --codes, --t1, --t2 or --fstrim")
+    else:
+        missing = [f"--{name}" for name in ("codes", "range", "t1", "t2", "words")
+                   if getattr(arguments, "range_name" if name == "range" else name) is None]
         if missing:
             parser.error(f"trim needs {', '.join(missing)}")
         if arguments.code is not None:
             parser.error("--code is only for --readout")
 
     try:
-        if arguments.readout:
+        if arguments.choose:
+            codes = read_codes(arguments.codes)
+            code1, code2 = codes.code("fast", arguments.t1), codes.code("fast", arguments.t2)
+            chosen = choose_fstrim(arguments.t1, code1, arguments.t2, code2)
+            print(f"FSTRIM = {chosen.setting}")
+            print(f"codes at {ENDS_C[0]} and {ENDS_C[1]} C, extrapolated: {float(chosen.cold):.1f} and"
+                  f" {float(chosen.hot):.1f} (span {float(chosen.span):.3f} of the codes)")
+        elif arguments.readout:
             table = read_words(arguments.words)
             temp = readout(table, arguments.range_name, arguments.code)
             rounded = round_accumulator(accumulate(arguments.range_name, table[arguments.range_name], arguments.code))
             print(f"TEMP = {temp}")
             print(f"T = {temp / 256:.4f} C" + (" (saturated)" if rounded != temp else ""))
         else:
-            words = trim(arguments.codes, arguments.range_name, arguments.t1, arguments.t2, arguments.words)
+            words = trim(arguments.codes, arguments.range_name, arguments.t1, arguments.t2, arguments.words,
+                         arguments.fstrim)
+            if arguments.fstrim is not None:
+                print(f"FSTRIM = {arguments.fstrim}")
             print(f"GAIN = {words.gain}")
             print(f"OFFSET = {words.offset}")
             print(f"SLOPE = {words.gain / 2**GAIN_FRACTION_BITS:.6f} C/LSB")

@@ -15,8 +15,12 @@ C {ipin.sym} 0 -160 0 0 {name=p6 lab=VBN_SINK}
 C {ipin.sym} 0 -140 0 0 {name=p7 lab=RST_HV}
 C {ipin.sym} 0 -120 0 0 {name=p8 lab=RANGE_HV}
 C {ipin.sym} 0 -100 0 0 {name=p9 lab=RANGE_HVB}
-C {opin.sym} 0 -80 0 0 {name=p10 lab=VSENSE}
-C {opin.sym} 0 -60 0 0 {name=p11 lab=VRAMP}
+C {ipin.sym} 0 -80 0 0 {name=p10 lab=FS0_HV}
+C {ipin.sym} 0 -60 0 0 {name=p11 lab=FS1_HV}
+C {ipin.sym} 0 -40 0 0 {name=p12 lab=FS2_HV}
+C {ipin.sym} 0 -20 0 0 {name=p13 lab=FS3_HV}
+C {opin.sym} 0 0 0 0 {name=p14 lab=VSENSE}
+C {opin.sym} 0 20 0 0 {name=p15 lab=VRAMP}
 T {STACK} 200 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 100 0 0 {name=M1 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l1 lab=VTOP}
@@ -112,9 +116,9 @@ T {on in fast} 2060 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 500 0 0 {name=MD2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 470 0 1 {name=l63 lab=K2}
 C {lab_pin.sym} 2280 500 0 0 {name=l64 lab=RANGE_HV}
-C {lab_pin.sym} 2320 530 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 2320 530 0 1 {name=l65 lab=BOT}
 C {lab_pin.sym} 2320 500 0 1 {name=l66 lab=VDDA}
-T {dump, on in fine} 2360 490 0 0 0.2 0.2 {}
+T {dump, on in fine: into BOT, so that the pedestal carries four units in both ranges} 2360 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 800 0 0 {name=MS3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 770 0 1 {name=l67 lab=K3}
 C {lab_pin.sym} 1980 800 0 0 {name=l68 lab=RANGE_HVB}
@@ -123,7 +127,7 @@ C {lab_pin.sym} 2020 800 0 1 {name=l70 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 800 0 0 {name=MD3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 770 0 1 {name=l71 lab=K3}
 C {lab_pin.sym} 2280 800 0 0 {name=l72 lab=RANGE_HV}
-C {lab_pin.sym} 2320 830 0 1 {name=l73 lab=VSS}
+C {lab_pin.sym} 2320 830 0 1 {name=l73 lab=BOT}
 C {lab_pin.sym} 2320 800 0 1 {name=l74 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1100 0 0 {name=MS4 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1070 0 1 {name=l75 lab=K4}
@@ -133,42 +137,171 @@ C {lab_pin.sym} 2020 1100 0 1 {name=l78 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 1100 0 0 {name=MD4 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 1070 0 1 {name=l79 lab=K4}
 C {lab_pin.sym} 2280 1100 0 0 {name=l80 lab=RANGE_HV}
-C {lab_pin.sym} 2320 1130 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 2320 1130 0 1 {name=l81 lab=BOT}
 C {lab_pin.sym} 2320 1100 0 1 {name=l82 lab=VDDA}
-T {RAMP CAPACITOR AND RESET} 2800 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 100 0 0 {name=C1 model=cap_cmim w=61e-6 l=61e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 70 0 1 {name=l83 lab=VRAMP}
-C {lab_pin.sym} 2800 130 0 1 {name=l84 lab=VSS}
-T {four 5.6 pF plates, 22.4 pF: fine full scale about 1 V at 27 C, 1.6x the span (DR3)} 2860 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 300 0 0 {name=C2 model=cap_cmim w=61e-6 l=61e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 270 0 1 {name=l85 lab=VRAMP}
-C {lab_pin.sym} 2800 330 0 1 {name=l86 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2800 500 0 0 {name=C3 model=cap_cmim w=61e-6 l=61e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 470 0 1 {name=l87 lab=VRAMP}
-C {lab_pin.sym} 2800 530 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2800 700 0 0 {name=C4 model=cap_cmim w=61e-6 l=61e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 670 0 1 {name=l89 lab=VRAMP}
-C {lab_pin.sym} 2800 730 0 1 {name=l90 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 900 0 0 {name=M5 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 870 0 1 {name=l91 lab=VRAMP}
-C {lab_pin.sym} 2780 900 0 0 {name=l92 lab=RST_HV}
-C {lab_pin.sym} 2820 930 0 1 {name=l93 lab=VSS}
-C {lab_pin.sym} 2820 900 0 1 {name=l94 lab=VSS}
-T {reset: a few kOhm, clears 22 pF within the 32 reset clocks; L=1u keeps the 120 C leakage near 10 pA (DR12)} 2860 890 0 0 0.2 0.2 {}
-T {ESTIMATED WIRE LOADS, UNTIL DRAWN} 3400 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 3400 100 0 0 {name=C5 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 3400 70 0 1 {name=l95 lab=VRAMP}
-C {lab_pin.sym} 3400 130 0 1 {name=l96 lab=VSS}
-T {VRAMP to the comparator} 3460 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3400 300 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3400 270 0 1 {name=l97 lab=VSENSE}
-C {lab_pin.sym} 3400 330 0 1 {name=l98 lab=VSS}
-T {VSENSE to the comparator} 3460 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3400 500 0 0 {name=C7 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 3400 470 0 1 {name=l99 lab=VBP}
-C {lab_pin.sym} 3400 530 0 1 {name=l100 lab=VSS}
-T {VBP across the mirror} 3460 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3400 700 0 0 {name=C8 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 3400 670 0 1 {name=l101 lab=VBPC}
-C {lab_pin.sym} 3400 730 0 1 {name=l102 lab=VSS}
-T {VBPC across the mirror} 3460 690 0 0 0.2 0.2 {}
+T {RAMP CAPACITOR, FULL-SCALE TRIM AND RESET} 2800 -20 0 0 0.3 0.3 {}
+T {26 equal 30 x 30 um units, top plates on VRAMP. 11 fixed units on BOT; FSTRIM adds 1, 2, 4 and 8 units through bottom-plate switches: 14.9 to 35.3 pF, 9% step at the smallest C.} 2800 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 200 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 170 0 1 {name=l201 lab=VRAMP}
+C {lab_pin.sym} 2800 230 0 1 {name=l202 lab=BOT}
+T {fixed} 2840 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 200 0 0 {name=C2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 170 0 1 {name=l203 lab=VRAMP}
+C {lab_pin.sym} 3000 230 0 1 {name=l204 lab=BOT}
+C {sg13g2_pr/cap_cmim.sym} 3200 200 0 0 {name=C3 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 170 0 1 {name=l205 lab=VRAMP}
+C {lab_pin.sym} 3200 230 0 1 {name=l206 lab=BOT}
+C {sg13g2_pr/cap_cmim.sym} 3400 200 0 0 {name=C4 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3400 170 0 1 {name=l207 lab=VRAMP}
+C {lab_pin.sym} 3400 230 0 1 {name=l208 lab=BOT}
+C {sg13g2_pr/cap_cmim.sym} 3600 200 0 0 {name=C5 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 170 0 1 {name=l209 lab=VRAMP}
+C {lab_pin.sym} 3600 230 0 1 {name=l210 lab=BOT}
+C {sg13g2_pr/cap_cmim.sym} 3800 200 0 0 {name=C6 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3800 170 0 1 {name=l211 lab=VRAMP}
+C {lab_pin.sym} 3800 230 0 1 {name=l212 lab=BOT}
+C {sg13g2_pr/cap_cmim.sym} 4000 200 0 0 {name=C7 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 170 0 1 {name=l213 lab=VRAMP}
+C {lab_pin.sym} 4000 230 0 1 {name=l214 lab=BOT}
+C {sg13g2_pr/cap_cmim.sym} 4200 200 0 0 {name=C8 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4200 170 0 1 {name=l215 lab=VRAMP}
+C {lab_pin.sym} 4200 230 0 1 {name=l216 lab=BOT}
+C {sg13g2_pr/cap_cmim.sym} 4400 200 0 0 {name=C9 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4400 170 0 1 {name=l217 lab=VRAMP}
+C {lab_pin.sym} 4400 230 0 1 {name=l218 lab=BOT}
+C {sg13g2_pr/cap_cmim.sym} 4600 200 0 0 {name=C10 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4600 170 0 1 {name=l219 lab=VRAMP}
+C {lab_pin.sym} 4600 230 0 1 {name=l220 lab=BOT}
+C {sg13g2_pr/cap_cmim.sym} 4800 200 0 0 {name=C11 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4800 170 0 1 {name=l221 lab=VRAMP}
+C {lab_pin.sym} 4800 230 0 1 {name=l222 lab=BOT}
+C {sg13g2_pr/cap_cmim.sym} 5000 200 0 0 {name=C12 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5000 170 0 1 {name=l223 lab=VRAMP}
+C {lab_pin.sym} 5000 230 0 1 {name=l224 lab=T0}
+T {trim bit 0} 5040 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5200 200 0 0 {name=C13 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5200 170 0 1 {name=l225 lab=VRAMP}
+C {lab_pin.sym} 5200 230 0 1 {name=l226 lab=T1}
+T {trim bit 1} 5240 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 400 0 0 {name=C14 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 370 0 1 {name=l227 lab=VRAMP}
+C {lab_pin.sym} 2800 430 0 1 {name=l228 lab=T1}
+C {sg13g2_pr/cap_cmim.sym} 3000 400 0 0 {name=C15 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 370 0 1 {name=l229 lab=VRAMP}
+C {lab_pin.sym} 3000 430 0 1 {name=l230 lab=T2}
+T {trim bit 2} 3040 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 400 0 0 {name=C16 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 370 0 1 {name=l231 lab=VRAMP}
+C {lab_pin.sym} 3200 430 0 1 {name=l232 lab=T2}
+C {sg13g2_pr/cap_cmim.sym} 3400 400 0 0 {name=C17 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3400 370 0 1 {name=l233 lab=VRAMP}
+C {lab_pin.sym} 3400 430 0 1 {name=l234 lab=T2}
+C {sg13g2_pr/cap_cmim.sym} 3600 400 0 0 {name=C18 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 370 0 1 {name=l235 lab=VRAMP}
+C {lab_pin.sym} 3600 430 0 1 {name=l236 lab=T2}
+C {sg13g2_pr/cap_cmim.sym} 3800 400 0 0 {name=C19 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3800 370 0 1 {name=l237 lab=VRAMP}
+C {lab_pin.sym} 3800 430 0 1 {name=l238 lab=T3}
+T {trim bit 3} 3840 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 400 0 0 {name=C20 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 370 0 1 {name=l239 lab=VRAMP}
+C {lab_pin.sym} 4000 430 0 1 {name=l240 lab=T3}
+C {sg13g2_pr/cap_cmim.sym} 4200 400 0 0 {name=C21 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4200 370 0 1 {name=l241 lab=VRAMP}
+C {lab_pin.sym} 4200 430 0 1 {name=l242 lab=T3}
+C {sg13g2_pr/cap_cmim.sym} 4400 400 0 0 {name=C22 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4400 370 0 1 {name=l243 lab=VRAMP}
+C {lab_pin.sym} 4400 430 0 1 {name=l244 lab=T3}
+C {sg13g2_pr/cap_cmim.sym} 4600 400 0 0 {name=C23 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4600 370 0 1 {name=l245 lab=VRAMP}
+C {lab_pin.sym} 4600 430 0 1 {name=l246 lab=T3}
+C {sg13g2_pr/cap_cmim.sym} 4800 400 0 0 {name=C24 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4800 370 0 1 {name=l247 lab=VRAMP}
+C {lab_pin.sym} 4800 430 0 1 {name=l248 lab=T3}
+C {sg13g2_pr/cap_cmim.sym} 5000 400 0 0 {name=C25 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5000 370 0 1 {name=l249 lab=VRAMP}
+C {lab_pin.sym} 5000 430 0 1 {name=l250 lab=T3}
+C {sg13g2_pr/cap_cmim.sym} 5200 400 0 0 {name=C26 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5200 370 0 1 {name=l251 lab=VRAMP}
+C {lab_pin.sym} 5200 430 0 1 {name=l252 lab=T3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 800 0 0 {name=MT0 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 770 0 1 {name=l253 lab=T0}
+C {lab_pin.sym} 2780 800 0 0 {name=l254 lab=FS0_HV}
+C {lab_pin.sym} 2820 830 0 1 {name=l255 lab=BOT}
+C {lab_pin.sym} 2820 800 0 1 {name=l256 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 800 0 0 {name=MT1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 770 0 1 {name=l257 lab=T1}
+C {lab_pin.sym} 3080 800 0 0 {name=l258 lab=FS1_HV}
+C {lab_pin.sym} 3120 830 0 1 {name=l259 lab=BOT}
+C {lab_pin.sym} 3120 800 0 1 {name=l260 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 800 0 0 {name=MT2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 770 0 1 {name=l261 lab=T2}
+C {lab_pin.sym} 3380 800 0 0 {name=l262 lab=FS2_HV}
+C {lab_pin.sym} 3420 830 0 1 {name=l263 lab=BOT}
+C {lab_pin.sym} 3420 800 0 1 {name=l264 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 800 0 0 {name=MT3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 770 0 1 {name=l265 lab=T3}
+C {lab_pin.sym} 3680 800 0 0 {name=l266 lab=FS3_HV}
+C {lab_pin.sym} 3720 830 0 1 {name=l267 lab=BOT}
+C {lab_pin.sym} 3720 800 0 1 {name=l268 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 950 0 0 {name=MR0 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 920 0 1 {name=l401 lab=T0}
+C {lab_pin.sym} 2780 950 0 0 {name=l402 lab=RST_HV}
+C {lab_pin.sym} 2820 980 0 1 {name=l403 lab=BOT}
+C {lab_pin.sym} 2820 950 0 1 {name=l404 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 950 0 0 {name=MR1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 920 0 1 {name=l405 lab=T1}
+C {lab_pin.sym} 3080 950 0 0 {name=l406 lab=RST_HV}
+C {lab_pin.sym} 3120 980 0 1 {name=l407 lab=BOT}
+C {lab_pin.sym} 3120 950 0 1 {name=l408 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 950 0 0 {name=MR2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 920 0 1 {name=l409 lab=T2}
+C {lab_pin.sym} 3380 950 0 0 {name=l410 lab=RST_HV}
+C {lab_pin.sym} 3420 980 0 1 {name=l411 lab=BOT}
+C {lab_pin.sym} 3420 950 0 1 {name=l412 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 950 0 0 {name=MR3 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 920 0 1 {name=l413 lab=T3}
+C {lab_pin.sym} 3680 950 0 0 {name=l414 lab=RST_HV}
+C {lab_pin.sym} 3720 980 0 1 {name=l415 lab=BOT}
+C {lab_pin.sym} 3720 950 0 1 {name=l416 lab=VSS}
+T {plate reset: every group's bottom plate on BOT while RST_HV is high, so an off group starts each ramp at the pedestal whatever VRAMP did before (power-up with VRAMP at VDDA)} 2800 1020 0 0 0.2 0.2 {}
+T {small and long: the offset I Ron (Ct/C)^2 is at most about 1 mV and moves 0.05 LSB over temperature, while the off leakage, which reaches VRAMP through a floating plate, stays inside the ramp leakage budget (ramp leak_pct)} 2800 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1100 0 0 {name=M5 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 1070 0 1 {name=l269 lab=VRAMP}
+C {lab_pin.sym} 2780 1100 0 0 {name=l270 lab=RST_HV}
+C {lab_pin.sym} 2820 1130 0 1 {name=l271 lab=VSS}
+C {lab_pin.sym} 2820 1100 0 1 {name=l272 lab=VSS}
+T {top-plate reset: a few kOhm, clears 35 pF within the 32 reset clocks; L=1u keeps the 120 C leakage near 10 pA (DR12)} 2860 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1100 0 0 {name=M6 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 1070 0 1 {name=l273 lab=BOT}
+C {lab_pin.sym} 3580 1100 0 0 {name=l274 lab=RST_HV}
+C {lab_pin.sym} 3620 1130 0 1 {name=l275 lab=VSS}
+C {lab_pin.sym} 3620 1100 0 1 {name=l276 lab=VSS}
+T {bottom-plate reset: BOT to VSS while RST_HV is high, so the plates discharge without going through the pedestal resistor} 3660 1090 0 0 0.2 0.2 {}
+T {PEDESTAL} 2800 1300 0 0 0.3 0.3 {}
+T {Four unit currents (one ramp and three dumps in fine, four ramps in fast) flow through Rp, so VPED = 4 Iu Rp = VREF Rp / (2 Rb): a ratio of resistors of the string's own mix, about 0.1 V and free of the string's TC.} 2800 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2800 1450 0 0 {name=R1 w=0.5e-6 l=13.9e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 1420 0 1 {name=l277 lab=BOT}
+C {lab_pin.sym} 2800 1480 0 1 {name=l278 lab=PA}
+T {Rp, rhigh part: 0.176 of Rb's} 2860 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 1600 0 0 {name=R2 w=0.5e-6 l=60.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 1570 0 1 {name=l279 lab=PA}
+C {lab_pin.sym} 2800 1630 0 1 {name=l280 lab=VSS}
+T {Rp, rppd part: 0.176 of Rb's} 2860 1590 0 0 0.2 0.2 {}
+T {ESTIMATED WIRE LOADS, UNTIL DRAWN} 5600 -20 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 5600 100 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 5600 70 0 1 {name=l95 lab=VRAMP}
+C {lab_pin.sym} 5600 130 0 1 {name=l96 lab=VSS}
+T {VRAMP to the comparator} 5660 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5600 300 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 5600 270 0 1 {name=l97 lab=VSENSE}
+C {lab_pin.sym} 5600 330 0 1 {name=l98 lab=VSS}
+T {VSENSE to the comparator} 5660 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5600 500 0 0 {name=CW3 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 5600 470 0 1 {name=l99 lab=VBP}
+C {lab_pin.sym} 5600 530 0 1 {name=l100 lab=VSS}
+T {VBP across the mirror} 5660 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5600 700 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 5600 670 0 1 {name=l101 lab=VBPC}
+C {lab_pin.sym} 5600 730 0 1 {name=l102 lab=VSS}
+T {VBPC across the mirror} 5660 690 0 0 0.2 0.2 {}
