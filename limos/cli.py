@@ -10,7 +10,7 @@ from . import bench, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/limos.toml"
-CORNERS = ("typ", "slow", "fast")
+CORNERS = ("typ", "slow", "fast", "ff_wcs", "ss_bcs")
 TEMP_RANGE_C = (-20.0, 120.0)
 RANGE_PARAM = {"fine": 0, "fast": 1}
 TRIM_FOLDER = ROOT / "build" / "trim"
@@ -66,39 +66,59 @@ def signoff_sim(bench_name, corner, names, **params):
     return figures
 
 
-def convert(corner, temp, range_name):
-    return signoff_sim("conversion", corner, ("code", "ovf", "udf"), temp=temp, range=RANGE_PARAM[range_name])
+def convert(corner, temp, range_name, fstrim):
+    return signoff_sim("conversion", corner, ("code", "ovf", "udf"), temp=temp, range=RANGE_PARAM[range_name], fstrim=fstrim)
+
+
+def fstrim_setting(text):
+    try:
+        return trim.check_fstrim(int(text))
+    except (ValueError, trim.TrimError):
+        raise argparse.ArgumentTypeError(f"FSTRIM must be an integer from 0 to 15, not {text!r}") from None
 
 
 def command_sim(options):
-    figures = convert(options.corner, options.temp, options.range_name)
+    figures = convert(options.corner, options.temp, options.range_name, options.fstrim)
     flags = "".join(f" {name.upper()}" for name in ("ovf", "udf") if figures[name])
-    print(f"corner {options.corner}, {options.temp:g} C, {options.range_name} range: CODE = {int(figures['code'])}{flags}")
+    print(f"corner {options.corner}, {options.temp:g} C, {options.range_name} range, FSTRIM {options.fstrim}:"
+          f" CODE = {int(figures['code'])}{flags}")
 
 
 def command_sweep(options):
     print(f"Error after trim at {bench.TRIM_C[0]} and {bench.TRIM_C[1]} C, {options.range_name} range, whole circuit on transistors (C)")
     columns = [f"err_at_{bench.label(temp)}_c" for temp in bench.SWEEP_C]
-    print(f"{'corner':8}" + "".join(f"{temp:>7g} C" for temp in bench.SWEEP_C) + f"{'worst':>9}")
+    print(f"{'corner':8}{'FSTRIM':>7}" + "".join(f"{temp:>7g} C" for temp in bench.SWEEP_C) + f"{'worst':>9}")
     for corner in CORNERS:
-        figures = signoff_sim("sweep_fast", corner, columns + ["err_abs_c"], range=RANGE_PARAM[options.range_name])
-        print(f"{corner:8}" + "".join(f"{figures[name]:9.2f}" for name in columns) + f"{figures['err_abs_c']:9.2f}")
+        figures = signoff_sim("sweep_fast", corner, ["fstrim", *columns, "err_abs_c"], range=RANGE_PARAM[options.range_name])
+        print(f"{corner:8}{int(figures['fstrim']):7d}" + "".join(f"{figures[name]:9.2f}" for name in columns)
+              + f"{figures['err_abs_c']:9.2f}")
+
+
+def trim_point(corner, temp, range_name, fstrim):
+    figures = convert(corner, temp, range_name, fstrim)
+    if figures["ovf"] or figures["udf"]:
+        flag = "OVF" if figures["ovf"] else "UDF"
+        raise CliError(f"the {range_name} conversion at {temp:g} C with FSTRIM {fstrim} reads {flag}: it cannot be a trim point")
+    return int(figures["code"])
 
 
 def command_trim(options):
-    points = []
-    for temp in (options.t1, options.t2):
-        figures = convert(options.corner, temp, options.range_name)
-        if figures["ovf"] or figures["udf"]:
-            raise CliError(f"the conversion at {temp:g} C has no crossing (ovf {figures['ovf']:g}, udf {figures['udf']:g})")
-        points.append((temp, int(figures["code"])))
+    """FSTRIM from two fast conversions at the smallest capacitor, then GAIN and OFFSET of the range from
+    two conversions at the chosen setting."""
+    first = [trim_point(options.corner, temp, "fast", 0) for temp in (options.t1, options.t2)]
+    chosen = trim.choose_fstrim(options.t1, first[0], options.t2, first[1])
+    points = [(temp, trim_point(options.corner, temp, options.range_name, chosen.setting)) for temp in (options.t1, options.t2)]
     TRIM_FOLDER.mkdir(parents=True, exist_ok=True)
     codes = TRIM_FOLDER / f"codes_{options.corner}.txt"
     kept = [line for line in codes.read_text().splitlines() if not line.startswith(options.range_name + " ")] if codes.exists() else []
     codes.write_text("\n".join(kept + [f"{options.range_name} {temp:g} {code}" for temp, code in points]) + "\n")
     words_path = TRIM_FOLDER / f"words_{options.corner}.txt"
-    words = trim.trim(codes, options.range_name, options.t1, options.t2, words_path)
-    print(f"{options.range_name} range at {options.corner}: codes {points[0][1]} at {options.t1:g} C, {points[1][1]} at {options.t2:g} C")
+    words = trim.trim(codes, options.range_name, options.t1, options.t2, words_path, chosen.setting)
+    print(f"fast codes at FSTRIM 0: {first[0]} at {options.t1:g} C, {first[1]} at {options.t2:g} C")
+    print(f"FSTRIM = {chosen.setting} (fast codes extrapolated to {float(chosen.cold):.1f} at {trim.ENDS_C[0]} C and"
+          f" {float(chosen.hot):.1f} at {trim.ENDS_C[1]} C, span {float(chosen.span):.3f})")
+    print(f"{options.range_name} range at {options.corner}, FSTRIM {chosen.setting}: codes {points[0][1]} at {options.t1:g} C,"
+          f" {points[1][1]} at {options.t2:g} C")
     print(f"GAIN = {words.gain}")
     print(f"OFFSET = {words.offset}")
     print(f"words written to {words_path.relative_to(ROOT)}")
@@ -115,6 +135,7 @@ def main(argv=None):
     for command in (sim, trimming):
         command.add_argument("--corner", required=True, choices=CORNERS)
     sim.add_argument("--temp", required=True, type=temperature)
+    sim.add_argument("--fstrim", type=fstrim_setting, default=7)
     trimming.add_argument("--t1", required=True, type=temperature)
     trimming.add_argument("--t2", required=True, type=temperature)
     options = parser.parse_args(argv)

@@ -8,12 +8,17 @@ import pytest
 
 from limos.trim import (
     RANGES,
+    SPAN_TARGET,
+    WINDOW_CODES,
     TrimError,
     Words,
     apply_words,
     check_words,
+    choose_fstrim,
     derive_words,
     main,
+    parse_words,
+    predict,
     read_codes,
     read_words,
     readout,
@@ -202,3 +207,76 @@ def test_command_line(tmp_path, capsys):
     )
     assert (run.returncode, run.stdout) == (2, "")
     assert run.stderr == "python3 -m limos.trim: error: no fine words: trim the fine range first\n"
+
+
+# FULL-SCALE TRIM
+
+
+def test_chosen_setting_from_known_codes():
+    # ramp parts 65 and 114 codes: -20 C extrapolates to 35.6 and 120 C to 127.1; setting 6 scales by 17/11
+    chosen = choose_fstrim(25, 68, 100, 117)
+    assert chosen.setting == 6
+    assert abs(float(chosen.cold) - 58.0) < 0.05 and abs(float(chosen.hot) - 199.4) < 0.05
+    assert abs(float(chosen.span) - 0.552) < 0.001
+    neighbours = [predict(25, 68, 100, 117, setting).span for setting in (5, 7)]
+    assert all(abs(span - SPAN_TARGET) > abs(chosen.span - SPAN_TARGET) for span in neighbours)
+
+
+def test_chosen_setting_held_by_the_top_of_the_window():
+    # fast transistors with slow passives: 55% would need setting 6, whose 120 C code is past 247
+    chosen = choose_fstrim(25, 127, 100, 186)
+    assert chosen.setting == 2
+    assert chosen.hot <= WINDOW_CODES[1] < predict(25, 127, 100, 186, 3).hot
+
+
+def test_chosen_setting_in_either_order():
+    assert choose_fstrim(100, 117, 25, 68) == choose_fstrim(25, 68, 100, 117)
+    assert choose_fstrim("100.0", 186, "25", 127) == choose_fstrim(25, 127, 100, 186)
+
+
+@pytest.mark.parametrize(
+    "points, message",
+    [
+        ((25, 120, 100, 255), "fast code 255 at 100 C is the OVF code"),
+        ((25, 0, 100, 50), "fast code 0 at 25 C is the UDF code"),
+        ((25, 200, 100, 240), "no FSTRIM setting puts the fast codes at -20 and 120 C inside 8..247"),
+        ((25, 10, 100, 20), "no FSTRIM setting puts the fast codes at -20 and 120 C inside 8..247"),
+        ((25, 117, 100, 68), "codes fall as temperature rises"),
+    ],
+)
+def test_full_scale_trim_refused(points, message):
+    assert message in error_of(choose_fstrim, *points)
+
+
+def test_fstrim_kept_with_the_words(tmp_path):
+    path = tmp_path / "words.txt"
+    fast = trim(CASES / "both_ranges.txt", "fast", 25, 100, path, 6)
+    fine = trim(CASES / "both_ranges.txt", "fine", 25, 100, path, 6)
+    assert parse_words(path) == (6, {"fast": fast, "fine": fine})
+    assert path.read_text().splitlines()[1] == "fstrim 6"
+
+    before = path.read_bytes()
+    message = error_of(trim, CASES / "both_ranges.txt", "fast", 25, 100, path, 7)
+    assert "holds fine words trimmed at FSTRIM 6, and this fast trim is at FSTRIM 7" in message
+    assert path.read_bytes() == before
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("fstrim 16\n", ":1: FSTRIM 16 is outside 0..15"),
+        ("fstrim six\n", ":1: expected 'fstrim value' with an integer value"),
+        ("fstrim 3\nfstrim 3\n", ":2: second fstrim"),
+    ],
+)
+def test_garbled_fstrim(tmp_path, text, message):
+    path = tmp_path / "words.txt"
+    path.write_text(text)
+    assert str(path) + message in error_of(read_words, path)
+
+
+def test_command_line_chooses_fstrim(capsys):
+    assert main(["--choose", "--codes", str(CASES / "fstrim_typ.txt"), "--t1", "25", "--t2", "100"]) == 0
+    assert capsys.readouterr().out.splitlines()[0] == "FSTRIM = 6"
+    assert main(["--choose", "--codes", str(CASES / "garbled_code.txt"), "--t1", "25", "--t2", "100"]) == 2
+    assert "code 256 is outside the fast range" in capsys.readouterr().err

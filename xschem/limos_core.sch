@@ -269,15 +269,9 @@ T {small and long: the offset I Ron (Ct/C)^2 is at most about 1 mV and moves 0.0
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1100 0 0 {name=M5 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1070 0 1 {name=l269 lab=VRAMP}
 C {lab_pin.sym} 2780 1100 0 0 {name=l270 lab=RST_HV}
-C {lab_pin.sym} 2820 1130 0 1 {name=l271 lab=VSS}
+C {lab_pin.sym} 2820 1130 0 1 {name=l271 lab=BOT}
 C {lab_pin.sym} 2820 1100 0 1 {name=l272 lab=VSS}
-T {top-plate reset: a few kOhm, clears 35 pF within the 32 reset clocks; L=1u keeps the 120 C leakage near 10 pA (DR12)} 2860 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 1100 0 0 {name=M6 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 1070 0 1 {name=l273 lab=BOT}
-C {lab_pin.sym} 3580 1100 0 0 {name=l274 lab=RST_HV}
-C {lab_pin.sym} 3620 1130 0 1 {name=l275 lab=VSS}
-C {lab_pin.sym} 3620 1100 0 1 {name=l276 lab=VSS}
-T {bottom-plate reset: BOT to VSS while RST_HV is high, so the plates discharge without going through the pedestal resistor} 3660 1090 0 0 0.2 0.2 {}
+T {reset: shorts VRAMP to BOT, so the plates discharge into each other and never through Rp, and VRAMP sits at the pedestal while the logic reads the comparator in the last reset clock (DR7). A few kOhm clears 35 pF within the 32 reset clocks; L=1u keeps the 120 C leakage near 10 pA (DR12)} 2860 1090 0 0 0.2 0.2 {}
 T {PEDESTAL} 2800 1300 0 0 0.3 0.3 {}
 T {Four unit currents (one ramp and three dumps in fine, four ramps in fast) flow through Rp, so VPED = 4 Iu Rp = VREF Rp / (2 Rb): a ratio of resistors of the string's own mix, about 0.1 V and free of the string's TC.} 2800 1330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2800 1450 0 0 {name=R1 w=0.5e-6 l=13.9e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}

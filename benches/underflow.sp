@@ -1,0 +1,43 @@
+LIMOS underflow on transistors (DR7): the comparator is already high when the ramp would be released
+.param range=1
+.param fstrim=0
+.include $ROOT/spice/limos_analog.spice
+.include $ROOT/benches/whole_circuit.spi
+.model limos_ctrl d_cosim simulation="ivlng" delay=200p sim_args=["$ROOT/build/rtl/limos_ctrl.vvp"]
+
+* VSENSE pulled below the pedestal: the stack's current rises until its drop leaves
+* VSENSE at a few tens of millivolts
+rpull xana.vsense 0 20k
+
+* START at 2 us; the conversion ends in the last reset clock, so the ramp is never released
+.tran 5n 3u
+
+.control
+save vddd cmp rst done ovf udf code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ xana.vramp xana.vsense xana.xcore.bot
+run
+let vhalf = v(vddd)[0] / 2
+meas tran done_s when v(done)=vhalf rise=1
+meas tran cmp_volts find v(cmp) at=done_s
+meas tran rst_min min v(rst) from=2u to=3u
+meas tran vsense_v find v(xana.vsense) at=done_s
+meas tran ped_v find v(xana.xcore.bot) at=done_s
+let sample_s = done_s + 25n
+let code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9
+  meas tran bit_volts find v(code$bit) at=sample_s
+  let code = code + weight * (bit_volts gt vhalf)
+  let weight = 2 * weight
+end
+meas tran ovf_volts find v(ovf) at=sample_s
+meas tran udf_volts find v(udf) at=sample_s
+let ovf = ovf_volts gt vhalf
+let udf = udf_volts gt vhalf
+let cmp_high = cmp_volts gt vhalf
+let released = rst_min lt vhalf
+let vsense_mv = 1000 * vsense_v
+let ped_mv = 1000 * ped_v
+print code ovf udf cmp_high released vsense_mv ped_mv
+.endc
+.end
