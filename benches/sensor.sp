@@ -18,6 +18,7 @@ vrangeb range_hvb 0 {vdd}
 vramp vramp xcore.bot 0.4
 .control
 dc temp -20 120 5
+wrdata sensor.txt v(vsense) v(xcore.bot) i(vramp)
 let t = -20 + 5 * vector(29)
 let y = v(vsense)
 let i = i(vramp)

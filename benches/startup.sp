@@ -16,6 +16,8 @@ xdn vddd 0 cmp_hv cmp limos_dnshift
 ccmp cmp 0 10f
 * operating-point guess for the self-biased loop, which also has a zero-current solution
 .nodeset v(vbp)={vdd-0.9} v(vbpc)={vdd-1.5} v(vtop)=1.98 v(fb)=1.2 v(vbn)=0.65 v(vbn_sink)=0.56
+* the pedestal node and the trim groups' plates, which the off switches leave almost floating
+.nodeset v(xcore.bot)=0.1 v(xcore.t0)=0.1 v(xcore.t1)=0.1 v(xcore.t2)=0.1 v(xcore.t3)=0.1
 * ZERO-CURRENT STATE: mirror gates at the supply, NMOS bias at VSS (DR8); held while the
 * initial operating point is found, so that every inner node starts consistent with it
 .ic v(vbp)={vdd*(1-mode)} v(vbpc)={vdd*(1-mode)} v(xota.nd)={vdd*(1-mode)} v(vbn)=0 v(vbn_sink)=0

@@ -5,8 +5,9 @@ LIMOS underflow on transistors (DR7): the comparator is already high when the ra
 .include $ROOT/benches/whole_circuit.spi
 .model limos_ctrl d_cosim simulation="ivlng" delay=200p sim_args=["$ROOT/build/rtl/limos_ctrl.vvp"]
 
-* VSENSE pulled below the pedestal: the stack's current rises until its drop leaves
-* VSENSE at a few tens of millivolts
+* VSENSE pulled below the pedestal. Its rows run it at -20 C, where an underflow happens: there
+* the stack's current rises until its drop leaves VSENSE at tens of millivolts. Hot and fast,
+* the same resistor draws microamperes from VTOP and overloads the reference loop instead.
 rpull xana.vsense 0 20k
 
 * START at 2 us; the conversion ends in the last reset clock, so the ramp is never released
