@@ -10,10 +10,11 @@ TEMP ?= 27
 RANGE ?= fast
 T1 ?= 25
 T2 ?= 100
+FSTRIM ?= 7
 
-.PHONY: all setup netlists rtl sim sweep trim test signoff clean crossing
+.PHONY: all setup netlists rtl sim sweep trim test signoff clean crossing plots layout layout-png pex
 
-all: setup netlists rtl
+all: setup netlists rtl layout
 
 # Python packages and the xschem user folder; runs again only when requirements.txt changes
 setup: build/setup.done
@@ -35,7 +36,7 @@ rtl:
 	$(MAKE) -C rtl
 
 sim: all
-	$(PYTHON) -m limos.cli sim --corner $(CORNER) --temp $(TEMP) --range $(RANGE)
+	$(PYTHON) -m limos.cli sim --corner $(CORNER) --temp $(TEMP) --range $(RANGE) --fstrim $(FSTRIM)
 
 sweep: all
 	$(PYTHON) -m limos.cli sweep --range $(RANGE)
@@ -66,3 +67,35 @@ PROCESS ?= ff
 PASSIVES ?= wcs
 crossing: all
 	$(PYTHON) scripts/crossing.py --process $(PROCESS) --passives $(PASSIVES) --range $(RANGE)
+
+# Datasheet plots in docs/: the ramp release with VTOP, and the sensor at every corner
+plots: all
+	$(PYTHON) scripts/plots.py --corner $(CORNER)
+
+# Drawn core: Magic draws it, the GDS gets the layers that Magic leaves out, and Magic's extraction of the
+# flattened GDS plus the traced isolboxes is the netlist that the benches simulate
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+LAYOUT_OUT := build/layout
+
+layout: $(LAYOUT_OUT)/limos_core.gds $(LAYOUT_OUT)/limos_core.spice
+
+$(LAYOUT_OUT)/limos_core.gds: layout/limos_core.tcl layout/gds_fixup.py
+	rm -rf $(LAYOUT_OUT) && mkdir -p $(LAYOUT_OUT)
+	cd $(LAYOUT_OUT) && $(MAGIC) $(CURDIR)/layout/limos_core.tcl > magic.log 2>&1 || true
+	@grep -q '^LIMOS_CORE_DONE' $(LAYOUT_OUT)/magic.log || { grep -i -m5 'error' $(LAYOUT_OUT)/magic.log >&2; echo "Magic did not finish the layout; see $(LAYOUT_OUT)/magic.log" >&2; exit 1; }
+	$(PYTHON) layout/gds_fixup.py $(LAYOUT_OUT)/limos_core_magic.gds $@ limos_core
+
+$(LAYOUT_OUT)/limos_core.spice: $(LAYOUT_OUT)/limos_core.gds layout/limos_core_extract.tcl layout/netlist.py build/xschem/limos_core.spice
+	$(PYTHON) layout/netlist.py flat $< $(LAYOUT_OUT)/limos_core_flat.gds limos_core
+	cd $(LAYOUT_OUT) && $(MAGIC) $(CURDIR)/layout/limos_core_extract.tcl > extract.log 2>&1 || true
+	@grep -q '^LIMOS_CORE_EXTRACTED' $(LAYOUT_OUT)/extract.log || { echo "Magic did not extract the core; see $(LAYOUT_OUT)/extract.log" >&2; exit 1; }
+	$(PYTHON) layout/netlist.py write $< $(LAYOUT_OUT)/limos_core_magic.spice build/xschem/limos_core.spice $@ limos_core
+
+# one whole conversion with the extracted core, which signoff/limos.toml simulates in place of its schematic
+pex: all
+	$(PYTHON) -m limos.cli sim --corner $(CORNER) --temp $(TEMP) --range $(RANGE) --fstrim $(FSTRIM)
+
+# picture of the drawn core for the datasheet
+layout-png: layout
+	$(PYTHON) scripts/layout_png.py $(LAYOUT_OUT)/limos_core.gds limos_core docs/limos_core_layout.png

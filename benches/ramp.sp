@@ -50,14 +50,16 @@ vunit vramp_unit 0 0.5
 
 .control
 save vramp vsense i(vleak) i(vunit) i(vplate0) i(vplate1) i(vplate2) i(vplate3)
-tran 20n 54u
+* waveforms from just after the release: in reset VRAMP rests on the pedestal, inside the
+* window that the fits take
+tran 20n 54u 2.05u
 wrdata ramp_fine.txt v(vramp) v(vsense)
 let leak_a = i(vleak) + i(vplate0) + i(vplate1) + i(vplate2) + i(vplate3)
 meas tran leak_fine_a avg leak_a from=10u to=50u
 meas tran unit_fine_a avg i(vunit) from=10u to=50u
 alterparam range=1
 reset
-tran 20n 15.2u
+tran 20n 15.2u 2.05u
 wrdata ramp_fast.txt v(vramp) v(vsense)
 let leak_a = i(vleak) + i(vplate0) + i(vplate1) + i(vplate2) + i(vplate3)
 meas tran leak_fast_a avg leak_a from=4u to=14u
@@ -66,11 +68,11 @@ meas tran unit_fast_a avg i(vunit) from=4u to=14u
 alterparam range=0
 alterparam trims=1
 reset
-tran 20n 54u
+tran 20n 54u 2.05u
 wrdata ramp_fine_on.txt v(vramp) v(vsense)
 alterparam range=1
 reset
-tran 20n 15.2u
+tran 20n 15.2u 2.05u
 wrdata ramp_fast_on.txt v(vramp) v(vsense)
 * the held sources carry what the off devices and junctions take from or give to the ramp
 * node; each range's leakage is taken against its own ramp current, as the slope error it makes

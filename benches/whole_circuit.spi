@@ -19,6 +19,12 @@ ccmp cmp 0 10f
 .nodeset v(xana.fs0_hv)={fs0*vdd} v(xana.fs0_hvb)={vdd-fs0*vdd} v(xana.fs1_hv)={fs1*vdd} v(xana.fs1_hvb)={vdd-fs1*vdd}
 .nodeset v(xana.fs2_hv)={fs2*vdd} v(xana.fs2_hvb)={vdd-fs2*vdd} v(xana.fs3_hv)={fs3*vdd} v(xana.fs3_hvb)={vdd-fs3*vdd}
 
+* The logic drives RST low until its first clock edge, so the initial operating point sees a
+* released ramp whose level only leakage sets; where that lands at VSENSE the comparator sits at
+* its threshold and the operating point fails in analog/event alternations. VRAMP is held low
+* through the operating point (no uic) and the clock's first edge then resets the ramp.
+.ic v(xana.vramp)=0
+
 * CLOCK AND CONTROLS, 1.2 V PADS
 * rising clock edges at 25 ns + k 50 ns; start is one clock wide, after the 32 reset clocks
 vclk clk_src 0 pulse(0 {vddd} 25n 1n 1n 24n 50n)

@@ -133,11 +133,15 @@ def apply_words(range_name, words, code):
     return min(max(round_accumulator(accumulator), TEMP_MIN), TEMP_MAX)
 
 
-def readout(table, range_name, code):
+def readout(table, range_name, code, ovf=False, udf=False):
+    """TEMP of a conversion. An overflow or underflow reads as the end of TEMP whatever its code."""
     bits(range_name)
     if range_name not in table:
         raise TrimError(f"no {range_name} words: trim the {range_name} range first")
-    return apply_words(range_name, table[range_name], code)
+    if ovf and udf:
+        raise TrimError("a conversion cannot both overflow and underflow")
+    temp = apply_words(range_name, table[range_name], code)
+    return TEMP_MAX if ovf else TEMP_MIN if udf else temp
 
 
 def check_words(range_name, words):

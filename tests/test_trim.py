@@ -280,3 +280,22 @@ def test_command_line_chooses_fstrim(capsys):
     assert capsys.readouterr().out.splitlines()[0] == "FSTRIM = 6"
     assert main(["--choose", "--codes", str(CASES / "garbled_code.txt"), "--t1", "25", "--t2", "100"]) == 2
     assert "code 256 is outside the fast range" in capsys.readouterr().err
+
+
+# R3-5: TEMP SATURATES, OVF AND UDF FORCE THE ENDS
+
+
+def test_temp_saturates_beyond_the_q8_8_span():
+    table = {"fast": Words(16384, 12544)}  # 1 C/LSB, code 104 at 25 C (typical corner, FSTRIM 6)
+    assert readout(table, "fast", 104) == 25 * 256
+    assert readout(table, "fast", 230) == 2**15 - 1  # 151 C
+    assert readout(table, "fast", 0) == 25 * 256 - 104 * 256  # -79 C, inside the span
+    assert readout({"fast": Words(32768, 12544)}, "fast", 0) == -(2**15)  # -183 C
+
+
+def test_ovf_and_udf_read_as_the_ends():
+    table = {"fast": Words(16384, 12544)}
+    assert readout(table, "fast", 255, ovf=True) == 2**15 - 1
+    assert readout(table, "fast", 0, udf=True) == -(2**15)
+    assert readout(table, "fast", 104, udf=True) == -(2**15)
+    assert "both overflow and underflow" in error_of(readout, table, "fast", 255, True, True)

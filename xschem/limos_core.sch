@@ -40,12 +40,12 @@ C {lab_pin.sym} 180 500 0 0 {name=l10 lab=N2}
 C {lab_pin.sym} 220 530 0 1 {name=l11 lab=VSENSE}
 C {lab_pin.sym} 220 500 0 1 {name=l12 lab=VSENSE}
 T {W/L 20, body on source in isolbox B2} 260 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 700 300 0 0 {name=B1 model=isolbox l=10u w=10u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 700 300 0 0 {name=B1 model=isolbox l=8.6u w=15.6u spiceprefix=X}
 C {lab_pin.sym} 700 240 0 1 {name=l13 lab=N2}
 C {lab_pin.sym} 700 300 0 1 {name=l14 lab=VDDA}
 C {lab_pin.sym} 700 360 0 1 {name=l15 lab=VSS}
 T {isolation n-well on VDDA: on VTOP it is pulled below VSS through the Miller network at start-up} 760 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 700 500 0 0 {name=B2 model=isolbox l=10u w=10u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 700 500 0 0 {name=B2 model=isolbox l=8.6u w=15.6u spiceprefix=X}
 C {lab_pin.sym} 700 440 0 1 {name=l16 lab=VSENSE}
 C {lab_pin.sym} 700 500 0 1 {name=l17 lab=VDDA}
 C {lab_pin.sym} 700 560 0 1 {name=l18 lab=VSS}
@@ -282,20 +282,3 @@ C {sg13g2_pr/rppd.sym} 2800 1600 0 0 {name=R2 w=0.5e-6 l=60.2e-6 model=rppd body
 C {lab_pin.sym} 2800 1570 0 1 {name=l279 lab=PA}
 C {lab_pin.sym} 2800 1630 0 1 {name=l280 lab=VSS}
 T {Rp, rppd part: 0.176 of Rb's} 2860 1590 0 0 0.2 0.2 {}
-T {ESTIMATED WIRE LOADS, UNTIL DRAWN} 5600 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 5600 100 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 5600 70 0 1 {name=l95 lab=VRAMP}
-C {lab_pin.sym} 5600 130 0 1 {name=l96 lab=VSS}
-T {VRAMP to the comparator} 5660 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5600 300 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 5600 270 0 1 {name=l97 lab=VSENSE}
-C {lab_pin.sym} 5600 330 0 1 {name=l98 lab=VSS}
-T {VSENSE to the comparator} 5660 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5600 500 0 0 {name=CW3 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 5600 470 0 1 {name=l99 lab=VBP}
-C {lab_pin.sym} 5600 530 0 1 {name=l100 lab=VSS}
-T {VBP across the mirror} 5660 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 5600 700 0 0 {name=CW4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 5600 670 0 1 {name=l101 lab=VBPC}
-C {lab_pin.sym} 5600 730 0 1 {name=l102 lab=VSS}
-T {VBPC across the mirror} 5660 690 0 0 0.2 0.2 {}

@@ -1,0 +1,486 @@
+# METAL USE (um throughout): M1 devices, M2 local wiring and risers to the bus, M3 rails, bus and pins,
+# M4 plate taps, M5 bottom plates, TopMetal1 (Magic's metal6) top plates
+drc off
+snap internal
+crashbackups stop
+
+# CAPACITOR ARRAY
+set CU 30.0          ;# MIM unit side; the bottom plate (Metal5) is 1.2 larger
+set CGAP 1.0         ;# Metal5 plate to plate
+set NCOL 13
+set NROW 2
+# trim group of each unit, row 0 at the bottom; mirrored about the middle column
+set GROUPS {
+    {BOT BOT BOT T3 T3 T2 BOT T2 T3 T3 BOT BOT BOT}
+    {BOT BOT T3 T3 T2 T1 T0 T1 T2 T3 T3 BOT BOT}
+}
+
+# BUS UNDER ROW 0 (Metal3 lines, centre y)
+set BUS {BOT 24.0 T0 25.4 T1 26.8 T2 28.2 T3 29.6}
+set BUSW 0.8
+
+# RAILS AND ROWS
+set XL -4.4          ;# left edge of rails and ties
+set XR 222.0         ;# right edge of rails and ties
+set Y_PTAP 0.8       ;# substrate tie strip centre (VSS)
+set Y_VRAMP 22.6     ;# VRAMP Metal3 rail centre
+
+# MIRROR BLOCK
+set XM_S1 103.0      ;# XMS1
+set XC0 110.5        ;# first mirror column
+set PITCH 11.4
+set ORDER {D U2 U1 U3 U4 D}
+set Y_UNIT 7.4
+set Y_CASC 14.6
+set Y_SW 20.0
+
+# STACK
+set X_M1 185.0
+set X_B1 194.4
+set X_B2 206.0
+set X_M4 214.6
+set Y_STK 11.0
+set ISO_L 8.6        ;# isolbox outer size, as the schematic's l and w
+set ISO_W 15.6
+
+# RESET, TRIM AND PEDESTAL
+set Y_NMOS 12.0
+set NMOS {
+    XM5  5.0  2   1    VRAMP BOT RST_HV
+    XMT0 11.0 1   1    T0    BOT FS0_HV
+    XMR0 13.2 0.5 1    T0    BOT RST_HV
+    XMT1 16.0 1   1    T1    BOT FS1_HV
+    XMR1 18.2 0.5 1    T1    BOT RST_HV
+    XMT2 21.0 1   1    T2    BOT FS2_HV
+    XMR2 23.2 0.5 1    T2    BOT RST_HV
+    XMT3 26.0 1   1    T3    BOT FS3_HV
+    XMR3 28.2 0.5 1    T3    BOT RST_HV
+}
+set Y_RST 5.0        ;# RST_HV Metal4 line under the switches
+set X_R1 32.0
+set Y_R1 12.0
+set R1_L 13.9
+set R2_L 60.2
+set Y_R2 4.0
+
+# ---------------------------------------------------------------- HELPERS
+proc g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+
+proc R {layer x1 y1 x2 y2} {
+    set xa [g [expr {min($x1, $x2)}]]; set xb [g [expr {max($x1, $x2)}]]
+    set ya [g [expr {min($y1, $y2)}]]; set yb [g [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+proc HW {layer y x1 x2 {w 0.3}} { R $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
+proc VW {layer x y1 y2 {w 0.3}} { R $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
+proc SQ {layer x y s} { R $layer [expr {$x - $s / 2.0}] [expr {$y - $s / 2.0}] [expr {$x + $s / 2.0}] [expr {$y + $s / 2.0}] }
+
+# Via stack from metal a to metal b (1..5) at x y; inner metals get pads above their minimum area
+proc STK {x y a b} {
+    for {set m $a} {$m < $b} {incr m} {
+        if {$m > $a} { SQ m$m $x $y 0.42 }
+        SQ via$m $x $y 0.3
+    }
+}
+
+proc L {name layer x y} {
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    label $name c $layer
+}
+
+# Kit generator: device centred at x y (its painted box, which is symmetric for these devices)
+proc DEV {name gen x y args} {
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    magic::gencell sg13g2::$gen $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    MOVE [expr {$x - ($x1 + $x2) / 2.0}] [expr {$y - ($y1 + $y2) / 2.0}]
+    select clear
+}
+proc MOVE {dx dy} {
+    if {$dx > 0} { move e [g $dx]um } elseif {$dx < 0} { move w [g [expr {-$dx}]]um }
+    if {$dy > 0} { move n [g $dy]um } elseif {$dy < 0} { move s [g [expr {-$dy}]]um }
+}
+proc MOS {name gen x y w l nf} {
+    DEV $name $gen $x $y w $w l $l nf $nf viasrc 0 viadrn 0 viagate 0
+}
+# Source/drain stripe k (0..nf) and finger k (0..nf-1) of a device centred at x
+proc SDX {x l nf k} { return [expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}] }
+proc FGX {x l nf k} { return [expr {$x + ($k - ($nf - 1) / 2.0) * ($l + 0.38)}] }
+# Gate pad of finger k, top (1) or bottom (-1), drawn out to 0.6 for a via stack at its far end
+proc PAD {x y w l nf k side} {
+    set fx [FGX $x $l $nf $k]
+    set hw [expr {max($l / 2.0 - 0.02, 0.15)}]
+    set inner [expr {$y + $side * ($w / 2.0 + 0.14)}]
+    R m1 [expr {$fx - $hw}] $inner [expr {$fx + $hw}] [expr {$inner + $side * 0.60}]
+    return [list $fx [expr {$inner + $side * 0.45}]]
+}
+# Tie strips: diffusion, contacts and metal1 along a line
+proc HTIE {diff cont y x1 x2} {
+    R $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    R $cont [expr {$x1 + 0.12}] [expr {$y - 0.08}] [expr {$x2 - 0.12}] [expr {$y + 0.08}]
+    R m1 [expr {$x1 + 0.07}] [expr {$y - 0.15}] [expr {$x2 - 0.07}] [expr {$y + 0.15}]
+}
+proc VTIE {diff cont x y1 y2} {
+    R $diff [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    R $cont [expr {$x - 0.08}] [expr {$y1 + 0.12}] [expr {$x + 0.08}] [expr {$y2 - 0.12}]
+    R m1 [expr {$x - 0.15}] [expr {$y1 + 0.07}] [expr {$x + 0.15}] [expr {$y2 - 0.07}]
+}
+proc RINGTIE {diff cont x1 y1 x2 y2} {
+    HTIE $diff $cont [expr {$y1 + 0.25}] $x1 $x2
+    HTIE $diff $cont [expr {$y2 - 0.25}] $x1 $x2
+    VTIE $diff $cont [expr {$x1 + 0.25}] $y1 $y2
+    VTIE $diff $cont [expr {$x2 - 0.25}] $y1 $y2
+}
+proc BUSY {net} { return [dict get $::BUS $net] }
+# Riser from a stripe at x y on Metal2 to a bus line
+proc RISE {x y net} {
+    set yb [BUSY $net]
+    SQ via1 $x $y 0.3
+    VW m2 $x [expr {$y - 0.15}] [expr {$yb + 0.15}]
+    SQ via2 $x $yb 0.3
+}
+proc PIN {name layer x y1 y2 {w 0.6}} {
+    VW $layer $x $y1 $y2 $w
+    L $name $layer $x [expr {$y1 + 0.3}]
+}
+
+load limos_core -silent
+box values 0 0 0 0
+
+# ---------------------------------------------------------------- CAPACITOR ARRAY
+set P [expr {$CU + 1.2 + $CGAP}]
+set AW [expr {$NCOL * $P - $CGAP}]
+set AH [expr {$NROW * $P - $CGAP}]
+for {set r 0} {$r < $NROW} {incr r} {
+    for {set c 0} {$c < $NCOL} {incr c} {
+        set x0 [expr {$c * $P}]
+        set y0 [expr {$r * $P}]
+        DEV C${r}_$c cap_cmim [expr {$x0 + ($CU + 1.2) / 2.0}] [expr {$y0 + ($CU + 1.2) / 2.0}] w $CU l $CU
+        # BOTTOM PLATE TAP: Via4 to a Metal4 strap, Via3 onto the bus line of its group
+        set net [lindex $GROUPS $r $c]
+        set yb [BUSY $net]
+        if {$r == 0} {
+            set xt [expr {$x0 + 4.0}]
+            R m4 [expr {$xt - 0.6}] [expr {$yb - 0.6}] [expr {$xt + 0.6}] [expr {$yb + 1.6}]
+            SQ via3 $xt $yb 0.3
+            SQ via4 $xt [expr {$yb + 1.0}] 0.3
+        } else {
+            set xt [expr {$x0 + $CU + 1.2 - 4.0}]
+            R m4 [expr {$xt - 0.6}] [expr {$yb - 0.6}] [expr {$xt + 0.6}] [expr {$y0 + 2.0}]
+            SQ via3 $xt $yb 0.3
+            SQ via4 $xt [expr {$y0 + 1.4}] 0.3
+        }
+    }
+}
+# TOP PLATES: one TopMetal1 sheet over the array, out to the left for the VRAMP drop
+R m6 0.8 0.8 [expr {$AW - 0.8}] [expr {$AH - 0.8}]
+R m6 -4.4 17.0 0.8 26.0
+R m5 -3.6 19.0 -1.6 25.0
+R via5 -3.3 22.8 -1.9 24.7
+R m4 -3.2 19.2 -2.0 24.8
+SQ via4 -2.6 23.2 0.3
+SQ via4 -2.6 24.2 0.3
+SQ via3 -2.6 $Y_VRAMP 0.3
+R m3 -3.2 [expr {$Y_VRAMP - 0.3}] [expr {$XC0 + 4 * $PITCH + 3.19 - 0.6}] [expr {$Y_VRAMP + 0.3}]
+L VRAMP m3 -2.0 $Y_VRAMP
+PIN VRAMP m3 -2.6 0 $Y_VRAMP
+
+# BUS LINES
+foreach {net y} $BUS {
+    HW m3 $y 0.4 [expr {$AW - 0.4}] $BUSW
+    L $net m3 1.0 $y
+}
+
+# ---------------------------------------------------------------- TIES AND RAILS
+# Substrate tie strip along the bottom, with the VSS Metal2 rail over it
+HTIE psd psc $Y_PTAP $XL $XR
+HW m2 $Y_PTAP $XL $XR 0.6
+for {set x [expr {$XL + 1.0}]} {$x < $XR - 0.5} {set x [expr {$x + 6.0}]} { SQ via1 $x $Y_PTAP 0.3 }
+L VSS m2 [expr {$XL + 0.6}] $Y_PTAP
+PIN VSS m3 40.0 0 $Y_PTAP
+SQ via2 40.0 $Y_PTAP 0.3
+
+# ---------------------------------------------------------------- RESET AND TRIM SWITCHES
+foreach {name x w l drain source gate} $NMOS {
+    set y $Y_NMOS
+    MOS $name sg13_hv_nmos $x $y $w $l 1
+    set xd [SDX $x $l 1 0]
+    set xs [SDX $x $l 1 1]
+    set ytop [expr {$y + $w / 2.0 - 0.25}]
+    # DRAIN
+    if {$drain eq "VRAMP"} {
+        STK $xd $y 1 3
+        VW m3 $xd $y [expr {$Y_VRAMP + 0.3}]
+    } else {
+        RISE $xd $ytop $drain
+    }
+    # SOURCE
+    if {$source eq "VSS"} {
+        SQ via1 $xs $y 0.3
+        HW m2 $y $xs [expr {$xs + 1.2}]
+        VW m2 [expr {$xs + 1.2}] $Y_PTAP $y
+    } else {
+        RISE $xs [expr {$y - $w / 2.0 + 0.25}] $source
+    }
+    # GATE FROM THE BOTTOM PAD: FSk straight down on Metal3, RST_HV onto its Metal4 line;
+    # the top pad only drawn out to its minimum area
+    PAD $x $y $w $l 1 0 1
+    lassign [PAD $x $y $w $l 1 0 -1] gx gy
+    if {$gate eq "RST_HV"} {
+        STK $gx $gy 1 4
+        VW m4 $gx $Y_RST $gy
+        lappend RSTX $gx
+    } else {
+        STK $gx $gy 1 3
+        PIN $gate m3 $gx 0 $gy
+    }
+}
+HW m4 $Y_RST [lindex $RSTX 0] [lindex $RSTX end]
+PIN RST_HV m3 [lindex $RSTX 0] 0 $Y_RST
+SQ via3 [lindex $RSTX 0] $Y_RST 0.3
+
+# ---------------------------------------------------------------- PEDESTAL RESISTOR
+# XR1 rhigh upright, XR2 rppd turned to lie along the bottom
+DEV XR1 rhigh $X_R1 $Y_R1 w 0.5 l $R1_L bar 0 guard 0
+set r1top [expr {$Y_R1 + $R1_L / 2.0 + 0.24}]
+set r1bot [expr {$Y_R1 - $R1_L / 2.0 - 0.24}]
+VW m2 $X_R1 $r1top [expr {[BUSY BOT] + 0.15}]
+SQ via2 $X_R1 [BUSY BOT] 0.3
+box values [g $X_R1]um [g $Y_R2]um [g $X_R1]um [g $Y_R2]um
+magic::gencell sg13g2::rppd XR2 w 0.5 l $R2_L bar 0 guard 0
+select cell XR2
+rotate 90
+lassign [box values] x1 y1 x2 y2
+set x2c [expr {$X_R1 + 4.0 + ($R2_L + 0.86) / 2.0}]
+MOVE [expr {$x2c - ($x1 + $x2) / 2.0}] [expr {$Y_R2 - ($y1 + $y2) / 2.0}]
+select clear
+# rotated by 90: the first terminal (top) lies on the left
+set r2left [expr {$x2c - $R2_L / 2.0 - 0.24}]
+set r2right [expr {$x2c + $R2_L / 2.0 + 0.24}]
+VW m2 $X_R1 $Y_R2 $r1bot
+HW m2 $Y_R2 $X_R1 $r2left
+L PA m2 [expr {$X_R1 + 1.0}] $Y_R2
+HW m2 $Y_R2 $r2right [expr {$r2right + 1.0}]
+VW m2 [expr {$r2right + 1.0}] $Y_PTAP $Y_R2
+
+# ---------------------------------------------------------------- RAMP MIRROR AND STEERING
+set NW_X1 [expr {$XM_S1 - 1.3}]
+set NW_X2 [expr {$XC0 + 5 * $PITCH + 6.0}]
+R nwell $NW_X1 1.8 $NW_X2 [expr {$Y_SW + 1.8}]
+HTIE nsd nsc 2.4 [expr {$NW_X1 + 0.3}] [expr {$NW_X2 - 0.3}]
+# VDDA Metal2 rail over the well tie, on to the isolation rings of the stack
+HW m2 2.4 [expr {$NW_X1 + 0.3}] [expr {$X_B2 + $ISO_L / 2.0}] 0.6
+for {set x [expr {$NW_X1 + 1.0}]} {$x < $NW_X2 - 0.5} {set x [expr {$x + 5.7}]} { SQ via1 $x 2.4 0.3 }
+L VDDA m2 [expr {$NW_X1 + 0.8}] 2.4
+# unit sources: VDDA rail at y 5, fed from the well tie between the columns
+set yv 5.0
+HW m2 $yv [expr {$XC0 - 6.0}] [expr {$XC0 + 5 * $PITCH + 6.0}] 0.4
+for {set j 0} {$j <= 6} {incr j} {
+    set xg [expr {$XC0 + ($j - 0.5) * $PITCH}]
+    VW m1 $xg 2.3 [expr {$yv + 0.15}]
+    SQ via1 $xg $yv 0.3
+}
+set j 0
+foreach unit $ORDER {
+    set xc [expr {$XC0 + $j * $PITCH}]
+    set xk [expr {$xc + 2.0}]
+    set xs [expr {$xk + 1.19}]
+    set k [string range $unit 1 end]
+    set name [expr {$unit eq "D" ? "XMUD$j" : "XMU$k"}]
+    MOS $name sg13_hv_pmos $xc $Y_UNIT 6 10 1
+    set kname [expr {$unit eq "D" ? "XMKD$j" : "XMK$k"}]
+    MOS $kname sg13_hv_pmos $xk $Y_CASC 6 2 1
+    set xus [SDX $xc 10 1 0]
+    set xud [SDX $xc 10 1 1]
+    set xks [SDX $xk 2 1 0]
+    set xkd [SDX $xk 2 1 1]
+    SQ via1 $xus $yv 0.3
+    if {$unit eq "D"} {
+        # DUMMY: drain, gate and source on VDDA; cascode dummy shorted and tied to it
+        SQ via1 $xud $yv 0.3
+        R m1 [expr {$xud - 0.4}] [expr {$Y_UNIT + 2.8}] [expr {$xud + 0.13}] [expr {$Y_UNIT + 3.3}]
+        R m1 [expr {$xks - 0.13}] [expr {$Y_CASC - 3.44}] [expr {$xkd + 0.13}] [expr {$Y_CASC - 2.8}]
+        VW m1 $xks [expr {$Y_UNIT + 3.14}] [expr {$Y_CASC - 3.3}] 0.26
+        R m1 [expr {$xkd - 0.4}] [expr {$Y_CASC + 2.8}] [expr {$xkd + 0.13}] [expr {$Y_CASC + 3.3}]
+    } else {
+        # U LINK: unit drain to cascode source
+        set yu 9.8
+        SQ via1 $xud $yu 0.3
+        HW m2 $yu $xks $xud
+        VW m2 $xks $yu 12.2
+        SQ via1 $xks 12.2 0.3
+        L U$k m2 [expr {$xks + 0.5}] $yu
+        # K LINK: cascode drain up to the switch pair's shared source
+        SQ via1 $xkd 17.2 0.3
+        if {$k eq "1"} {
+            dict set KONE x $xkd
+        } else {
+            VW m2 $xkd 17.2 19.4
+            SQ via1 $xkd 19.4 0.3
+            L K$k m2 $xkd 18.3
+            # PAIR: finger 0 to VRAMP (gate RANGE_HVB), finger 1 dumps to BOT (gate RANGE_HV)
+            MOS XMP$k sg13_hv_pmos $xs $Y_SW 2 0.5 2
+            set xv [SDX $xs 0.5 2 0]
+            set xb [SDX $xs 0.5 2 2]
+            STK $xv 19.6 1 3
+            VW m3 $xv 19.6 [expr {$Y_VRAMP + 0.3}]
+            RISE $xb 19.6 BOT
+            set f0 [FGX $xs 0.5 2 0]
+            set f1 [FGX $xs 0.5 2 1]
+            R m1 [expr {$f0 - 0.23}] [expr {$Y_SW + 1.14}] [expr {$f0 + 0.23}] 21.76
+            R m1 [expr {$f1 - 0.23}] 18.24 [expr {$f1 + 0.23}] [expr {$Y_SW - 1.14}]
+            # unused pads drawn out to their minimum area
+            R m1 [expr {$xs - 0.79}] [expr {$Y_SW - 1.30}] [expr {$xs - 0.21}] [expr {$Y_SW - 1.14}]
+            R m1 [expr {$xs + 0.21}] [expr {$Y_SW + 1.14}] [expr {$xs + 0.79}] [expr {$Y_SW + 1.30}]
+        }
+    }
+    incr j
+}
+# GATE RAILS
+set xa [expr {$XC0 + $PITCH - 4.98}]
+set xb4 [expr {$XC0 + 4 * $PITCH + 4.98}]
+R m1 $xa [expr {$Y_UNIT + 3.14}] $xb4 [expr {$Y_UNIT + 3.44}]
+L VBP m1 [expr {$xa + 0.5}] [expr {$Y_UNIT + 3.29}]
+set xka [expr {$XC0 + $PITCH + 2.0 - 0.98}]
+set xkb [expr {$XC0 + 4 * $PITCH + 2.0 + 0.98}]
+R m1 $xka [expr {$Y_CASC + 3.14}] $xkb [expr {$Y_CASC + 3.44}]
+L VBPC m1 [expr {$xka + 0.3}] [expr {$Y_CASC + 3.29}]
+set xsa [expr {$XC0 + $PITCH + 3.19 - 0.67}]
+set xr1 [expr {$NW_X2 + 1.5}]
+set xr2 [expr {$NW_X2 + 3.0}]
+R m1 $xsa 18.24 [expr {$xr1 + 0.2}] 18.50
+R m1 $xsa 21.50 [expr {$xr2 + 0.2}] 21.76
+L RANGE_HV m1 [expr {$xsa + 0.3}] 18.37
+L RANGE_HVB m1 [expr {$xsa + 0.3}] 21.63
+R m1 [expr {$xr1 - 0.2}] 18.14 [expr {$xr1 + 0.2}] 18.60
+STK $xr1 18.37 1 3
+PIN RANGE_HV m3 $xr1 0 18.37
+R m1 [expr {$xr2 - 0.2}] 21.40 [expr {$xr2 + 0.2}] 21.86
+STK $xr2 21.63 1 3
+PIN RANGE_HVB m3 $xr2 0 21.63
+# BIAS PINS
+set xbp [expr {$XC0 + 2 * $PITCH}]
+STK $xbp [expr {$Y_UNIT + 3.29}] 1 3
+PIN VBP m3 $xbp 0 [expr {$Y_UNIT + 3.29}]
+set xbpc [expr {$XC0 + 3 * $PITCH - 2.0}]
+STK $xbpc [expr {$Y_CASC + 3.29}] 1 3
+PIN VBPC m3 $xbpc 0 [expr {$Y_CASC + 3.29}]
+
+# XMS1: always on, gate on VSS; K1 comes on Metal3 from its cascode
+MOS XMS1 sg13_hv_pmos $XM_S1 $Y_SW 2 0.5 1
+set xv [SDX $XM_S1 0.5 1 0]
+set xk1 [SDX $XM_S1 0.5 1 1]
+STK $xv 19.6 1 3
+VW m3 $xv 19.6 [expr {$Y_VRAMP + 0.3}]
+set xkd1 [dict get $KONE x]
+STK $xkd1 17.2 1 3
+VW m3 $xkd1 17.2 18.2
+HW m3 18.2 $xk1 $xkd1
+VW m3 $xk1 18.2 19.4
+STK $xk1 19.4 1 3
+L K1 m3 [expr {$xk1 + 1.0}] 18.2
+PAD $XM_S1 $Y_SW 2 0.5 1 0 -1
+lassign [PAD $XM_S1 $Y_SW 2 0.5 1 0 1] gx gy
+set xg [expr {$XM_S1 - 1.3}]
+R m1 [expr {$xg - 0.2}] [expr {$gy - 0.15}] $gx [expr {$gy + 0.15}]
+STK $xg $gy 1 3
+VW m3 $xg $Y_PTAP $gy
+SQ via2 $xg $Y_PTAP 0.3
+
+# ---------------------------------------------------------------- SENSOR STACK
+# XM1 in its own well on VTOP
+set ax 1.53
+set ay 5.0
+set x $X_M1
+set y $Y_STK
+MOS XM1 sg13_hv_pmos $x $y 10 1 2
+set rx [expr {$ax + 0.7}]
+set ry [expr {$ay + 0.37 + 0.4}]
+RINGTIE nsd nsc [expr {$x - $rx - 0.5}] [expr {$y - $ry - 0.5}] [expr {$x + $rx + 0.5}] [expr {$y + $ry + 0.5}]
+R nwell [expr {$x - $rx - 0.74}] [expr {$y - $ry - 0.74}] [expr {$x + $rx + 0.74}] [expr {$y + $ry + 0.74}]
+foreach side {0 2} {
+    set sx [SDX $x 1 2 $side]
+    HW m1 $y $sx [expr {$side == 0 ? $x - $rx - 0.2 : $x + $rx + 0.2}] 0.3
+}
+# gate bar joined to the middle (drain) stripe: diode
+proc GATEBAR {x y} {
+    R m1 [expr {$x - 1.17}] [expr {$y + 5.14}] [expr {$x + 1.17}] [expr {$y + 5.44}]
+    R m1 [expr {$x - 0.13}] [expr {$y + 4.8}] [expr {$x + 0.13}] [expr {$y + 5.2}]
+}
+GATEBAR $x $y
+L VTOP m1 [expr {$x - $rx + 0.3}] $y
+set yb [expr {$y - $ry - 0.25}]
+STK $x $yb 1 3
+PIN VTOP m3 $x 0 $yb
+# XM2 and XM3, each in an isolbox: nBuLay, NWell ring on VDDA, p+ ring on its source
+proc ISOLBOX {x y l w} {
+    set x1 [expr {$x - $l / 2.0}]; set x2 [expr {$x + $l / 2.0}]
+    set y1 [expr {$y - $w / 2.0}]; set y2 [expr {$y + $w / 2.0}]
+    R dnwell [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 1.05}] $x1 [expr {$y2 - 1.05}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + 1.05}] $y2 [expr {$x2 - 1.05}] $y1 $x2 $y2] {
+        R nwell $a $b $c $d
+    }
+    RINGTIE nsd nsc [expr {$x1 + 0.24}] [expr {$y1 + 0.24}] [expr {$x2 - 0.24}] [expr {$y2 - 0.24}]
+    set px [expr {1.53 + 0.6}]
+    set py [expr {5.0 + 0.6}]
+    RINGTIE psd psc [expr {$x - $px - 0.5}] [expr {$y - $py - 0.5}] [expr {$x + $px + 0.5}] [expr {$y + $py + 0.5}]
+    # ring to the VDDA rail
+    VW m1 $x 2.4 [expr {$y1 + 0.6}] 0.3
+    SQ via1 $x 2.4 0.3
+}
+foreach {name bx} [list XM2 $X_B1 XM3 $X_B2] {
+    MOS $name sg13_hv_nmos $bx $y 10 1 2
+    ISOLBOX $bx $y $ISO_L $ISO_W
+    foreach side {0 2} {
+        set sx [SDX $bx 1 2 $side]
+        HW m1 $y $sx [expr {$side == 0 ? $bx - 2.33 : $bx + 2.33}] 0.3
+    }
+    GATEBAR $bx $y
+}
+# N1: XM1 gate bar to XM2 gate bar
+set yg [expr {$y + 5.29}]
+SQ via1 $X_M1 $yg 0.3
+SQ via1 $X_B1 $yg 0.3
+HW m2 $yg $X_M1 $X_B1
+L N1 m2 [expr {$X_M1 + 3.0}] $yg
+# N2: XM2 source ring to XM3 gate bar
+set xn2 [expr {$X_B1 + 2.38}]
+SQ via1 $xn2 $yg 0.3
+SQ via1 $X_B2 $yg 0.3
+HW m2 $yg $xn2 $X_B2
+L N2 m2 [expr {$xn2 + 1.0}] $yg
+# VSENSE: XM3 source ring to XM4 drain
+MOS XM4 sg13_hv_nmos $X_M4 $y 4 4 1
+set xd4 [SDX $X_M4 4 1 0]
+set xs4 [SDX $X_M4 4 1 1]
+set xn3 [expr {$X_B2 + 2.38}]
+SQ via1 $xn3 $y 0.3
+SQ via1 $xd4 $y 0.3
+HW m2 $y $xn3 $xd4
+L VSENSE m2 [expr {$xn3 + 0.5}] $y
+set xvs [expr {$X_B2 + $ISO_L / 2.0 + 0.5}]
+SQ via2 $xvs $y 0.3
+PIN VSENSE m3 $xvs 0 $y
+SQ via1 $xs4 $y 0.3
+HW m2 $y $xs4 [expr {$xs4 + 1.2}]
+VW m2 [expr {$xs4 + 1.2}] $Y_PTAP $y
+lassign [PAD $X_M4 $y 4 4 1 0 -1] gx gy
+STK $gx $gy 1 3
+PIN VBN_SINK m3 $gx 0 $gy
+
+# VDDA pin on the rail
+PIN VDDA m3 [expr {$X_M1 - 5.0}] 0 2.4
+SQ via2 [expr {$X_M1 - 5.0}] 2.4 0.3
+
+# ---------------------------------------------------------------- WRITE
+select top cell
+puts "LIMOS_CORE_BBOX [box values]"
+foreach cell [cellname list children limos_core] { load $cell; save $cell }
+load limos_core
+save limos_core
+gds write limos_core_magic.gds
+puts "LIMOS_CORE_DONE"
+quit -noprompt
