@@ -18,6 +18,9 @@ ccmp cmp 0 10f
 .nodeset v(vbp)={vdd-0.9} v(vbpc)={vdd-1.5} v(vtop)=1.98 v(fb)=1.2 v(vbn)=0.65 v(vbn_sink)=0.56
 * the pedestal node and the trim groups' plates, which the off switches leave almost floating
 .nodeset v(xcore.bot)=0.1 v(xcore.t0)=0.1 v(xcore.t1)=0.1 v(xcore.t2)=0.1 v(xcore.t3)=0.1
+* With the extracted core at ss and -20 C the operating point is still singular without a
+* shunt on every node: 1 TOhm draws at most 3.3 pA, against a settled current of 480 nA
+.option rshunt=1e12
 * ZERO-CURRENT STATE: mirror gates at the supply, NMOS bias at VSS (DR8); held while the
 * initial operating point is found, so that every inner node starts consistent with it
 .ic v(vbp)={vdd*(1-mode)} v(vbpc)={vdd*(1-mode)} v(xota.nd)={vdd*(1-mode)} v(vbn)=0 v(vbn_sink)=0

@@ -1,8 +1,8 @@
 # LIMOS design notes
 
-Each note is a design failure met while building the first cut, with its cause and the fix. Figures name
-the run that made them; "hand run" means a single-block ngspice deck outside CI, typical corner unless
-stated.
+Each note is a design failure met while building LIMOS, with its cause and the fix. Figures name the run
+that made them; "hand run" means a single-block ngspice deck outside CI, typical corner unless stated, and
+"schematic run" a `signoff sim signoff/limos.toml` run made before the core was drawn.
 
 ## Sensor stack curvature (sensor_linearity, open)
 
@@ -23,19 +23,132 @@ alone deviates 3.43 C (sensor_linearity, missed), and VSENSE / I deviates 0.04 C
 composition, so VTOP stays free of the string's TC. The same choice answers DR4: rppd's +170 ppm/K is
 swamped by the deliberate TC.
 
-## Window over the corners (span_half, open)
+## Window over the corners
 
-The ramp starts at VSS, so the sensor's offset VSENSE(-20 C) costs codes. It moves from 0.19 V (slow) to
-0.31 V (typ) and 0.44 V (fast) against a span of 0.6 V, and rhigh moves the ramp current by -16% and
-+24% at the resistor corners. With one fixed capacitor the fast code spans 93 to 223 at typ, 74 to 254 at
-slow and 94 to 185 at fast, so the slow corner touches the top of the window and the fast corner fills
-36% of the codes (sweep_fast in the signoff run of the first cut). A ramp-capacitor trim chosen before
-the two-point trim, or a ramp start that follows the stack's offset, are the candidates for the corner
-issue.
+The first cut's ramp started at VSS, so the sensor's offset VSENSE(-20 C) cost codes. It moves from 0.19 V
+(slow) to 0.31 V (typ) and 0.44 V (fast) against a span of 0.6 V, and rhigh moves the ramp current by -16%
+and +24% at the resistor corners. With one fixed 22.4 pF capacitor the fast code spanned 93 to 223 at
+typ, 74 to 254 at slow and 94 to 185 at fast (36% of the codes), and with ff transistors and wcs
+passives it overflowed from 45 C (case R2-1).
 
-The crossed corner of the second review (case R2-1) is worse. With ff transistors and wcs resistors and
-capacitors at 3.3 V (`make crossing PROCESS=ff PASSIVES=wcs`), the fast code is 183 at -20 C, 205 at
-0 C, 234 at 25 C and overflows from 45 C, so no two-point trim can be made.
+Two changes close it, as the review of the amendment (R3-1, R3-2) found that neither does alone:
+
+- Pedestal. The capacitor's bottom plates sit on BOT, a resistor of the string's own mix to VSS that
+  carries four unit currents in both ranges (the fine range dumps its three idle units into it), so
+  VPED = 4 Iu Rp = VREF Rp / (2 Rb) = 0.125 V, TC-free to first order (108.0 to 108.4 mV from -20 to
+  120 C in the first trial, sensor bench). At ff the code ratio cold/hot falls from 0.51 to 0.46.
+- FSTRIM. 26 equal 30 x 30 um MIM units: 11 fixed, and 1, 2, 4 and 8 switched by their bottom plates,
+  14.9 to 35.3 pF, a 9% step at the smallest C. The setting is chosen from two fast conversions at
+  FSTRIM 0, extrapolated with the capacitor ratio (`limos.trim.choose_fstrim`).
+
+A larger pedestal helps the fast corners and costs the slow ones: at 0.108 V the ss_bcs crossing read
+code 15 at -20 C and ff_wcs filled 50.8% of the codes; at 0.125 V, 10 and 51.2% (schematic runs). The
+ff_wcs span is held by the top of the window: setting 3 would put 120 C past code 247. The figures at the
+five corners are in the README's results table.
+
+## Code curvature over the corners (R3-3, design target missed)
+
+The code is (VSENSE - VPED) C / (I Tclk), and the rising ramp current cancels the stack's curvature. The
+design target is dev_code_c at most 0.4 C at every corner. It is met at typ (0.18 C), ff_wcs (0.28 C)
+and ss_bcs (0.12 C) and missed at slow (0.63 C) and fast (0.53 C), schematic runs with the 0.125 V
+pedestal. Cause: rhigh moves +-25% and rppd +-10% at the resistor corners, so rhigh's share of the string
+is 58% at wcs and 50.5% at bcs and the cancelling TC moves by +-8%; and at ff the larger VSENSE offset
+adds (VSENSE - VPED) times the square of the current's TC. At the locked corners both effects add (ss
+with wcs over-cancels, ff with bcs under-cancels). Attempts, sensor bench at the five corners:
+
+1. rhigh share 51%, 53%, 55% and 55.5%: the worst corner is 0.91, 0.73, 0.61 and 0.66 C; slow and fast
+   move in opposite directions, so no share brings both under 0.58 C.
+2. Pedestal 0.108 V against 0.162 V: slow 0.61 to 0.71 C, fast 0.56 to 0.43 C; the spread stays.
+3. Rp of another mix than the string: its own curvature shifts every corner alike (about 0.2 C at 26
+   codes of pedestal), so it cannot narrow the spread, and VPED would take the string's TC.
+
+The share stays at 55%. Carried 1.1 times to -20 C by the 25/100 trim, the slow corner's 0.63 C is about
+1.1 C of the error budget; error_fast_trimmed is judged at every corner.
+
+## Trim switches leaked past the budget
+
+The first trim switches were sized for on-resistance (1 to 8 um, L = 0.45 um): with every group off the
+ramp bench gave leak_pct 0.123% at the fast corner (ff, 120 C), 833 pA through the floating plates
+against a 0.05% budget. The on-resistance barely matters: it adds I Ron (Ct/C)^2, about 1 mV and constant
+to 0.05 LSB. Fix: 1u/1u switches and 0.5u/1u plate resets; leak_pct 0.010% (schematic run).
+
+## Pedestal hid the underflow check (DR7)
+
+The first pedestal reset VRAMP to VSS and the bottom plates to VSS, so during reset the comparator saw
+VRAMP at 0 V, not at the pedestal. The new underflow bench (VSENSE pulled to 52 mV) read CODE 2 without
+UDF: the logic released the ramp, and the first clocks of the ramp crossed. Fix: the reset switch shorts
+VRAMP to BOT. The plates discharge into each other without passing through Rp, VRAMP rests at the
+pedestal, and the last reset clock reads the comparator against it (CODE 0, UDF 1 at every corner).
+
+## Floating plates of the off trim groups
+
+An off group's bottom plate floats, and nothing set it after power-up: with VRAMP at VDDA before the
+first reset, the first reset would drive it below VSS, where its switch conducts backwards for tens of
+microseconds. Fix: four 0.5u/1u switches tie every group's plate to BOT while RST_HV is high, so each ramp
+starts with every plate at the pedestal.
+
+## Operating point lost at the comparator's threshold
+
+Mismatch sample 4 at typ failed its -20 C conversion before time zero: "Too many analog/event-driven
+solution alternations" at the comparator's bridge into the logic. The logic drives RST low until its
+first clock edge, so the initial operating point had a released ramp whose level only leakage set, and in
+that sample it landed 6 mV from VSENSE. Longer bridge delays and higher iteration limits did not help.
+Fix: the conversion decks hold VRAMP at 0 V through the operating point (.ic without uic); the first clock
+then resets the ramp. The same conversion now runs in 48 s instead of failing after 88 s.
+
+## Release and restart of the ramp
+
+The release bench (`make plots`, docs/release.png) runs a whole fast ramp with every trim unit on, 32
+reset clocks, and a second release. The ramp 0.4 us after the second release lies within 0.05 fine LSB of
+the first at typ and within 0.16 at slow, and VTOP moves 0.01 to 0.25 fine LSB when the ramp current
+starts (hand runs on the schematic at the five corners). Against the 0.1 fine LSB target the slow
+corners miss: the reference loop is still recovering from the reset edge (VTOP dips several millivolts
+when VRAMP is discharged, then settles in about 1.5 us at slow). It is at most 0.3 fine LSB at the
+earliest crossing, about 0.04 C, and smaller at later crossings; a smaller reset switch on BOT did not
+change it. No row gates it.
+
+## Crossed corners
+
+Each block's shortest bench was run once outside CI at ff transistors with wcs passives (3.3 V, 120 C),
+ss with bcs (3.3 V, -20 C) and ff at 120 C and 3.0 V with typical passives, on the schematic with the
+0.125 V pedestal (`signoff sim` of sensor, ota, startup, ramp, release, underflow and conversion):
+
+| Bench | ff_wcs | ss_bcs | ff, 120 C, 3.0 V |
+|---|---|---|---|
+| sensor dev_code_c, vsense_min_v | 0.28 C, 0.47 V | 0.12 C, 0.15 V | 0.10 C, 0.46 V |
+| ota pm_deg | 69.4 | 65.6 | 67.1 |
+| startup settle_us | 4.7 | failed operating point, mended: 2.6 | 4.1 |
+| ramp inl_lsb, ratio (10 samples), leak_pct | 0.077, 3.987 to 4.009, 0.010% | 0.068, 3.981 to 4.009, 0.00001% | 0.051, 3.988 to 4.009, 0.0064% |
+| underflow (at the corner's temperature) | UDF, CODE 0 | UDF, CODE 0 | missed, mended: UDF, CODE 0 at -20 C |
+| conversion, FSTRIM 0 | 203 | 6 | 152 |
+
+Two cases failed and were mended. At ss_bcs the start-up deck's operating point failed with the trim
+plates almost floating; they got .nodeset values (and, once the core was extracted, a 1 TOhm shunt on
+every node). At ff, 120 C and 3.0 V the underflow bench's 20 kOhm pull drew 9.6 uA from the hot stack and
+VTOP, which overloaded the reference loop, so the comparator was not yet high at the last reset clock.
+An underflow is a cold event, so the underflow rows run at -20 C at every corner. ff_wcs and ss_bcs are
+corners of signoff/limos.toml, where every row is judged.
+
+## Drawing the core
+
+Layout failures met while drawing limos_core in Magic, each with its fix:
+
+- A second copy of a generated cell was refused ("Can't place a cell on an exact copy of itself"), since
+  each copy was placed where the last one sat before its move. Each is now placed at its target.
+- M1.d: the unused gate pads of short fingers were 0.07 um2, under 0.09. They are drawn out.
+- M2.d: the end vias sat just outside the VDDA rail, which is now longer.
+- M2.b: a gate via stack sat 0.19 um from a source riser; the pad is 0.6 um with the stack at its far end.
+- NW.e1: a thick-oxide N+ ring needs 0.62 um of NWell around it; the rings use thin-oxide ties.
+- nmosi.b and nmosi.c: the isolated P+ ring sat 0.97 um from the nBuLay edge (1.24 needed) and 0.32 um
+  from the NWell (0.39 needed). The isolboxes grew to 8.6 x 15.6 um, which the schematic now carries.
+- Magic's hierarchical extraction left the isolated NMOS bodies on a floating net, and `flatten
+  -nolabels` lost the top cell's labels. The GDS is flattened in KLayout, keeping the top cell's labels,
+  and then extracted.
+- Each poly resistor's body node carried only capacitance, which made ngspice's operating point
+  singular. Half of each body's capacitance goes to each end.
+- Magic's `getnode` does not work in batch mode; the isolbox terminals are traced in the GDS by KLayout.
+
+The core is 422 x 63.4 um (26,757 um2), with every device under the MIM array.
 
 ## Start-up locked with the cascodes off
 
@@ -151,3 +264,16 @@ fast range 25 s (CODE = 137), fine range 80 s (CODE = 540). An earlier run of th
   its `.ic` values through the initial operating point instead (no `uic`).
 - In ngspice, `set temp` is ignored after `reset`, and .param values are not visible in `.control`.
 - The hv PCells draw at most 10 um a finger.
+- An element at the top of a deck can connect to a subcircuit's inner net by its flattened name
+  (`rpull xana.vsense 0 20k`); benches use it to hold or pull inner nets of the core, which the layout
+  labels in its top cell.
+- `signoff sim` exits non-zero when a row is missed; scripts that only want a bench's output check for its
+  printed line instead.
+- A bench that no row uses is not run by `signoff run`. A deck may not set its own temperature: a row
+  says `at = {temp = -20}`.
+- signoff 1.6c compares no isolbox in LVS ("neither a defined subcircuit nor a device of the kit"), while
+  its extractor hands a cell with an isolbox to the kit's KLayout deck, which leaves the isolbox's NWell
+  terminal on the nBuLay alone. The cell takes the project's own extraction (`extracted`), which the pex
+  check compares with the schematic, isolboxes included. Pending as a tool row.
+- Magic's extract style for the kit must be named `ngspice()`; "ngspice" alone is ambiguous.
+- `signoff run --only faults` empties build/signoff/NAME first, so the last whole run's report is lost.
