@@ -240,6 +240,11 @@ One whole-circuit conversion on this machine, one ngspice thread, typical corner
 fast range 25 s (CODE = 137), fine range 80 s (CODE = 540). An earlier run of the same commands gave
 22 s and 66 s; the spread is the machine's load.
 
+With the drawn core extracted (Magic's wiring capacitance, 26 MIM units, the pedestal and trim switches)
+and the operating point held as above, the same commands through `make pex CORNER=typ TEMP=27 FSTRIM=7`
+took 33 s for a fast conversion (CODE 113) and 114 s for a fine one (CODE 444) on a built tree, while
+nothing else ran.
+
 ## Tool facts met here
 
 - ngspice lowers the case of a path in a `.model` line, sim_args included; the conversion runs link the
