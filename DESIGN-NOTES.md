@@ -129,6 +129,15 @@ VTOP, which overloaded the reference loop, so the comparator was not yet high at
 An underflow is a cold event, so the underflow rows run at -20 C at every corner. ff_wcs and ss_bcs are
 corners of signoff/limos.toml, where every row is judged.
 
+## Slope-ratio spread on the extracted core
+
+With the core extracted, the ten mismatch samples a corner gave slope ratios of 3.968 to 4.035 (sigma
+0.25 to 0.44% over typ, slow and fast, CI of 6813248), against 3.978 to 4.011 on the schematic at slow
+with the same seeds. The devices and sizes are the same (6u/10u units, 6u/2u cascodes); the seeds fall on
+other devices of the renumbered netlist, so the two runs sample the same spread differently. Every sample
+is within 4.00 +-1%, but sigma is above the plan's 0.3% and the largest sample leaves 0.005. Units of
+twice the area (about 0.3% sigma) are the fix if a later run comes closer.
+
 ## Drawing the core
 
 Layout failures met while drawing limos_core in Magic, each with its fix:

@@ -42,7 +42,44 @@ corner; both ranges share the capacitor, so the fine-to-fast slope ratio does no
 
 ## Results
 
-REPLACED BY THE CI RUN
+The figures below are from `.ci/run` on a fresh clone of commit 6813248, beside the project
+(2026-12-24, 889 s on 8 cores): pytest 78 passed, then `signoff run` on both configurations. Every bench
+simulates the drawn core from its extraction; the other blocks are schematics, so signoff labels the
+figures "on the schematic". Each corner chooses its own FSTRIM and is trimmed at its own 25 and 100 C.
+Both runs end SIGNOFF OPEN, with every miss on signoff/pending.
+
+| Row (limit) | typ | slow | fast | ff_wcs | ss_bcs | Status |
+|---|---|---|---|---|---|---|
+| FSTRIM chosen | 6 | 1 | 13 | 2 | 11 | |
+| error_fast_trimmed, fast range after trim (at most 3 C) | 0.73 C | 1.62 C | 0.68 C | 0.43 C | 1.00 C | met |
+| error_fast_mismatch, 4 samples at typ (at most 3 C) | 0.60 to 1.38 C, FSTRIM 6 in each | | | | | met |
+| window_low, fast code at -20 C (at least 1) | 59 | 21 | 98 | 110 | 10 | met |
+| window_high, fast code at 120 C (at most 254) | 201 | 160 | 236 | 243 | 151 | met |
+| span_half (at least 0.5) | 0.555 | 0.543 | 0.539 | 0.520 | 0.551 | met |
+| sensor_linearity, VSENSE (at most 1 C) | 3.43 C | 3.37 C | 3.51 C | 3.42 C | 3.47 C | pending |
+| code curvature dev_code_c (design target 0.4 C) | 0.19 C | 0.63 C | 0.53 C | 0.28 C | 0.12 C | target missed at slow and fast |
+| ramp_inl, fine (at most 1 LSB) | 0.147 | 0.138 | 0.142 | 0.077 | 0.065 | met |
+| slope_ratio, 10 samples a corner (4.00 +-1%) | 3.973 to 4.028 | 3.968 to 4.035 | 3.981 to 4.020 | | | met |
+| supply_shift, 3.0 to 3.6 V (at most 2 C; stretch 0.5 C) | 0.100 C | 0.111 C | 0.108 C | 0.095 C | 0.108 C | met, stretch met |
+| analog_current (at most 150 uA, typ) | 21.9 uA | | | | | met |
+| ota_phase_margin (at least 45 deg) | 67.2 | 70.6 | 64.6 | 69.2 | 65.3 | met |
+| ref_startup (at most 20 us) | 3.67 us | 5.56 us | 3.00 us | 4.55 us | 2.42 us | met |
+| cmp_low_at_release (DR2) | 0 | 0 | 0 | 0 | 0 | met |
+| underflow_flag and underflow_code at -20 C (DR7) | UDF, 0 | UDF, 0 | UDF, 0 | UDF, 0 | UDF, 0 | met |
+| ramp leakage, every trim unit off (budget 0.05%) | 0.00001% | 0.00002% | 0.010% | 0.010% | 0.00001% | |
+| error_fine_model, model_vs_transistors | | | | | | pending: no model yet |
+| logic_bench, logic_reset, flow rows | | | | | | pending: not built yet |
+
+The drawn core (`signoff/limos_core.toml`) is 422 x 63 um (26,757 um2) with 830 fF of extracted wiring.
+It has zero DRC errors, its extraction matches the schematic in the pex check, and its own slope ratio
+is 3.997 to 3.998 at typ, slow and fast. The planted fault (isolboxes drawn 0.6 um too narrow) is caught
+by DRC. LVS is pending as a tool row: signoff 1.6c's LVS reader has no isolbox. The planted fault of the
+reference loop (start-up device removed) is caught in `signoff/limos.toml`. On the schematic the
+slope ratio spans 3.978 to 4.011 at slow with the same seeds; its sigma of 0.25 to 0.44% over the
+extracted runs is above the 0.3% design target.
+
+![Drawn core](docs/limos_core_layout.png)
+![Ramp release](docs/release.png)
 
 ## Use
 
