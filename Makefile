@@ -12,7 +12,7 @@ T1 ?= 25
 T2 ?= 100
 FSTRIM ?= 7
 
-.PHONY: all setup netlists rtl sim sweep trim test signoff clean crossing plots layout layout-png pex
+.PHONY: all setup netlists rtl sim sweep trim model flow datasheet test signoff clean crossing plots layout layout-png pex
 
 all: setup netlists rtl layout
 
@@ -44,6 +44,14 @@ sweep: all
 trim: all
 	$(PYTHON) -m limos.cli trim --corner $(CORNER) --range $(RANGE) --t1 $(T1) --t2 $(T2)
 
+# the logic through the stock OpenROAD flow, timed at the slow and fast corners with a 5% derate
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# real-number model with this corner's block parameters, -20 to 120 C, error after trim per temperature
+model: all
+	$(PYTHON) -m limos.cli model --corner $(CORNER) --range $(RANGE)
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # pytest, then the sign-off
@@ -67,6 +75,12 @@ PROCESS ?= ff
 PASSIVES ?= wcs
 crossing: all
 	$(PYTHON) scripts/crossing.py --process $(PROCESS) --passives $(PASSIVES) --range $(RANGE)
+
+# the datasheet's curves and characteristics table in docs/, from the folders of the last `make signoff`;
+# RUN_NAME names that run in every figure and table
+RUN_NAME ?= signoff run of $(shell git rev-parse --short HEAD 2>/dev/null), $(shell date +%F)
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run-name "$(RUN_NAME)"
 
 # Datasheet plots in docs/: the ramp release with VTOP, and the sensor at every corner
 plots: all

@@ -12,6 +12,7 @@ LIMOS whole-circuit conversion: analog blocks on transistors, control logic as R
 save vddd cmp rst done ovf udf code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + xana.vramp xana.vsense i(vdda)
 run
+wrdata conversion.txt v(xana.vramp) v(xana.vsense) v(cmp) v(rst) v(done)
 let vhalf = v(vddd)[0] / 2
 
 * RAMP RELEASE AND CROSSING

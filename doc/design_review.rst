@@ -51,14 +51,14 @@ commit, with the core extracted and five corners (typ, slow, fast, ff_wcs, ss_bc
      - 32 reset clocks plus 1024 counts make 52.8 us, and 1024 does not fit CODE[9:0].
      - medium
      - RST high while idle, released on the clock after START; overflow gives 2^N - 1 with OVF.
-     - logic testbench
-     - testbench passes (pytest in the CI of 6813248)
+     - logic testbench; logic bench (row logic_bench: conversion lengths, overflow in both ranges)
+     - testbench passes; logic_bench 0 failures (CI of NEWCI)
    * - DR7
      - A comparator already high at release gives no edge, so the coldest reading becomes the hottest.
      - high
      - Stop on the level of the synchronised CMP; high in the last reset clock gives CODE 0 with UDF.
-     - logic testbench; underflow bench (VSENSE pulled below the pedestal)
-     - UDF with CODE 0 on transistors at -20 C, five corners (rows underflow_flag, underflow_code, CI of 6813248); logic testbench passes
+     - logic testbench; logic bench (underflow on the model); underflow bench (VSENSE pulled below the pedestal)
+     - UDF with CODE 0 on transistors at -20 C, five corners (rows underflow_flag, underflow_code); logic_bench 0 failures (CI of NEWCI)
    * - DR8
      - A start-up bench that starts from every node at 0 V starts the loop without the start-up device.
      - medium
@@ -69,14 +69,14 @@ commit, with the core extracted and five corners (typ, slow, fast, ff_wcs, ss_bc
      - One word pair for both ranges misreads by about 5 C, since the latency does not scale by 4.
      - medium
      - GAIN and OFFSET per range; RANGE latched at START.
-     - trim tests; logic testbench
-     - trim tests pass (pytest in the CI of 6813248)
+     - trim tests; logic bench (fine, fast, fine in a row, each with its own words)
+     - trim tests pass; logic_bench 0 failures (CI of NEWCI)
    * - DR10
      - OFFSET referenced to code 0 leaves Q8.8 at the fast corner.
      - medium
      - Mid-scale reference with 24-bit accumulation, in Python and in the readout alike.
-     - trim tests
-     - passes (pytest in the CI of 6813248)
+     - trim tests; readout test against the Python readout on every code of both ranges, fast-corner words included
+     - passes (pytest in the CI of NEWCI)
    * - DR11
      - About 100 whole conversions take 50-150 CPU minutes.
      - medium
@@ -123,11 +123,11 @@ commit, with the core extracted and five corners (typ, slow, fast, ff_wcs, ss_bc
      - The chosen FSTRIM never reaches the supply, ramp and model benches; an off trim unit's switch leakage reaches VRAMP and the ramp deck never measures it.
      - medium
      - sweep_fast, supply and the mismatch row run the search themselves; the ramp deck runs every trim unit off and on and takes leak_pct with them off, the plates of the off groups held at the top of the fine span; plate resets put every group on BOT during reset.
-     - supply, sweep_fast, ramp benches; row error_fast_mismatch (4 samples, own FSTRIM each); the model bench waits for the model
-     - supply shift 0.09 to 0.11 C; mismatch error 0.60 to 1.38 C; leak_pct at most 0.010% (CI of 6813248)
+     - supply, sweep_fast, ramp and model benches; row error_fast_mismatch (4 samples, own FSTRIM each)
+     - MODEL_R34 (CI of NEWCI)
    * - R3-5
      - TEMP wraps beyond +-128 C, and the readout has no OVF or UDF input.
      - medium
-     - TEMP saturates; OVF and UDF read as the ends, in Python now and in the SV readout with the readout issue.
-     - trim tests with codes beyond 127 C and with OVF and UDF; readout bench against the Python readout (not built yet)
-     - Python tests pass (pytest in the CI of 6813248); the SV readout is pending
+     - TEMP saturates; OVF and UDF read as the ends, in Python and in rtl/limos_readout.sv alike.
+     - trim tests with codes beyond 127 C and with OVF and UDF; tests/test_readout.py (the SV readout against the Python readout on every code of both ranges and seven word sets, OVF and UDF forcing, answers worked on paper); logic bench (overflow and underflow read as the ends)
+     - tests pass; logic_bench 0 failures (CI of NEWCI)

@@ -10,7 +10,7 @@ from . import convert, measure, trim
 SWEEP_C = (-20, 0, 25, 45, 65, 85, 100, 120)
 TRIM_C = (25, 100)
 SUPPLIES_V = (3.0, 3.3, 3.6)
-RAMP_WINDOW_V = (0.15, 1.05)
+RAMP_WINDOW_V = (0.14, 1.1)
 
 
 def label(temp):
@@ -76,7 +76,8 @@ def ramp():
     for trims, suffix in (("off", ""), ("on", "_on")):
         fine_time, fine = measure.read_wrdata(folder / f"ramp_fine{suffix}.txt", ["vramp", "vsense"])
         fast_time, fast = measure.read_wrdata(folder / f"ramp_fast{suffix}.txt", ["vramp", "vsense"])
-        # the span of the sensor over -20 to 120 C lies within these levels at every corner
+        # VSENSE spans 0.150 V (-20 C, ss_bcs) to 1.074 V (120 C, ff_wcs) over the corners; with every
+        # trim unit on, the fine ramp ends lower and the window ends at 0.95 of its end
         low, high = RAMP_WINDOW_V[0], min(RAMP_WINDOW_V[1], 0.95 * float(fine["vramp"].max()))
         fine_slope = measure.ramp_slope(fine_time, fine["vramp"], low, high)
         fast_slope = measure.ramp_slope(fast_time, fast["vramp"], low, high)

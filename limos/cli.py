@@ -1,4 +1,4 @@
-"""The make targets sim, sweep and trim: whole-circuit runs through `signoff sim`."""
+"""The make targets sim, sweep, trim and model: runs through `signoff sim`."""
 
 import argparse
 import re
@@ -124,15 +124,50 @@ def command_trim(options):
     print(f"words written to {words_path.relative_to(ROOT)}")
 
 
+def command_model(options):
+    """The model bench at one corner; prints the model's error after trim at every temperature of the range."""
+    figures = signoff_sim("model", options.corner, ("fstrim", "code_diff_fast_lsb", "err_fine_abs_c"))
+    table = SIM_FOLDER / f"model_{options.corner}" / "spec" / "model" / options.corner / "model_sweep.txt"
+    rows = read_sweep(table)
+    column = 2 if options.range_name == "fine" else 4
+    print(f"Real-number model at {options.corner}, {options.range_name} range, FSTRIM {int(figures['fstrim'])},"
+          f" trimmed at {bench.TRIM_C[0]} and {bench.TRIM_C[1]} C (parameters from this corner's block runs)")
+    print(f"{'temp C':>7}{'code':>7}{'error C':>9}")
+    for row in rows:
+        print(f"{row[0]:7g}{int(row[column - 1]):7d}{row[column]:9.3f}")
+    print(f"worst error {max(abs(row[column]) for row in rows):.3f} C; model fast codes against the transistors' at five"
+          f" temperatures: within {int(figures['code_diff_fast_lsb'])} LSB")
+
+
+def read_sweep(path):
+    if not path.is_file():
+        raise CliError(f"the model bench wrote no {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("#") or not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != 5:
+            raise CliError(f"{path}:{number}: expected 'temp fine_code fine_error fast_code fast_error': {line.strip()[:60]}")
+        rows.append(values)
+    if not rows:
+        raise CliError(f"{path} holds no temperatures")
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m limos.cli")
     commands = parser.add_subparsers(dest="command", required=True)
     sim = commands.add_parser("sim", help="one whole conversion; prints the raw code")
     sweep = commands.add_parser("sweep", help="eight temperatures at every corner; prints the error after trim")
     trimming = commands.add_parser("trim", help="two conversions; writes GAIN and OFFSET for the range")
-    for command in (sim, sweep, trimming):
+    model = commands.add_parser("model", help="the real-number model over -20 to 120 C; prints the error after trim")
+    for command in (sim, sweep, trimming, model):
         command.add_argument("--range", dest="range_name", required=True, choices=tuple(RANGE_PARAM))
-    for command in (sim, trimming):
+    for command in (sim, trimming, model):
         command.add_argument("--corner", required=True, choices=CORNERS)
     sim.add_argument("--temp", required=True, type=temperature)
     sim.add_argument("--fstrim", type=fstrim_setting, default=7)
@@ -140,7 +175,7 @@ def main(argv=None):
     trimming.add_argument("--t2", required=True, type=temperature)
     options = parser.parse_args(argv)
     try:
-        {"sim": command_sim, "sweep": command_sweep, "trim": command_trim}[options.command](options)
+        {"sim": command_sim, "sweep": command_sweep, "trim": command_trim, "model": command_model}[options.command](options)
     except (CliError, trim.TrimError) as error:
         print(f"{parser.prog} {options.command}: error: {error}", file=sys.stderr)
         return 2

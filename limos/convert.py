@@ -45,15 +45,34 @@ class Conversion:
     log: Path
 
 
+def header_lines(header, keep_vdd=True):
+    """The corner's header without its .temp, and without its VDDA where the deck sets its own."""
+    drop = (r"\.temp\b",) + (() if keep_vdd else (r"\.param\s+vdd\s*=",))
+    lines = Path(header).read_text().splitlines()
+    return [line for line in lines if not any(re.match(pattern, line.strip(), re.I) for pattern in drop)]
+
+
+def deck_body(deck, params=()):
+    """A bench deck without its title and its .end, and with the given names taken off its .param lines."""
+    body = deck.read_text().replace("$ROOT", str(ROOT)).splitlines()[1:]
+    kept = []
+    for line in body:
+        if re.match(r"\.end\s*$", line.strip(), re.I):
+            continue
+        if params and re.match(r"\.param\s", line.strip(), re.I):
+            line = re.sub(rf"\s({'|'.join(params)})\s*=\s*\S+", "", line, flags=re.I)
+            if re.fullmatch(r"\s*\.param\s*", line, re.I):
+                continue
+        kept.append(line)
+    return kept
+
+
 def deck_text(job, header, netlist, folder):
     """The conversion deck at one temperature, range and supply, after the corner's header."""
     if job.range_name not in RANGES:
         raise ConversionError(f"range {job.range_name!r} is not one of {', '.join(RANGES)}")
-    header_lines = Path(header).read_text().splitlines()
-    drop = (r"\.temp\b",) + ((r"\.param\s+vdd\s*=",) if job.vdda is not None else ())
-    kept = [line for line in header_lines if not any(re.match(pattern, line.strip(), re.I) for pattern in drop)]
-    body = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()[1:]
-    body = [line for line in body if not re.match(r"\.param\s+(range|fstrim)\s*=|\.end\s*$", line.strip(), re.I)]
+    kept = header_lines(header, keep_vdd=job.vdda is None)
+    body = deck_body(DECK, ("range", "fstrim"))
     # ngspice lowers the case of a path in sim_args, so the compiled logic is linked into the folder
     logic = folder / "limos_ctrl.vvp"
     logic.unlink(missing_ok=True)
@@ -68,16 +87,8 @@ def deck_text(job, header, netlist, folder):
 
 
 def parse(text, job, log):
-    if failure := FAILURE.search(text):
-        line = text[text.rfind("\n", 0, failure.start()) + 1:text.find("\n", failure.end())]
-        raise ConversionError(f"{job.name}: ngspice failed: {line.strip()[:160]} (see {log})")
-    temperatures = {round(float(value), 3) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
-    if temperatures != {round(job.temp, 3)}:
-        raise ConversionError(f"{job.name}: ran at {sorted(temperatures)} C, not {job.temp:g} C (see {log})")
-    values = {}
-    for line in text.splitlines():
-        if match := VALUE.match(line):
-            values[match[1].lower()] = float(match[2])
+    check_log(text, job.name, log, [job.temp])
+    values = printed_values(text)
     missing = [name for name in FIGURES if name not in values]
     if missing:
         raise ConversionError(f"{job.name}: the deck printed no {', '.join(missing)} (see {log})")
@@ -88,19 +99,47 @@ def parse(text, job, log):
     return Conversion(job, cross_us=cross_us, ivdda_ua=values["ivdda_ua"], vsense_mv=values["vsense_mv"], log=log, **flags)
 
 
-def run(job, header, netlist, base):
-    folder = Path(base) / job.name
+def check_log(text, name, log, temps=None):
+    """Raise on any ngspice failure in a run's log, or on a run at another temperature."""
+    if failure := FAILURE.search(text):
+        line = text[text.rfind("\n", 0, failure.start()) + 1:text.find("\n", failure.end())]
+        raise ConversionError(f"{name}: ngspice failed: {line.strip()[:160]} (see {log})")
+    if temps is not None:
+        found = {round(float(value), 3) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+        if found != {round(temp, 3) for temp in temps}:
+            raise ConversionError(f"{name}: ran at {sorted(found)} C, not {', '.join(f'{temp:g}' for temp in temps)} C (see {log})")
+
+
+def simulate(name, text, base, temps=None):
+    """One deck in its own folder on one single-threaded ngspice; returns the folder and the log's text."""
+    folder = Path(base) / name
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "conversion.sp"
-    deck.write_text(deck_text(job, header, netlist, folder))
-    log = folder / "conversion.log"
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT, env=environment)
-    text = log.read_text(errors="replace")
+    output = log.read_text(errors="replace")
     if done.returncode != 0:
-        raise ConversionError(f"{job.name}: ngspice exit code {done.returncode} (see {log})")
-    return parse(text, job, log)
+        raise ConversionError(f"{name}: ngspice exit code {done.returncode} (see {log})")
+    check_log(output, name, log, temps)
+    return folder, output
+
+
+def printed_values(text):
+    values = {}
+    for line in text.splitlines():
+        if match := VALUE.match(line):
+            values[match[1].lower()] = float(match[2])
+    return values
+
+
+def run(job, header, netlist, base):
+    folder = Path(base) / job.name
+    folder.mkdir(parents=True, exist_ok=True)
+    _, text = simulate(job.name, deck_text(job, header, netlist, folder), base)
+    return parse(text, job, folder / f"{job.name}.log")
 
 
 def run_all(jobs, header, netlist, base, workers=None):

@@ -1,0 +1,14 @@
+LIMOS model parameters: step of the ramp at its release across temperature, after RANGE stayed or moved
+.param range=1 previous=1 fstrim=0
+.include $ROOT/spice/limos_analog.spice
+.include $ROOT/benches/model_analog.spi
+
+.control
+save rst xana.vramp xana.xcore.bot
+foreach celsius -20 50 120
+  option temp=$celsius
+  tran 5n 5u 1.9u
+  wrdata model_release_{$celsius}.txt v(rst) v(xana.vramp) v(xana.xcore.bot)
+end
+.endc
+.end

@@ -254,6 +254,38 @@ and the operating point held as above, the same commands through `make pex CORNE
 took 33 s for a fast conversion (CODE 113) and 114 s for a fine one (CODE 444) on a built tree, while
 nothing else ran.
 
+## Real-number model against the transistors
+
+The model (model/limos_analog_model.sv) takes its parameters from block runs at the corner: the sensor's
+DC sweep (VSENSE, VPED and both ranges' currents at 1 C steps), the ramp's slope at two FSTRIM settings
+(the capacitor line), the ramp's start at its release across temperature, and the comparator's delay at
+the fine and the fast slope (delay and offset). Its first cut read fast codes 1 LSB low at four of five
+temperatures at typ, the crossing 33 to 51 ns early against the whole-circuit conversions. Three causes,
+each found by comparing the model's crossing time with the conversion's (schematic runs, typ):
+
+1. The comparator run drove INP from an ideal source. On the sensor's own output, near 1 MOhm, the
+   input pair's kickback adds about 18 ns: delay 59 ns and offset 1.6 mV at -20 C, against 41 ns and
+   0.8 mV. Fix: the comparator run takes INP from a core instance's VSENSE.
+2. The ramp's start above the pedestal, the step of its first 0.2 us, grows with temperature: 0.54 mV at
+   -20 C, 1.44 mV at 27 C and 3.1 mV at 120 C in the fast range. Fix: the release is measured at -20, 50
+   and 120 C.
+3. The logic latches RANGE at START, one clock before the release, and the steering move dips BOT by
+   about 2 mV just as the ramp starts; every whole-circuit conversion starts from the fine range after
+   power-up. Fix: the release is measured with RANGE held and with RANGE moved one clock before, both
+   against BOT before the move, and the model takes the moved step when RANGE changed within 0.5 us of
+   the release. The model's fast crossings then lie within 2.1 ns (0.04 LSB) of the transistors' at the
+   five temperatures, so a code differs only where a crossing falls within a few ns of a clock edge.
+
+After a range change the first conversion's ramp starts up to 1.7 mV away from a steady one's at 120 C
+(0.4 C in the fine range at typ). The datasheet says so.
+
+## Readout size
+
+The readout multiplies the centred code by GAIN in one clock, combinationally. Through the stock flow,
+limos_ctrl and limos_readout synthesise to about 1,640 cells (17,100 um2), most of it the 11 by 17 bit
+product, against about 60 cells for the control alone. A shift-and-add readout over 16 clocks after DONE
+would take about a tenth of that, at the cost of a TEMP valid flag; it is not built.
+
 ## Tool facts met here
 
 - ngspice lowers the case of a path in a `.model` line, sim_args included; the conversion runs link the
@@ -291,3 +323,22 @@ nothing else ran.
   check compares with the schematic, isolboxes included. Pending as a tool row.
 - Magic's extract style for the kit must be named `ngspice()`; "ngspice" alone is ambiguous.
 - `signoff run --only faults` empties build/signoff/NAME first, so the last whole run's report is lost.
+- `option temp=T` inside `.control` changes the temperature for the analyses that follow, and the log
+  prints "Doing analysis at TEMP" for each; the release deck uses it to take three temperatures in one run.
+- In `.control`, `wrdata name_$var.txt` reads the variable `var.txt`; write `name_{$var}.txt`.
+- A `.param` line whose names are replaced by a bench script must lose only those names: dropping the
+  whole line lost `range=0` beside `hold=0.4` in the first model deck.
+- Icarus 13 compares strings in a `case` statement wrongly ("%cmp/u operand width mismatch"); the model's
+  parameter reader uses `if` and `==`.
+- Icarus 13 read `$isunknown(outputs[i][j])` with variable indices into an unpacked array as X even for
+  known bits; the reset test copies the element into a variable first. A `bit + bit` inside `$display` is
+  one bit wide.
+- A lost reset on the counter gives no X at the outputs in Icarus, since `if (X)` takes the else branch and
+  the logic sits idle. The reset test therefore also counts conversions that never finish (reset_stalls).
+- ORFS looks for openroad and yosys under `$FLOW_HOME/../tools/install`, which is empty here;
+  flow/run_flow.py passes OPENROAD_EXE and YOSYS_EXE from PATH. Variables of a calling make reach ORFS
+  through MAKEFLAGS, so the script clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES first.
+- At 50 ns, ABC's default speed map gave 2,183 cells with 26 buf_8 and buf_16, and a 4 min 43 s detailed
+  route; ABC_AREA = 1 gives about 1,740 placed cells and a 3 to 4 minute flow with no loss of slack. At 45%
+  utilisation the router took 7 iterations and still had 2 violations in its 5th and 6th; at 40% it needs 5.
+

@@ -4,11 +4,15 @@ LIMOS is a MOS-only temperature-to-digital converter in IHP SG13G2 for line-scan
 of diode-connected sg13_hv devices in weak inversion senses temperature, and a single-slope converter
 turns its voltage into a 10-bit fine code in 51.2 us or an 8-bit fast code in 12.8 us, clocked at
 20 MHz from a 3.3 V analog and a 1.2 V logic supply. Each part sets its full scale (FSTRIM) once and is
-trimmed at two temperatures, with one GAIN and OFFSET pair per range.
+trimmed at two temperatures, with one GAIN and OFFSET pair per range, and the readout logic turns each
+code into a temperature in 1/256 C. The datasheet is [docs/datasheet.md](docs/datasheet.md).
 
 Every analog block is a transistor schematic, the control logic runs as RTL inside the whole-circuit
 simulation, and the core (sensor stack, ramp mirror, pedestal and trimmed ramp capacitor) is drawn in
-Magic and simulated from its extraction.
+Magic and simulated from its extraction. A real-number SystemVerilog model of the analog part, with its
+parameters taken from block runs at each corner, runs with the logic in Icarus for the records that are
+too long for transistors (the fine range over -20 to 120 C in 1 C steps). The logic (control and
+readout) goes through the kit's stock OpenROAD flow.
 
 ## Block diagram
 
@@ -28,6 +32,7 @@ Magic and simulated from its extraction.
                                                                                                   │
  CLK 20 MHz, RST_N, START, RANGE ──► limos_ctrl (SystemVerilog): 2-FF sync, level stop ◄──────────┘
                                      ──► CODE[9:0], DONE, OVF, UDF, RST, RANGE
+ GAIN, OFFSET per range ───────────► limos_readout: (CODE - 2^(N-1)) GAIN/2^14 + OFFSET/2^8 ──► TEMP
 ```
 
 While RST is high the ramp capacitor is shorted onto BOT, which carries four unit currents through a
@@ -99,6 +104,9 @@ make test                                  # pytest, then signoff run on every c
 | `make trim T1=25 T2=100 RANGE=fast CORNER=typ` | the trim procedure below; writes FSTRIM, GAIN and OFFSET to build/trim/words_CORNER.txt |
 | `make crossing PROCESS=ff PASSIVES=wcs` | the trimmed sweep with transistors and passives of any two corners, by hand |
 | `make layout`, `make layout-png` | draws limos_core in Magic, fixes up and extracts its GDS in build/layout/; the picture in docs/ |
+| `make model RANGE=fine CORNER=typ` | the real-number model at a corner: block runs for its parameters, FSTRIM on transistors, then -20 to 120 C in 1 C steps; prints the error after trim at each temperature |
+| `make flow` | the logic through the stock OpenROAD flow at 20 MHz; prints router violations and the worst setup and hold slack at the slow and fast corners with a 5% derate |
+| `make datasheet` | the datasheet's curves and its table of characteristics, from the last `make signoff` run |
 | `make plots` | the ramp release and the sensor over temperature, in docs/ |
 | `python3 -m limos.trim --readout --words FILE --range fast --code 97` | applies the words to a raw code |
 | `python3 -m limos.trim --choose --codes FILE --t1 25 --t2 100` | chooses FSTRIM from fast codes taken at FSTRIM 0 |
@@ -141,9 +149,11 @@ decks that carry them. The project has no script of its own for them.
 | xschem/ | leaf cells: limos_ota, limos_bias, limos_core, limos_cmp, limos_dnshift, limos_upshift |
 | spice/ | limos_analog, the leaves wired |
 | layout/ | the Magic script of limos_core, its GDS fix-up and its extraction |
-| rtl/ | limos_ctrl and its d_cosim wrapper; rtl/tb holds the Icarus testbench |
+| rtl/ | limos_ctrl, limos_readout, their top limos_logic, and the d_cosim wrapper; rtl/tb holds the Icarus testbenches |
+| model/ | the real-number model of the analog part and its testbenches with the logic |
+| flow/ | the OpenROAD flow's configuration, constraints and script |
 | benches/ | ngspice decks of the benches |
-| limos/ | trim, measurements, conversion runs and the make targets' scripts |
-| scripts/ | the crossed-corner sweep, the plots and the layout picture |
+| limos/ | trim, measurements, conversion runs, the model and logic benches, and the make targets' scripts |
+| scripts/ | the crossed-corner sweep, the plots, the datasheet's generator and the layout picture |
 | tests/ | pytest; inputs in tests/cases, planted faults in tests/faults |
-| doc/, docs/ | the design review table; the datasheet plots |
+| doc/, docs/ | the design review table; the datasheet and its curves |
