@@ -279,6 +279,16 @@ each found by comparing the model's crossing time with the conversion's (schemat
 After a range change the first conversion's ramp starts up to 1.7 mV away from a steady one's at 120 C
 (0.4 C in the fine range at typ). The datasheet says so.
 
+## Planted fault for the model
+
+The first circuit fault for error_fine_model drew both rhigh sections of the string as rppd of the same
+resistance. At typ, fast and ff_wcs the model's fine error rose to 6.3 to 6.5 C, but at slow and ss_bcs
+the unit current at -20 C rose so much that no FSTRIM setting kept the cold code above 8, so the model
+bench stopped with the trim's error, which signoff counts as no value rather than a catch (first CI run
+of this work). The fault now draws only Rb's rhigh section as rppd: the current loses its TC and VTOP
+falls with temperature instead, which keeps the cold codes up. error_fine_model then reads 9.4 to 10.3 C at
+the five corners (`signoff sim` on a patched copy).
+
 ## Readout size
 
 The readout multiplies the centred code by GAIN in one clock, combinationally. Through the stock flow,
