@@ -4,8 +4,9 @@ Design review
 The plan was reviewed three times, by readers who had only the requirements and the plan. The first
 round found DR1 to DR12, the second R2-1 and R2-2, and the review of the amendment after the first cut
 R3-1 to R3-5. Each row gives the failing case, its severity, the fix (or why there is none), the test or
-run that covers it, and the result of its last run. "CI of 6813248" is `.ci/run` on a fresh clone of that
-commit, with the core extracted and five corners (typ, slow, fast, ff_wcs, ss_bcs).
+run that covers it, and the result of its last run. "CI of 6813248" and "CI of 27b6e06" are `.ci/run` on a
+fresh clone of those commits, with the core extracted and five corners (typ, slow, fast, ff_wcs, ss_bcs);
+the second adds the model, the logic and the flow.
 
 .. list-table::
    :header-rows: 1
@@ -52,13 +53,13 @@ commit, with the core extracted and five corners (typ, slow, fast, ff_wcs, ss_bc
      - medium
      - RST high while idle, released on the clock after START; overflow gives 2^N - 1 with OVF.
      - logic testbench; logic bench (row logic_bench: conversion lengths, overflow in both ranges)
-     - testbench passes; logic_bench 0 failures (CI of NEWCI)
+     - testbench passes; logic_bench 0 failures (CI of 27b6e06)
    * - DR7
      - A comparator already high at release gives no edge, so the coldest reading becomes the hottest.
      - high
      - Stop on the level of the synchronised CMP; high in the last reset clock gives CODE 0 with UDF.
      - logic testbench; logic bench (underflow on the model); underflow bench (VSENSE pulled below the pedestal)
-     - UDF with CODE 0 on transistors at -20 C, five corners (rows underflow_flag, underflow_code); logic_bench 0 failures (CI of NEWCI)
+     - UDF with CODE 0 on transistors at -20 C, five corners (rows underflow_flag, underflow_code); logic_bench 0 failures (CI of 27b6e06)
    * - DR8
      - A start-up bench that starts from every node at 0 V starts the loop without the start-up device.
      - medium
@@ -70,13 +71,13 @@ commit, with the core extracted and five corners (typ, slow, fast, ff_wcs, ss_bc
      - medium
      - GAIN and OFFSET per range; RANGE latched at START.
      - trim tests; logic bench (fine, fast, fine in a row, each with its own words)
-     - trim tests pass; logic_bench 0 failures (CI of NEWCI)
+     - trim tests pass; logic_bench 0 failures (CI of 27b6e06)
    * - DR10
      - OFFSET referenced to code 0 leaves Q8.8 at the fast corner.
      - medium
      - Mid-scale reference with 24-bit accumulation, in Python and in the readout alike.
      - trim tests; readout test against the Python readout on every code of both ranges, fast-corner words included
-     - passes (pytest in the CI of NEWCI)
+     - passes (pytest in the CI of 27b6e06)
    * - DR11
      - About 100 whole conversions take 50-150 CPU minutes.
      - medium
@@ -124,10 +125,10 @@ commit, with the core extracted and five corners (typ, slow, fast, ff_wcs, ss_bc
      - medium
      - sweep_fast, supply and the mismatch row run the search themselves; the ramp deck runs every trim unit off and on and takes leak_pct with them off, the plates of the off groups held at the top of the fine span; plate resets put every group on BOT during reset.
      - supply, sweep_fast, ramp and model benches; row error_fast_mismatch (4 samples, own FSTRIM each)
-     - MODEL_R34 (CI of NEWCI)
+     - the model bench chooses the FSTRIM that sweep_fast chooses at each corner (6, 1, 13, 2, 11); supply shift 0.09 to 0.11 C; mismatch error 0.60 to 1.38 C; leak_pct at most 0.010% (CI of 27b6e06)
    * - R3-5
      - TEMP wraps beyond +-128 C, and the readout has no OVF or UDF input.
      - medium
      - TEMP saturates; OVF and UDF read as the ends, in Python and in rtl/limos_readout.sv alike.
      - trim tests with codes beyond 127 C and with OVF and UDF; tests/test_readout.py (the SV readout against the Python readout on every code of both ranges and seven word sets, OVF and UDF forcing, answers worked on paper); logic bench (overflow and underflow read as the ends)
-     - tests pass; logic_bench 0 failures (CI of NEWCI)
+     - tests pass; logic_bench 0 failures (CI of 27b6e06)

@@ -372,8 +372,8 @@ def run_bench():
     print(f"offset_fine_word = {table['fine'].offset}")
     for temp in SWEEP_C[::10]:
         print(f"err_fine_at_{bench.label(temp)}_c = {errors['fine'][temp]:.4f}")
-    print(f"err_fast_model_abs_c = {max(abs(error) for error in errors['fast'].values()):.4f}")
-    print(f"err_fine_abs_c = {max(abs(error) for error in errors['fine'].values()):.4f}")
+    print(f"err_fast_model_abs_c = {measure.worst_abs(errors['fast'].values()):.4f}")
+    print(f"err_fine_abs_c = {measure.worst_abs(errors['fine'].values()):.4f}")
 
 
 def main(argv=None):

@@ -254,6 +254,16 @@ and the operating point held as above, the same commands through `make pex CORNE
 took 33 s for a fast conversion (CODE 113) and 114 s for a fine one (CODE 444) on a built tree, while
 nothing else ran.
 
+## Ramp window and the comparator's kick
+
+The ramp bench fitted its INL over 0.15 to 1.05 V, and its comment said the sensor's span lay inside at
+every corner. The datasheet's INL curves showed otherwise: VSENSE at 120 C is 1.074 V at ff_wcs, and
+0.150 V at -20 C at ss_bcs, on the window's edge (CI run of 6813248). The window is now 0.14 to 1.1 V,
+and ramp_inl at ff_wcs rose from 0.077 LSB (CI run of 6813248) to 0.161 LSB (CI run of 6770c4f). The
+same curves show that most of each corner's INL is the comparator's kick, a spike of 0.06 to 0.15 LSB
+where VRAMP passes VSENSE in the bench, after which the code is already decided. The figure keeps it, so
+it is an upper bound on the ramp's own INL.
+
 ## Real-number model against the transistors
 
 The model (model/limos_analog_model.sv) takes its parameters from block runs at the corner: the sensor's

@@ -47,42 +47,54 @@ corner; both ranges share the capacitor, so the fine-to-fast slope ratio does no
 
 ## Results
 
-The figures below are from `.ci/run` on a fresh clone of commit 6813248, beside the project
-(2026-12-24, 889 s on 8 cores): pytest 78 passed, then `signoff run` on both configurations. Every bench
-simulates the drawn core from its extraction; the other blocks are schematics, so signoff labels the
-figures "on the schematic". Each corner chooses its own FSTRIM and is trimmed at its own 25 and 100 C.
-Both runs end SIGNOFF OPEN, with every miss on signoff/pending.
+The figures below are from `.ci/run` on a fresh clone of commit 27b6e06, beside the project
+(2026-12-24, 1516 s on 8 cores): pytest 160 passed, then `signoff run` on both configurations. Every
+transistor bench simulates the drawn core from its extraction; the other blocks are schematics, so signoff labels the
+figures "on the schematic". The model's figures come from the real-number model with parameters from
+block runs at the same corner. Each corner chooses its own FSTRIM and is trimmed at its own 25 and 100 C.
+Both runs end SIGNOFF OPEN, with every miss on signoff/pending. The datasheet's table
+(docs/characteristics.md) holds the same run's figures in full.
 
 | Row (limit) | typ | slow | fast | ff_wcs | ss_bcs | Status |
 |---|---|---|---|---|---|---|
 | FSTRIM chosen | 6 | 1 | 13 | 2 | 11 | |
 | error_fast_trimmed, fast range after trim (at most 3 C) | 0.73 C | 1.62 C | 0.68 C | 0.43 C | 1.00 C | met |
 | error_fast_mismatch, 4 samples at typ (at most 3 C) | 0.60 to 1.38 C, FSTRIM 6 in each | | | | | met |
+| error_fine_model, fine range after trim on the model (at most 2 C; stretch 1.5 C) | 0.60 C | 0.95 C | 0.88 C | 0.54 C | 0.24 C | met, stretch met |
+| model_vs_transistors, fast codes at five temperatures (within 1 LSB) | 0 | 0 | 0 | 0 | 0 | met |
 | window_low, fast code at -20 C (at least 1) | 59 | 21 | 98 | 110 | 10 | met |
 | window_high, fast code at 120 C (at most 254) | 201 | 160 | 236 | 243 | 151 | met |
 | span_half (at least 0.5) | 0.555 | 0.543 | 0.539 | 0.520 | 0.551 | met |
 | sensor_linearity, VSENSE (at most 1 C) | 3.43 C | 3.37 C | 3.51 C | 3.42 C | 3.47 C | pending |
 | code curvature dev_code_c (design target 0.4 C) | 0.19 C | 0.63 C | 0.53 C | 0.28 C | 0.12 C | target missed at slow and fast |
-| ramp_inl, fine (at most 1 LSB) | 0.147 | 0.138 | 0.142 | 0.077 | 0.065 | met |
+| ramp_inl, fine (at most 1 LSB) | 0.147 | 0.140 | 0.142 | 0.161 | 0.066 | met |
 | slope_ratio, 10 samples a corner (4.00 +-1%) | 3.973 to 4.028 | 3.968 to 4.035 | 3.981 to 4.020 | | | met |
-| supply_shift, 3.0 to 3.6 V (at most 2 C; stretch 0.5 C) | 0.100 C | 0.111 C | 0.108 C | 0.095 C | 0.108 C | met, stretch met |
+| supply_shift, 3.0 to 3.6 V (at most 2 C; stretch 0.5 C) | 0.100 C | 0.111 C | 0.106 C | 0.095 C | 0.108 C | met, stretch met |
 | analog_current (at most 150 uA, typ) | 21.9 uA | | | | | met |
 | ota_phase_margin (at least 45 deg) | 67.2 | 70.6 | 64.6 | 69.2 | 65.3 | met |
 | ref_startup (at most 20 us) | 3.67 us | 5.56 us | 3.00 us | 4.55 us | 2.42 us | met |
 | cmp_low_at_release (DR2) | 0 | 0 | 0 | 0 | 0 | met |
 | underflow_flag and underflow_code at -20 C (DR7) | UDF, 0 | UDF, 0 | UDF, 0 | UDF, 0 | UDF, 0 | met |
 | ramp leakage, every trim unit off (budget 0.05%) | 0.00001% | 0.00002% | 0.010% | 0.010% | 0.00001% | |
-| error_fine_model, model_vs_transistors | | | | | | pending: no model yet |
-| logic_bench, logic_reset, flow rows | | | | | | pending: not built yet |
+| logic_bench, failures of the logic's self-checking bench (0) | 0 failures | | | | | met |
+| logic_reset, unknown outputs after reset in Icarus (0) | 0 | | | | | met |
+| flow_violations, router violations (0) | 0 | | | | | met |
+| flow_setup_slack, flow_hold_slack, slow and fast with 5% derate (at least 0 ns) | setup 8.83 ns, hold 0.11 ns | | | | | met |
 
 The drawn core (`signoff/limos_core.toml`) is 422 x 63 um (26,757 um2) with 830 fF of extracted wiring.
 It has zero DRC errors, its extraction matches the schematic in the pex check, and its own slope ratio
-is 3.997 to 3.998 at typ, slow and fast. The planted fault (isolboxes drawn 0.6 um too narrow) is caught
-by DRC. LVS is pending as a tool row: signoff 1.6c's LVS reader has no isolbox. The planted fault of the
-reference loop (start-up device removed) is caught in `signoff/limos.toml`. On the schematic the
-slope ratio spans 3.978 to 4.011 at slow with the same seeds; its sigma of 0.25 to 0.44% over the
-extracted runs is above the 0.3% design target.
+is 3.997 to 3.998 at typ, slow and fast. The planted layout fault (isolboxes drawn 0.6 um too narrow) is
+caught by DRC. LVS is pending as a tool row: signoff 1.6c's LVS reader has no isolbox. In
+`signoff/limos.toml` the planted circuit faults are caught: the start-up device removed (ref_startup),
+and Rb's rhigh section drawn as rppd (error_fine_model, 9.4 to 10.3 C at the five corners). So is the
+logic fault, the readout's rounding sign (logic_bench). On the schematic the slope ratio spans 3.978 to
+4.011 at slow with the same seeds; its sigma of 0.25 to 0.44% over the extracted runs is above the 0.3%
+design target.
 
+The logic (limos_ctrl and limos_readout) through the stock flow is 1,740 cells (fillers not counted) on
+a 42,130 um2 core at 40% utilisation; most of it is the readout's 11 by 17 bit product (design notes).
+
+![Error after trim](docs/error_after_trim.png)
 ![Drawn core](docs/limos_core_layout.png)
 ![Ramp release](docs/release.png)
 
@@ -133,8 +145,12 @@ and TEMP in 1/256 C, rounded half up and saturated at the ends. OVF and UDF read
 The project is judged by `signoff`, the sign-off command installed on the machine (`signoff help`),
 which the project needs and does not contain. Only a run whose last line reads SIGNOFF PASS is signed
 off. `signoff/limos.limits.toml` holds the specification's limits and is locked; `signoff/limos.toml`
-adds the cells, the benches, two crossed corners (ff transistors with wcs passives, ss with bcs) and the
-project's own rows, and simulates the extracted core. `signoff/limos_core.toml` judges the drawn core
+adds the cells, the benches, two crossed corners (ff transistors with wcs passives, ss with bcs), the
+project's own rows and the planted faults, and simulates the extracted core. Its command benches include
+the model (FSTRIM on transistors, block runs, the model in Icarus, five transistor conversions), the
+logic's bench and reset test in Icarus, and the flow script (flow/run_flow.py). The flow's constraints
+source signoff's SDC helper (`/opt/signoff/sdc.tcl`), as `signoff help timing` prescribes, so that port
+budgets count from the clock tree's mean arrival. `signoff/limos_core.toml` judges the drawn core
 alone: DRC, LVS, its extraction and its own slope ratio. What is not met yet stands in signoff/pending,
 which CI prints.
 

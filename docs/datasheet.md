@@ -78,7 +78,23 @@ core extracted and the other blocks as schematics; the fine-range error comes fr
 model, whose parameters are block runs at the same corner; the logic's figures come from Icarus and from
 the routed logic.
 
-RUN_SUMMARY
+In the CI run of commit 27b6e06 (2026-12-24), at the five corners (typ, slow, fast, and the crossings
+ff_wcs and ss_bcs), the fast range's error after trim is 0.43 to 1.62 C on transistors with the core
+extracted, and the fine range's is 0.24 to 0.95 C on the model, against 3 C and 2 C. The model's fast
+codes equal the transistors' at -20, 15, 50, 85 and 120 C at every corner. The code shifts 0.095 to
+0.111 C from 3.0 to 3.6 V, and the analog part draws 21.9 uA at 3.3 V and 27 C (typical corner). The
+specification's sensor-linearity row is not met: VSENSE alone deviates 3.37 to 3.51 C from its line.
+
+| Item | Value |
+|---|---|
+| Conversion, fine range | 1024 clocks (51.2 us) at most; 32 reset clocks (1.6 us) before the next START |
+| Conversion, fast range | 256 clocks (12.8 us) at most; 32 reset clocks (1.6 us) before the next START |
+| Clock | 20 MHz |
+| Supplies | VDDA 3.0 to 3.6 V, VDDD 1.08 to 1.32 V |
+| Temperature | -20 to 120 C |
+| Ramp capacitor | 14.9 to 35.3 pF by FSTRIM, 9% step |
+| Core area (drawn) | 26,757 um2 |
+| Logic area (routed, 40% utilisation) | 42,130 um2, 1,740 cells |
 
 ## Curves
 
