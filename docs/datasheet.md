@@ -67,8 +67,9 @@ conversion that ends with OVF lasts exactly 1024 (fine) or 256 (fast) clocks.
 
 The range's steering switches move when START latches a new range, one clock before the release, and
 the move dips the pedestal by about 2 mV. The first conversion after a range change therefore starts its
-ramp up to 1.7 mV away from a steady one's (at 120 C, typical corner), about 0.4 C in the fine range.
-Where that matters, the first conversion after a range change is discarded.
+ramp up to 1.7 mV away from a steady one's, about 0.4 C in the fine range (120 C, typical corner: the
+model bench's release runs in the CI run of commit 27b6e06). Where that matters, the first conversion
+after a range change is discarded.
 
 ## Electrical characteristics
 
