@@ -362,7 +362,6 @@ would take about a tenth of that, at the cost of a TEMP valid flag; it is not bu
   route; ABC_AREA = 1 gives about 1,740 placed cells and a 3 to 4 minute flow with no loss of slack. At 45%
   utilisation the router took 7 iterations and still had 2 violations in its 5th and 6th; at 40% it needs 5.
 - Two CI runs of the same circuit (27b6e06 and ec2a1e5, whose code differs only in how the model bench takes
-  a maximum) agree in every row to the fourth digit except a few time measurements: supply_shift at typ
-  read 0.0999 and 0.0984 C, ref_startup at typ 3.675 and 3.665 us. The cause was not looked for; the
-  documents quote the run that they name.
-
+  a maximum) agree in every row to the fourth digit except supply_shift, which moved by up to 0.0015 C
+  at each corner (0.0999 and 0.0984 C at typ), and ref_startup, by up to 0.01 us at typ and slow. The
+  cause was not looked for; the documents quote the run that they name.
