@@ -125,7 +125,7 @@ the second adds the model, the logic and the flow.
      - medium
      - sweep_fast, supply and the mismatch row run the search themselves; the ramp deck runs every trim unit off and on and takes leak_pct with them off, the plates of the off groups held at the top of the fine span; plate resets put every group on BOT during reset.
      - supply, sweep_fast, ramp and model benches; row error_fast_mismatch (4 samples, own FSTRIM each)
-     - the model bench chooses the FSTRIM that sweep_fast chooses at each corner (6, 1, 13, 2, 11); supply shift 0.09 to 0.11 C; mismatch error 0.60 to 1.38 C; leak_pct at most 0.010% (CI of 27b6e06)
+     - the model bench chooses the FSTRIM that sweep_fast chooses at each corner (6, 1, 13, 2, 11); supply shift 0.095 to 0.111 C; mismatch error 0.60 to 1.38 C; leak_pct at most 0.010% (CI of 27b6e06)
    * - R3-5
      - TEMP wraps beyond +-128 C, and the readout has no OVF or UDF input.
      - medium

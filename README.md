@@ -49,8 +49,8 @@ corner; both ranges share the capacitor, so the fine-to-fast slope ratio does no
 
 The figures below are from `.ci/run` on a fresh clone of commit 27b6e06, beside the project
 (2026-12-24, 1516 s on 8 cores): pytest 160 passed, then `signoff run` on both configurations. Every
-transistor bench simulates the drawn core from its extraction; the other blocks are schematics, so signoff labels the
-figures "on the schematic". The model's figures come from the real-number model with parameters from
+transistor bench simulates the drawn core from its extraction; the other blocks are schematics, so
+signoff labels the figures "on the schematic". The model's figures come from the real-number model with parameters from
 block runs at the same corner. Each corner chooses its own FSTRIM and is trimmed at its own 25 and 100 C.
 Both runs end SIGNOFF OPEN, with every miss on signoff/pending. The datasheet's table
 (docs/characteristics.md) holds the same run's figures in full.
