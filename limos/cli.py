@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import bench, trim
+from . import bench, model, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/limos.toml"
@@ -128,7 +128,10 @@ def command_model(options):
     """The model bench at one corner; prints the model's error after trim at every temperature of the range."""
     figures = signoff_sim("model", options.corner, ("fstrim", "code_diff_fast_lsb", "err_fine_abs_c"))
     table = SIM_FOLDER / f"model_{options.corner}" / "spec" / "model" / options.corner / "model_sweep.txt"
-    rows = read_sweep(table)
+    try:
+        rows = model.read_sweep(table)
+    except model.ModelError as error:
+        raise CliError(f"the model bench's sweep: {error}") from None
     column = 2 if options.range_name == "fine" else 4
     print(f"Real-number model at {options.corner}, {options.range_name} range, FSTRIM {int(figures['fstrim'])},"
           f" trimmed at {bench.TRIM_C[0]} and {bench.TRIM_C[1]} C (parameters from this corner's block runs)")
@@ -137,25 +140,6 @@ def command_model(options):
         print(f"{row[0]:7g}{int(row[column - 1]):7d}{row[column]:9.3f}")
     print(f"worst error {max(abs(row[column]) for row in rows):.3f} C; model fast codes against the transistors' at five"
           f" temperatures: within {int(figures['code_diff_fast_lsb'])} LSB")
-
-
-def read_sweep(path):
-    if not path.is_file():
-        raise CliError(f"the model bench wrote no {path}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if line.startswith("#") or not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != 5:
-            raise CliError(f"{path}:{number}: expected 'temp fine_code fine_error fast_code fast_error': {line.strip()[:60]}")
-        rows.append(values)
-    if not rows:
-        raise CliError(f"{path} holds no temperatures")
-    return rows
 
 
 def main(argv=None):

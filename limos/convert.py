@@ -87,7 +87,7 @@ def deck_text(job, header, netlist, folder):
 
 
 def parse(text, job, log):
-    check_log(text, job.name, log, [job.temp])
+    """The figures of a conversion's log, which simulate has checked."""
     values = printed_values(text)
     missing = [name for name in FIGURES if name not in values]
     if missing:
@@ -138,7 +138,7 @@ def printed_values(text):
 def run(job, header, netlist, base):
     folder = Path(base) / job.name
     folder.mkdir(parents=True, exist_ok=True)
-    _, text = simulate(job.name, deck_text(job, header, netlist, folder), base)
+    _, text = simulate(job.name, deck_text(job, header, netlist, folder), base, temps=[job.temp])
     return parse(text, job, folder / f"{job.name}.log")
 
 

@@ -252,6 +252,28 @@ def worst_difference(pairs):
     return max(abs(model - transistors) for model, transistors in pairs)
 
 
+def read_sweep(path):
+    """The rows `temp_c fine_code fine_error_c fast_code fast_error_c` of a model_sweep.txt, -20 to 120 C in 1 C steps."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: not found")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != 5 or not all(np.isfinite(values)):
+            raise ModelError(f"{path}:{number}: not a row `temp_c fine_code fine_error_c fast_code fast_error_c`")
+        rows.append(values)
+    table = np.array(rows).reshape(-1, 5)
+    if table.shape[0] != len(SWEEP_C) or not np.array_equal(table[:, 0], SWEEP_C):
+        raise ModelError(f"{path}: temperatures are not {SWEEP_C[0]} to {SWEEP_C[-1]} C in 1 C steps")
+    return table
+
+
 def convert_job(range_name, setting, temp, vdda):
     return f"convert {range_name} {setting} {temp:g} {vdda:g}"
 

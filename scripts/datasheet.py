@@ -23,7 +23,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from limos import bench, measure  # noqa: E402
+from limos import bench, measure, model  # noqa: E402
 
 PROG = "python3 scripts/datasheet.py"
 DPI = 80
@@ -184,21 +184,10 @@ def read_sweep(folder):
 
 def read_model_sweep(path):
     """Temperature, fine error and fast error of the model's sweep, -20 to 120 C in 1 C steps."""
-    rows = []
-    for number, line in enumerate(need_file(path).read_text(errors="replace").splitlines(), 1):
-        if not line.strip() or line.startswith("#"):
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            values = []
-        if len(values) != 5 or not all(math.isfinite(value) for value in values):
-            raise DatasheetError(f"{path}:{number}: not a row `temp_c fine_code fine_error_c fast_code fast_error_c`")
-        rows.append(values)
-    table = np.array(rows).reshape(-1, 5)
-    expected = np.arange(min(bench.SWEEP_C), max(bench.SWEEP_C) + 1)
-    if table.shape[0] != len(expected) or not np.array_equal(table[:, 0], expected):
-        raise DatasheetError(f"{path}: temperatures are not {expected[0]} to {expected[-1]} C in 1 C steps")
+    try:
+        table = model.read_sweep(path)
+    except model.ModelError as error:
+        raise DatasheetError(str(error)) from None
     return table[:, 0], table[:, 2], table[:, 4]
 
 
