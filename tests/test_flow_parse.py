@@ -75,10 +75,34 @@ def test_missing_report_fails(tmp_path):
         run_flow.read(tmp_path / "5_2_route.log", "detailed route log")
 
 
+# parasitics of one made-up net, in the form the flow writes them
+PARASITICS = """*SPEF "ieee 1481-1999"
+*DESIGN "limos_logic"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET net1 0.0012
+*CONN
+*I input1:X O
+*I place1:A I
+*CAP
+1 input1:X 0.0006
+2 place1:A 0.0006
+*RES
+1 input1:X place1:A 1.5
+*END
+"""
+
+
 def test_capacitance_scales_through_the_unit_line():
-    scaled = run_flow.scale_spef(text("final.spef"), 1.12)
+    scaled = run_flow.scale_spef(PARASITICS, 1.12)
     assert "*C_UNIT 1.12 PF" in scaled and "*C_UNIT 1 PF" not in scaled
-    assert scaled.count("\n") == text("final.spef").count("\n")
+    assert scaled.count("\n") == PARASITICS.count("\n")
 
 
 def test_parasitics_without_nets_fail():
