@@ -13,8 +13,7 @@ rbp vbp 0 20meg
 xpbpc vbpc vbpc vdda vdda sg13_hv_pmos w=0.5u l=12u ng=1 m=1
 ibpc vbpc 0 {iunit}
 rbpc vbpc 0 20meg
-* VBN_SINK: the bias cell's 20u/4u diode with one unit current; XM4 sinks a fifth of it
-xnsink vbn_sink vbn_sink 0 0 sg13_hv_nmos w=20u l=4u ng=2 m=1
+* VBN_SINK: one unit current into the core's own sink diode; the sink takes a fifth of it
 isink vdda vbn_sink {iunit}
 rsink vbn_sink 0 20meg
 * VTOP: the reference loop's 1.98 V through the pass device's output resistance

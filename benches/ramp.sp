@@ -34,19 +34,23 @@ xcmp vdda 0 vsense vramp vbp vbpc cmp_hv limos_cmp
 xdn vddd 0 cmp_hv cmp limos_dnshift
 ccmp cmp 0 10f
 
-* LEAKAGE: a second core with its units and cascodes off, reset off, steered as the first one
+* LEAKAGE: a second core with its units, cascodes and sensor sink off, reset off, steered as the first one
 * and every FSTRIM unit off. Its ramp and the bottom plates of the trim groups are held at 1 V,
 * the top of the fine span: an off group's plate rides up with the ramp, so its switch's leakage
 * is drawn from VRAMP through the group's capacitor (DR12)
-xleak vdda 0 vtop vdda vdda vbn_sink 0 range_hv range_hvb 0 0 0 0 vsense_leak vramp_leak limos_core
+xleak vdda 0 vtop vdda vdda 0 0 range_hv range_hvb 0 0 0 0 vsense_leak vramp_leak limos_core
 vleak vramp_leak 0 1.0
 vplate0 xleak.t0 0 1.0
 vplate1 xleak.t1 0 1.0
 vplate2 xleak.t2 0 1.0
 vplate3 xleak.t3 0 1.0
-* FINE CURRENT: a third core, reset off, its ramp held at 0.5 V
-xunit vdda 0 vtop vbp vbpc vbn_sink 0 range_hv range_hvb 0 0 0 0 vsense_unit vramp_unit limos_core
+* FINE CURRENT: a third core, reset and sensor sink off, its ramp held at 0.5 V; the sinks of
+* the extra cores stay off, since each core's sink diode would take a share of the sink bias
+xunit vdda 0 vtop vbp vbpc 0 0 range_hv range_hvb 0 0 0 0 vsense_unit vramp_unit limos_core
 vunit vramp_unit 0 0.5
+* the off sinks leave both stacks without current: a DC path for their outputs
+rsense_leak vsense_leak 0 1g
+rsense_unit vsense_unit 0 1g
 
 .control
 save vramp vsense i(vleak) i(vunit) i(vplate0) i(vplate1) i(vplate2) i(vplate3)

@@ -84,12 +84,7 @@ C {lab_pin.sym} 780 1000 0 0 {name=l38 lab=VBPC}
 C {lab_pin.sym} 820 1030 0 1 {name=l39 lab=VBN_SINK}
 C {lab_pin.sym} 820 1000 0 1 {name=l40 lab=VDDA}
 T {cascode} 860 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1180 0 0 {name=M9 l=4u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1150 0 1 {name=l41 lab=VBN_SINK}
-C {lab_pin.sym} 780 1180 0 0 {name=l42 lab=VBN_SINK}
-C {lab_pin.sym} 820 1210 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 820 1180 0 1 {name=l44 lab=VSS}
-T {5x the sink in limos_core: stack current Iu/5, weak inversion in both} 860 1170 0 0 0.2 0.2 {}
+T {one unit current into the sink's diode, which sits beside the sink in limos_core} 860 1170 0 0 0.2 0.2 {}
 T {START-UP} 1400 -40 0 0 0.3 0.3 {}
 T {With no current VBN is low, S is high and M12 pulls VBP down; once VBN rises M11 pulls S to VSS.} 1400 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 120 0 0 {name=M10 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

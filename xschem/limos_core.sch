@@ -49,51 +49,77 @@ C {sg13g2_pr/isolbox.sym} 700 500 0 0 {name=B2 model=isolbox l=8.6u w=15.6u spic
 C {lab_pin.sym} 700 440 0 1 {name=l16 lab=VSENSE}
 C {lab_pin.sym} 700 500 0 1 {name=l17 lab=VDDA}
 C {lab_pin.sym} 700 560 0 1 {name=l18 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 700 0 0 {name=M4 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 700 0 0 {name=M4 l=8u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 670 0 1 {name=l19 lab=VSENSE}
 C {lab_pin.sym} 180 700 0 0 {name=l20 lab=VBN_SINK}
 C {lab_pin.sym} 220 730 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 220 700 0 1 {name=l22 lab=VSS}
-T {sink, 1/5 of the VBN_SINK diode: weak inversion, saturated from about 0.1 V} 260 690 0 0 0.2 0.2 {}
+T {sink, 1/5 of its diode M6: weak inversion, saturated from about 0.1 V. 4u/8u fingers, two of the twelve in the middle of the unit} 260 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 900 0 0 {name=M6 l=8u w=40u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 870 0 1 {name=l301 lab=VBN_SINK}
+C {lab_pin.sym} 180 900 0 0 {name=l302 lab=VBN_SINK}
+C {lab_pin.sym} 220 930 0 1 {name=l303 lab=VSS}
+C {lab_pin.sym} 220 900 0 1 {name=l304 lab=VSS}
+T {sink diode, fed one unit current from limos_bias: ten 4u/8u fingers around the sink's two. Sink and diode are 384 um2, so VSENSE(-20 C) keeps its headroom over the pedestal under mismatch} 260 890 0 0 0.2 0.2 {}
 T {RAMP MIRROR: FOUR MATCHED UNITS} 1400 -20 0 0 0.3 0.3 {}
 T {Fine steers unit 1 to VRAMP, fast steers all four: slope ratio 4 by matching (DR9). Each unit its own instance for its own mismatch draw.} 1400 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 100 0 0 {name=MU1 l=10u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 100 0 0 {name=MU1A l=14u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 1 {name=l23 lab=VDDA}
 C {lab_pin.sym} 1380 100 0 0 {name=l24 lab=VBP}
 C {lab_pin.sym} 1420 130 0 1 {name=l25 lab=U1}
 C {lab_pin.sym} 1420 100 0 1 {name=l26 lab=VDDA}
-T {60 um2 a unit: sigma of the ratio below 0.3%} 1460 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 100 0 0 {name=MU1B l=14u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 70 0 1 {name=l501 lab=VDDA}
+C {lab_pin.sym} 1580 100 0 0 {name=l502 lab=VBP}
+C {lab_pin.sym} 1620 130 0 1 {name=l503 lab=U1}
+C {lab_pin.sym} 1620 100 0 1 {name=l504 lab=VDDA}
+T {each unit two halves of 4.2u/14u, 118 um2 in all, drawn apart in common-centroid order with dummies: sigma of the ratio about 0.2%} 1460 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 200 0 0 {name=MK1 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=l27 lab=U1}
 C {lab_pin.sym} 1380 200 0 0 {name=l28 lab=VBPC}
 C {lab_pin.sym} 1420 230 0 1 {name=l29 lab=K1}
 C {lab_pin.sym} 1420 200 0 1 {name=l30 lab=VDDA}
 T {cascode: Rout above 1 GOhm for the ramp INL (DR5)} 1460 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 400 0 0 {name=MU2 l=10u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 400 0 0 {name=MU2A l=14u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l31 lab=VDDA}
 C {lab_pin.sym} 1380 400 0 0 {name=l32 lab=VBP}
 C {lab_pin.sym} 1420 430 0 1 {name=l33 lab=U2}
 C {lab_pin.sym} 1420 400 0 1 {name=l34 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 400 0 0 {name=MU2B l=14u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 1 {name=l505 lab=VDDA}
+C {lab_pin.sym} 1580 400 0 0 {name=l506 lab=VBP}
+C {lab_pin.sym} 1620 430 0 1 {name=l507 lab=U2}
+C {lab_pin.sym} 1620 400 0 1 {name=l508 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 500 0 0 {name=MK2 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 470 0 1 {name=l35 lab=U2}
 C {lab_pin.sym} 1380 500 0 0 {name=l36 lab=VBPC}
 C {lab_pin.sym} 1420 530 0 1 {name=l37 lab=K2}
 C {lab_pin.sym} 1420 500 0 1 {name=l38 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 700 0 0 {name=MU3 l=10u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 700 0 0 {name=MU3A l=14u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 1 {name=l39 lab=VDDA}
 C {lab_pin.sym} 1380 700 0 0 {name=l40 lab=VBP}
 C {lab_pin.sym} 1420 730 0 1 {name=l41 lab=U3}
 C {lab_pin.sym} 1420 700 0 1 {name=l42 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 700 0 0 {name=MU3B l=14u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 670 0 1 {name=l509 lab=VDDA}
+C {lab_pin.sym} 1580 700 0 0 {name=l510 lab=VBP}
+C {lab_pin.sym} 1620 730 0 1 {name=l511 lab=U3}
+C {lab_pin.sym} 1620 700 0 1 {name=l512 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 800 0 0 {name=MK3 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 770 0 1 {name=l43 lab=U3}
 C {lab_pin.sym} 1380 800 0 0 {name=l44 lab=VBPC}
 C {lab_pin.sym} 1420 830 0 1 {name=l45 lab=K3}
 C {lab_pin.sym} 1420 800 0 1 {name=l46 lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1000 0 0 {name=MU4 l=10u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1000 0 0 {name=MU4A l=14u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 970 0 1 {name=l47 lab=VDDA}
 C {lab_pin.sym} 1380 1000 0 0 {name=l48 lab=VBP}
 C {lab_pin.sym} 1420 1030 0 1 {name=l49 lab=U4}
 C {lab_pin.sym} 1420 1000 0 1 {name=l50 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1000 0 0 {name=MU4B l=14u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 1 {name=l513 lab=VDDA}
+C {lab_pin.sym} 1580 1000 0 0 {name=l514 lab=VBP}
+C {lab_pin.sym} 1620 1030 0 1 {name=l515 lab=U4}
+C {lab_pin.sym} 1620 1000 0 1 {name=l516 lab=VDDA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1100 0 0 {name=MK4 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1070 0 1 {name=l51 lab=U4}
 C {lab_pin.sym} 1380 1100 0 0 {name=l52 lab=VBPC}
