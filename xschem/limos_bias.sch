@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {REFERENCE CURRENT AND BIAS} 0 -360 0 0 0.4 0.4 {}
-T {VTOP = VREF (1 + Ra/Rb) = 1.98 V; the unit current VREF/(8 Rb) is about 0.43 uA at 27 C.} 0 -320 0 0 0.2 0.2 {}
-T {Ra and Rb are 55% rhigh and 45% rppd by resistance: the string's TC of about -1400 ppm/K makes the ramp current rise with temperature and cancels the stack's curvature in the code (DR4). Equal composition keeps VTOP free of it.} 0 -290 0 0 0.2 0.2 {}
+T {VTOP = VREF (1 + Ra/Rb) = 2.00 V; the unit current VREF/(8 Rb) is about 0.40 uA at 27 C.} 0 -320 0 0 0.2 0.2 {}
+T {Ra and Rb are 60% rhigh and 40% rppd by resistance at 27 C: the string's TC of about -1400 ppm/K makes the ramp current rise with temperature and cancels the stack's curvature in the code (DR4). Equal composition keeps VTOP free of it.} 0 -290 0 0 0.2 0.2 {}
 C {iopin.sym} 0 -240 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} 0 -220 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 -200 0 0 {name=p3 lab=VBP}
@@ -29,22 +29,22 @@ C {lab_pin.sym} 220 310 0 1 {name=l7 lab=VTOP}
 C {lab_pin.sym} 220 280 0 1 {name=l8 lab=VDDA}
 T {cascode as on the ramp units, so that the pass and the units see the same VDS} 260 270 0 0 0.2 0.2 {}
 T {STRING} 800 -40 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 800 80 0 0 {name=R1 w=0.5e-6 l=45e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 800 80 0 0 {name=R1 w=1e-6 l=101.2e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 50 0 1 {name=l9 lab=VTOP}
 C {lab_pin.sym} 800 110 0 1 {name=l10 lab=RA}
-T {Ra, rhigh part: 122 kOhm} 860 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 240 0 0 {name=R2 w=0.5e-6 l=191e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Ra, rhigh part: 150 kOhm at 27 C. The rhigh sections are 1 um wide, four times the area of 0.5 um ones at the same resistance: their mismatch sets VTOP's spread, and with it the sensor's headroom over the pedestal (R4-3)} 860 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 240 0 0 {name=R2 w=0.5e-6 l=195.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 210 0 1 {name=l11 lab=RA}
 C {lab_pin.sym} 800 270 0 1 {name=l12 lab=FB}
-T {Ra, rppd part: 99 kOhm} 860 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 800 400 0 0 {name=R3 w=0.5e-6 l=69e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {Ra, rppd part: 100 kOhm} 860 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 800 400 0 0 {name=R3 w=1e-6 l=151.2e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 370 0 1 {name=l13 lab=FB}
 C {lab_pin.sym} 800 430 0 1 {name=l14 lab=RB}
-T {Rb, rhigh part: 188 kOhm} 860 390 0 0 0.2 0.2 {}
+T {Rb, rhigh part: 224 kOhm} 860 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 560 0 0 {name=R4 w=0.5e-6 l=294e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 530 0 1 {name=l15 lab=RB}
 C {lab_pin.sym} 800 590 0 1 {name=l16 lab=VSS}
-T {Rb, rppd part: 153 kOhm; Ra/Rb = 0.651} 860 550 0 0 0.2 0.2 {}
+T {Rb, rppd part: 149 kOhm; Ra/Rb = 0.668} 860 550 0 0 0.2 0.2 {}
 T {OTA TAIL BIAS VBN} 200 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 520 0 0 {name=M3 l=10u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 490 0 1 {name=l17 lab=VDDA}

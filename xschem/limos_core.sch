@@ -303,8 +303,8 @@ T {Four unit currents (one ramp and three dumps in fine, four ramps in fast) flo
 C {sg13g2_pr/rhigh.sym} 2800 1450 0 0 {name=R1 w=0.5e-6 l=13.9e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 1420 0 1 {name=l277 lab=BOT}
 C {lab_pin.sym} 2800 1480 0 1 {name=l278 lab=PA}
-T {Rp, rhigh part: 0.176 of Rb's} 2860 1440 0 0 0.2 0.2 {}
+T {Rp, rhigh part: a fifth of Rb's} 2860 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2800 1600 0 0 {name=R2 w=0.5e-6 l=60.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 1570 0 1 {name=l279 lab=PA}
 C {lab_pin.sym} 2800 1630 0 1 {name=l280 lab=VSS}
-T {Rp, rppd part: 0.176 of Rb's} 2860 1590 0 0 0.2 0.2 {}
+T {Rp, rppd part: a fifth of Rb's} 2860 1590 0 0 0.2 0.2 {}
