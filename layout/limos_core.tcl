@@ -1,4 +1,5 @@
-# METAL USE (um throughout): M1 devices, M2 local wiring and risers to the bus, M3 rails, bus and pins,
+# METAL USE (um throughout): M1 devices, M2 local wiring and risers to the bus, M3 rails, bus, pins and
+# the ramp units' risers to their cascodes,
 # M4 plate taps, M5 bottom plates, TopMetal1 (Magic's metal6) top plates
 drc off
 snap internal
@@ -21,27 +22,47 @@ set BUSW 0.8
 
 # RAILS AND ROWS
 set XL -4.4          ;# left edge of rails and ties
-set XR 222.0         ;# right edge of rails and ties
 set Y_PTAP 0.8       ;# substrate tie strip centre (VSS)
 set Y_VRAMP 22.6     ;# VRAMP Metal3 rail centre
 
-# MIRROR BLOCK
-set XM_S1 103.0      ;# XMS1
-set XC0 110.5        ;# first mirror column
-set PITCH 11.4
-set ORDER {D U2 U1 U3 U4 D}
-set Y_UNIT 7.4
+# MIRROR BLOCK: the ten 4.2u/14u halves in one row, two to a PCell sharing their source, in the order
+# D U2 U3 U4 U1 U1 U4 U3 U2 D; the cascodes and switches in four columns over the middle of the row
+set NW_X1 101.7      ;# mirror NWell, left edge
+set HL 14.0          ;# gate length of a half
+set HWD 4.2          ;# gate width of a half
+set HGAP 1.0         ;# Activ gap between the PCells, whose facing drains belong to different units
+set PAIRS {{D U2} {U3 U4} {U1 U1} {U4 U3} {U2 D}}
+set Y_UNIT 6.0
+# Metal2 track of each unit, joining its two halves: innermost pair lowest, so no drop crosses a track
+set TRACK {U1 9.2 U4 9.9 U3 10.6 U2 11.3}
+set COLPITCH 7.0
+set COLS {1 2 3 4}   ;# unit of each column, left to right; column 1 holds XMS1
 set Y_CASC 14.6
 set Y_SW 20.0
+set HPW [expr {2 * ($HL + 0.38) + 0.3}]           ;# Activ width of a PCell of two halves
+set HP [expr {$HPW + $HGAP}]
+set XCEN [expr {$NW_X1 + 1.3 + $HPW / 2.0 + 2 * $HP}]
+set NW_X2 [expr {2 * $XCEN - $NW_X1}]
+proc COLX {j} { return [expr {$::XCEN + ($j - 1.5) * $::COLPITCH - 0.44}] }
 
-# STACK
-set X_M1 185.0
-set X_B1 194.4
-set X_B2 206.0
-set X_M4 214.6
+# STACK, beside the mirror
+set X_M1 [expr {$NW_X2 + 8.97}]
+set X_B1 [expr {$X_M1 + 9.4}]
+set X_B2 [expr {$X_M1 + 21.0}]
 set Y_STK 11.0
 set ISO_L 8.6        ;# isolbox outer size, as the schematic's l and w
 set ISO_W 15.6
+
+# SINK UNIT beside the stack: XM6 five fingers, XM4 two, XM6 five, 4u/8u each, a dummy at each end
+set SF 12
+set SL 8.0
+set SW 4.0
+set Y_SNK 6.0
+set SNK_HALF [expr {$SF * ($SL + 0.38) / 2.0 + 0.15}]   ;# Activ half width of the twelve fingers
+set X_SR1 [expr {$X_B2 + $ISO_L / 2.0 + 1.5}]           ;# substrate ring, outer left edge
+set X_SNK [expr {$X_SR1 + 0.5 + 1.0 + ($SL + 0.68) + 0.6 + $SNK_HALF}]
+set X_SR2 [expr {$X_SNK + $SNK_HALF + 0.6 + ($SL + 0.68) + 1.0 + 0.5}]
+set XR $X_SR2        ;# right edge of rails and ties
 
 # RESET, TRIM AND PEDESTAL
 set Y_NMOS 12.0
@@ -183,7 +204,7 @@ R m4 -3.2 19.2 -2.0 24.8
 SQ via4 -2.6 23.2 0.3
 SQ via4 -2.6 24.2 0.3
 SQ via3 -2.6 $Y_VRAMP 0.3
-R m3 -3.2 [expr {$Y_VRAMP - 0.3}] [expr {$XC0 + 4 * $PITCH + 3.19 - 0.6}] [expr {$Y_VRAMP + 0.3}]
+R m3 -3.2 [expr {$Y_VRAMP - 0.3}] [expr {[COLX 3] + 1.19 - 0.6}] [expr {$Y_VRAMP + 0.3}]
 L VRAMP m3 -2.0 $Y_VRAMP
 PIN VRAMP m3 -2.6 0 $Y_VRAMP
 
@@ -266,128 +287,125 @@ HW m2 $Y_R2 $r2right [expr {$r2right + 1.0}]
 VW m2 [expr {$r2right + 1.0}] $Y_PTAP $Y_R2
 
 # ---------------------------------------------------------------- RAMP MIRROR AND STEERING
-set NW_X1 [expr {$XM_S1 - 1.3}]
-set NW_X2 [expr {$XC0 + 5 * $PITCH + 6.0}]
 R nwell $NW_X1 1.8 $NW_X2 [expr {$Y_SW + 1.8}]
 HTIE nsd nsc 2.4 [expr {$NW_X1 + 0.3}] [expr {$NW_X2 - 0.3}]
 # VDDA Metal2 rail over the well tie, on to the isolation rings of the stack
 HW m2 2.4 [expr {$NW_X1 + 0.3}] [expr {$X_B2 + $ISO_L / 2.0}] 0.6
 for {set x [expr {$NW_X1 + 1.0}]} {$x < $NW_X2 - 0.5} {set x [expr {$x + 5.7}]} { SQ via1 $x 2.4 0.3 }
 L VDDA m2 [expr {$NW_X1 + 0.8}] 2.4
-# unit sources: VDDA rail at y 5, fed from the well tie between the columns
-set yv 5.0
-HW m2 $yv [expr {$XC0 - 6.0}] [expr {$XC0 + 5 * $PITCH + 6.0}] 0.4
-for {set j 0} {$j <= 6} {incr j} {
-    set xg [expr {$XC0 + ($j - 0.5) * $PITCH}]
-    VW m1 $xg 2.3 [expr {$yv + 0.15}]
-    SQ via1 $xg $yv 0.3
+# HALVES: each PCell two fingers on one source stripe (VDDA, down to the rail); each drain up to its
+# unit's track, a dummy's drain and gate onto VDDA
+set i 0
+foreach pair $PAIRS {
+    set xp [expr {$XCEN + ($i - 2) * $HP}]
+    MOS XMH$i sg13_hv_pmos $xp $Y_UNIT $HWD $HL 2
+    set xsrc [SDX $xp $HL 2 1]
+    SQ via1 $xsrc $Y_UNIT 0.3
+    VW m2 $xsrc 2.4 $Y_UNIT
+    foreach f {0 1} unit $pair {
+        set xd [SDX $xp $HL 2 [expr {2 * $f}]]
+        SQ via1 $xd $Y_UNIT 0.3
+        if {$unit eq "D"} {
+            VW m2 $xd 2.4 $Y_UNIT
+            set fx [FGX $xp $HL 2 $f]
+            R m1 [expr {$fx - 1.0}] 2.4 [expr {$fx + 1.0}] [expr {$Y_UNIT - $HWD / 2.0 - 0.2}]
+        } else {
+            set yt [dict get $TRACK $unit]
+            VW m2 $xd $Y_UNIT [expr {$yt + 0.15}]
+            lappend SPAN($unit) $xd
+        }
+    }
+    incr i
 }
+foreach {unit yt} $TRACK {
+    lassign [lsort -real $SPAN($unit)] xa xb
+    HW m2 $yt [expr {$xa - 0.15}] [expr {$xb + 0.15}]
+    L $unit m2 [expr {$xa + 0.5}] $yt
+}
+# VBP: one bar over the top pads of the eight active halves
+set ygb [expr {$Y_UNIT + $HWD / 2.0 + 0.14}]
+set xga [expr {[SDX [expr {$XCEN - 2 * $HP}] $HL 2 1] + 0.21}]
+set xgb [expr {[SDX [expr {$XCEN + 2 * $HP}] $HL 2 1] - 0.21}]
+R m1 $xga $ygb $xgb [expr {$ygb + 0.3}]
+L VBP m1 [expr {$xga + 0.5}] [expr {$ygb + 0.15}]
+set xbp [expr {$XCEN + 3.0}]
+STK $xbp [expr {$ygb + 0.15}] 1 3
+PIN VBP m3 $xbp 0 [expr {$ygb + 0.15}]
+
+# CASCODES AND SWITCHES: every unit's track is symmetric about the row's centre, so the four cascodes
+# sit in columns over the centre, each within every track's span: its source rises 0.9 to 3 um on
+# Metal3 from its unit's track, its drain feeds XMS1 (k = 1) or the steering pair XMPk
 set j 0
-foreach unit $ORDER {
-    set xc [expr {$XC0 + $j * $PITCH}]
-    set xk [expr {$xc + 2.0}]
-    set xs [expr {$xk + 1.19}]
-    set k [string range $unit 1 end]
-    set name [expr {$unit eq "D" ? "XMUD$j" : "XMU$k"}]
-    MOS $name sg13_hv_pmos $xc $Y_UNIT 6 10 1
-    set kname [expr {$unit eq "D" ? "XMKD$j" : "XMK$k"}]
-    MOS $kname sg13_hv_pmos $xk $Y_CASC 6 2 1
-    set xus [SDX $xc 10 1 0]
-    set xud [SDX $xc 10 1 1]
+foreach k $COLS {
+    set xk [COLX $j]
+    lappend KX $xk
+    MOS XMK$k sg13_hv_pmos $xk $Y_CASC 6 2 1
     set xks [SDX $xk 2 1 0]
     set xkd [SDX $xk 2 1 1]
-    SQ via1 $xus $yv 0.3
-    if {$unit eq "D"} {
-        # DUMMY: drain, gate and source on VDDA; cascode dummy shorted and tied to it
-        SQ via1 $xud $yv 0.3
-        R m1 [expr {$xud - 0.4}] [expr {$Y_UNIT + 2.8}] [expr {$xud + 0.13}] [expr {$Y_UNIT + 3.3}]
-        R m1 [expr {$xks - 0.13}] [expr {$Y_CASC - 3.44}] [expr {$xkd + 0.13}] [expr {$Y_CASC - 2.8}]
-        VW m1 $xks [expr {$Y_UNIT + 3.14}] [expr {$Y_CASC - 3.3}] 0.26
-        R m1 [expr {$xkd - 0.4}] [expr {$Y_CASC + 2.8}] [expr {$xkd + 0.13}] [expr {$Y_CASC + 3.3}]
+    set yt [dict get $TRACK U$k]
+    SQ via2 $xks $yt 0.3
+    VW m3 $xks $yt 12.2
+    STK $xks 12.2 1 3
+    # K LINK: cascode drain up to the switch's source
+    SQ via1 $xkd 17.2 0.3
+    VW m2 $xkd 17.2 19.4
+    SQ via1 $xkd 19.4 0.3
+    L K$k m2 $xkd 18.3
+    if {$k eq "1"} {
+        # XMS1: always on, drain to VRAMP, gate on VSS from its top pad down a Metal3 line
+        set xs [expr {$xkd - 0.44}]
+        MOS XMS1 sg13_hv_pmos $xs $Y_SW 2 0.5 1
+        set xv [SDX $xs 0.5 1 0]
+        STK $xv 19.6 1 3
+        VW m3 $xv 19.6 [expr {$Y_VRAMP + 0.3}]
+        PAD $xs $Y_SW 2 0.5 1 0 -1
+        lassign [PAD $xs $Y_SW 2 0.5 1 0 1] gx gy
+        set xg [expr {$xk - 2.6}]
+        R m1 [expr {$xg - 0.2}] [expr {$gy - 0.15}] $gx [expr {$gy + 0.15}]
+        STK $xg $gy 1 3
+        VW m3 $xg $Y_PTAP $gy
+        SQ via2 $xg $Y_PTAP 0.3
     } else {
-        # U LINK: unit drain to cascode source
-        set yu 9.8
-        SQ via1 $xud $yu 0.3
-        HW m2 $yu $xks $xud
-        VW m2 $xks $yu 12.2
-        SQ via1 $xks 12.2 0.3
-        L U$k m2 [expr {$xks + 0.5}] $yu
-        # K LINK: cascode drain up to the switch pair's shared source
-        SQ via1 $xkd 17.2 0.3
-        if {$k eq "1"} {
-            dict set KONE x $xkd
-        } else {
-            VW m2 $xkd 17.2 19.4
-            SQ via1 $xkd 19.4 0.3
-            L K$k m2 $xkd 18.3
-            # PAIR: finger 0 to VRAMP (gate RANGE_HVB), finger 1 dumps to BOT (gate RANGE_HV)
-            MOS XMP$k sg13_hv_pmos $xs $Y_SW 2 0.5 2
-            set xv [SDX $xs 0.5 2 0]
-            set xb [SDX $xs 0.5 2 2]
-            STK $xv 19.6 1 3
-            VW m3 $xv 19.6 [expr {$Y_VRAMP + 0.3}]
-            RISE $xb 19.6 BOT
-            set f0 [FGX $xs 0.5 2 0]
-            set f1 [FGX $xs 0.5 2 1]
-            R m1 [expr {$f0 - 0.23}] [expr {$Y_SW + 1.14}] [expr {$f0 + 0.23}] 21.76
-            R m1 [expr {$f1 - 0.23}] 18.24 [expr {$f1 + 0.23}] [expr {$Y_SW - 1.14}]
-            # unused pads drawn out to their minimum area
-            R m1 [expr {$xs - 0.79}] [expr {$Y_SW - 1.30}] [expr {$xs - 0.21}] [expr {$Y_SW - 1.14}]
-            R m1 [expr {$xs + 0.21}] [expr {$Y_SW + 1.14}] [expr {$xs + 0.79}] [expr {$Y_SW + 1.30}]
-        }
+        # PAIR: finger 0 to VRAMP (gate RANGE_HVB), finger 1 dumps to BOT (gate RANGE_HV)
+        set xs $xkd
+        if {![info exists XSA]} { set XSA [expr {$xs - 0.67}] }
+        MOS XMP$k sg13_hv_pmos $xs $Y_SW 2 0.5 2
+        set xv [SDX $xs 0.5 2 0]
+        set xb [SDX $xs 0.5 2 2]
+        STK $xv 19.6 1 3
+        VW m3 $xv 19.6 [expr {$Y_VRAMP + 0.3}]
+        RISE $xb 19.6 BOT
+        set f0 [FGX $xs 0.5 2 0]
+        set f1 [FGX $xs 0.5 2 1]
+        R m1 [expr {$f0 - 0.23}] [expr {$Y_SW + 1.14}] [expr {$f0 + 0.23}] 21.76
+        R m1 [expr {$f1 - 0.23}] 18.24 [expr {$f1 + 0.23}] [expr {$Y_SW - 1.14}]
+        # unused pads drawn out to their minimum area
+        R m1 [expr {$xs - 0.79}] [expr {$Y_SW - 1.30}] [expr {$xs - 0.21}] [expr {$Y_SW - 1.14}]
+        R m1 [expr {$xs + 0.21}] [expr {$Y_SW + 1.14}] [expr {$xs + 0.79}] [expr {$Y_SW + 1.30}]
     }
     incr j
 }
-# GATE RAILS
-set xa [expr {$XC0 + $PITCH - 4.98}]
-set xb4 [expr {$XC0 + 4 * $PITCH + 4.98}]
-R m1 $xa [expr {$Y_UNIT + 3.14}] $xb4 [expr {$Y_UNIT + 3.44}]
-L VBP m1 [expr {$xa + 0.5}] [expr {$Y_UNIT + 3.29}]
-set xka [expr {$XC0 + $PITCH + 2.0 - 0.98}]
-set xkb [expr {$XC0 + 4 * $PITCH + 2.0 + 0.98}]
+# VBPC: one bar over the cascodes' top pads
+set xka [expr {[lindex $KX 0] - 0.98}]
+set xkb [expr {[lindex $KX end] + 0.98}]
 R m1 $xka [expr {$Y_CASC + 3.14}] $xkb [expr {$Y_CASC + 3.44}]
 L VBPC m1 [expr {$xka + 0.3}] [expr {$Y_CASC + 3.29}]
-set xsa [expr {$XC0 + $PITCH + 3.19 - 0.67}]
+set xbpc [expr {[lindex $KX 1] + 3.6}]
+STK $xbpc [expr {$Y_CASC + 3.29}] 1 3
+PIN VBPC m3 $xbpc 0 [expr {$Y_CASC + 3.29}]
+# RANGE lines over the pairs, out to their pins beyond the mirror's well
 set xr1 [expr {$NW_X2 + 1.5}]
 set xr2 [expr {$NW_X2 + 3.0}]
-R m1 $xsa 18.24 [expr {$xr1 + 0.2}] 18.50
-R m1 $xsa 21.50 [expr {$xr2 + 0.2}] 21.76
-L RANGE_HV m1 [expr {$xsa + 0.3}] 18.37
-L RANGE_HVB m1 [expr {$xsa + 0.3}] 21.63
+R m1 $XSA 18.24 [expr {$xr1 + 0.2}] 18.50
+R m1 $XSA 21.50 [expr {$xr2 + 0.2}] 21.76
+L RANGE_HV m1 [expr {$XSA + 0.3}] 18.37
+L RANGE_HVB m1 [expr {$XSA + 0.3}] 21.63
 R m1 [expr {$xr1 - 0.2}] 18.14 [expr {$xr1 + 0.2}] 18.60
 STK $xr1 18.37 1 3
 PIN RANGE_HV m3 $xr1 0 18.37
 R m1 [expr {$xr2 - 0.2}] 21.40 [expr {$xr2 + 0.2}] 21.86
 STK $xr2 21.63 1 3
 PIN RANGE_HVB m3 $xr2 0 21.63
-# BIAS PINS
-set xbp [expr {$XC0 + 2 * $PITCH}]
-STK $xbp [expr {$Y_UNIT + 3.29}] 1 3
-PIN VBP m3 $xbp 0 [expr {$Y_UNIT + 3.29}]
-set xbpc [expr {$XC0 + 3 * $PITCH - 2.0}]
-STK $xbpc [expr {$Y_CASC + 3.29}] 1 3
-PIN VBPC m3 $xbpc 0 [expr {$Y_CASC + 3.29}]
-
-# XMS1: always on, gate on VSS; K1 comes on Metal3 from its cascode
-MOS XMS1 sg13_hv_pmos $XM_S1 $Y_SW 2 0.5 1
-set xv [SDX $XM_S1 0.5 1 0]
-set xk1 [SDX $XM_S1 0.5 1 1]
-STK $xv 19.6 1 3
-VW m3 $xv 19.6 [expr {$Y_VRAMP + 0.3}]
-set xkd1 [dict get $KONE x]
-STK $xkd1 17.2 1 3
-VW m3 $xkd1 17.2 18.2
-HW m3 18.2 $xk1 $xkd1
-VW m3 $xk1 18.2 19.4
-STK $xk1 19.4 1 3
-L K1 m3 [expr {$xk1 + 1.0}] 18.2
-PAD $XM_S1 $Y_SW 2 0.5 1 0 -1
-lassign [PAD $XM_S1 $Y_SW 2 0.5 1 0 1] gx gy
-set xg [expr {$XM_S1 - 1.3}]
-R m1 [expr {$xg - 0.2}] [expr {$gy - 0.15}] $gx [expr {$gy + 0.15}]
-STK $xg $gy 1 3
-VW m3 $xg $Y_PTAP $gy
-SQ via2 $xg $Y_PTAP 0.3
 
 # ---------------------------------------------------------------- SENSOR STACK
 # XM1 in its own well on VTOP
@@ -452,28 +470,63 @@ SQ via1 $xn2 $yg 0.3
 SQ via1 $X_B2 $yg 0.3
 HW m2 $yg $xn2 $X_B2
 L N2 m2 [expr {$xn2 + 1.0}] $yg
-# VSENSE: XM3 source ring to XM4 drain
-MOS XM4 sg13_hv_nmos $X_M4 $y 4 4 1
-set xd4 [SDX $X_M4 4 1 0]
-set xs4 [SDX $X_M4 4 1 1]
+# VSENSE: XM3 source ring over the sink unit to XM4's drain, and down to its pin
 set xn3 [expr {$X_B2 + 2.38}]
+set xd4 [SDX $X_SNK $SL $SF [expr {$SF / 2}]]
 SQ via1 $xn3 $y 0.3
-SQ via1 $xd4 $y 0.3
-HW m2 $y $xn3 $xd4
+HW m2 $y $xn3 [expr {$xd4 + 0.15}]
 L VSENSE m2 [expr {$xn3 + 0.5}] $y
 set xvs [expr {$X_B2 + $ISO_L / 2.0 + 0.5}]
 SQ via2 $xvs $y 0.3
 PIN VSENSE m3 $xvs 0 $y
-SQ via1 $xs4 $y 0.3
-HW m2 $y $xs4 [expr {$xs4 + 1.2}]
-VW m2 [expr {$xs4 + 1.2}] $Y_PTAP $y
-lassign [PAD $X_M4 $y 4 4 1 0 -1] gx gy
-STK $gx $gy 1 3
-PIN VBN_SINK m3 $gx 0 $gy
 
 # VDDA pin on the rail
-PIN VDDA m3 [expr {$X_M1 - 5.0}] 0 2.4
-SQ via2 [expr {$X_M1 - 5.0}] 2.4 0.3
+PIN VDDA m3 [expr {$X_M1 - 4.47}] 0 2.4
+SQ via2 [expr {$X_M1 - 4.47}] 2.4 0.3
+
+# ---------------------------------------------------------------- SENSOR SINK UNIT
+# One PCell of twelve fingers: drains on the even stripes, sources on the odd ones, so that XM4's two
+# fingers (the middle ones) share the middle stripe, VSENSE, and XM6's five on each side drain onto
+# the gate bar, VBN_SINK
+MOS XM46 sg13_hv_nmos $X_SNK $Y_SNK $SW $SL $SF
+set ysb [expr {$Y_SNK + $SW / 2.0 + 0.14}]
+set xs0 [SDX $X_SNK $SL $SF 0]
+R m1 [expr {$xs0 - 0.15}] $ysb [expr {[SDX $X_SNK $SL $SF $SF] + 0.13}] [expr {$ysb + 0.3}]
+L VBN_SINK m1 [expr {$xs0 + 1.0}] [expr {$ysb + 0.15}]
+for {set k 0} {$k <= $SF} {incr k} {
+    set sx [SDX $X_SNK $SL $SF $k]
+    if {$k % 2} {
+        # SOURCE: down to the VSS rail
+        SQ via1 $sx $Y_SNK 0.3
+        VW m2 $sx $Y_PTAP $Y_SNK
+    } elseif {$k == $SF / 2} {
+        # XM4's DRAIN: up to the VSENSE line
+        SQ via1 $sx $Y_SNK 0.3
+        VW m2 $sx $Y_SNK $Y_STK
+    } else {
+        # XM6's DRAIN: onto the gate bar
+        R m1 [expr {$sx - 0.13}] [expr {$Y_SNK + $SW / 2.0 - 0.2}] [expr {$sx + 0.13}] [expr {$ysb + 0.1}]
+    }
+}
+# DUMMIES: drain, gate and source on VSS; Metal1 over both stripes and the bottom pad, down to the tie
+foreach side {-1 1} {
+    set xd [expr {$X_SNK + $side * ($SNK_HALF + 0.6 + ($SL + 0.68) / 2.0)}]
+    MOS XMSD[expr {$side < 0 ? "L" : "R"}] sg13_hv_nmos $xd $Y_SNK $SW $SL 1
+    set xe [expr {$SL / 2.0 + 0.32}]
+    R m1 [expr {$xd - $xe}] $Y_PTAP [expr {$xd + $xe}] [expr {$Y_SNK - $SW / 2.0 - 0.14}]
+    foreach k {0 1} {
+        set sx [SDX $xd $SL 1 $k]
+        R m1 [expr {$sx - 0.13}] [expr {$Y_SNK - $SW / 2.0 - 0.3}] [expr {$sx + 0.13}] [expr {$Y_SNK - $SW / 2.0 + 0.2}]
+    }
+}
+# SUBSTRATE RING: the VSS tie strip below, a tie on each side and one over the unit
+set ytr [expr {$Y_SNK + $SW / 2.0 + 1.6}]
+VTIE psd psc [expr {$X_SR1 + 0.25}] [expr {$Y_PTAP - 0.25}] [expr {$ytr + 0.25}]
+VTIE psd psc [expr {$X_SR2 - 0.25}] [expr {$Y_PTAP - 0.25}] [expr {$ytr + 0.25}]
+HTIE psd psc $ytr $X_SR1 $X_SR2
+# VBN_SINK pin from the gate bar over the first drain stripe
+STK $xs0 [expr {$ysb + 0.15}] 1 3
+PIN VBN_SINK m3 $xs0 0 [expr {$ysb + 0.15}]
 
 # ---------------------------------------------------------------- WRITE
 select top cell

@@ -157,7 +157,13 @@ Layout failures met while drawing limos_core in Magic, each with its fix:
   singular. Half of each body's capacitance goes to each end.
 - Magic's `getnode` does not work in batch mode; the isolbox terminals are traced in the GDS by KLayout.
 
-The core is 422 x 63.4 um (26,757 um2), with every device under the MIM array.
+- Redraw for the sink unit and the ramp halves (schematic of 1585489): its first build had zero DRC
+  errors and passed the pex comparison, so it met no layout failure. Before relying on the hv PCell,
+  single devices were drawn in Magic with l = 8u, 14u and 20u and w = 14u: each is one gate of that
+  length and width in the GDS and in Magic's extraction. The 10 um limit is the KLayout PCells' (maxW and
+  maxL of 10u in the kit's sg13g2_tech.json), not the Magic generator's, so no device is split in series.
+
+The core is 422 x 63.4 um (26,757 um2) with 987 fF of extracted wiring, every device under the MIM array.
 
 ## Start-up locked with the cascodes off
 
