@@ -23,6 +23,62 @@ alone deviates 3.43 C (sensor_linearity, missed), and VSENSE / I deviates 0.04 C
 composition, so VTOP stays free of the string's TC. The same choice answers DR4: rppd's +170 ppm/K is
 swamped by the deliberate TC.
 
+## Stack current laws (R5-1, sensor_linearity still open)
+
+The review of the built design asked for a stack current law that makes VSENSE linear on its own. We first
+calibrated the test on ideal laws: the stack alone under an ideal 1.98 V, fed by a behavioural current of
+90 nA at 27 C, DC sweep from -20 to 120 C at the five corners (hand runs). VSENSE deviates 3.56 to 3.65 C at
+constant current, 0.76 to 0.83 C for a current rising exponentially at 1.0 %/K (the sensor bench's guide,
+d2(T ln I)/dT2, reads 2.0 %/K), 0.33 to 0.43 C at 1.1 to 1.2 %/K, 0.91 to 1.01 C at 1.3 %/K, 2.3 C at
+1.5 %/K and 8 C at 2.0 %/K. The window that passes the 1.0 C row is therefore a guide of about 1.9 to
+2.6 %/K, not the 3.0 +-0.3 %/K of the first-order estimate, and it is narrow: +-15% around its centre. A
+factor exp(c/T) on top of the exponential changes nothing in the bend (it adds a constant to n UT ln I):
+at 1.3 %/K with c chosen so that the current rises only 1.6 times over the range, VSENSE deviates 0.05 to
+0.08 C and keeps a span of 550 mV instead of 380 mV. So a law needs the right T-linear part of ln I only.
+
+Three attempts with kit devices followed, each in limos_core with the reference loop, on the sensor bench
+at the five corners (typ, slow, fast, ff_wcs, ss_bcs; schematic, DC sweep). None passes:
+
+1. Unlike-TC degeneration of the sink mirror: rppd under the diode, rhigh under the sink, each carrying a
+   unit current (about 0.3 V at 27 C), so that the difference of the drops grows as the product of the
+   string's and the resistors' TCs. VSENSE deviates 3.75, 6.97, 2.98, 4.75 and 17.2 C; the guide reads
+   0.50, -0.45, 0.79, 0.04 and -4.6 %/K. rhigh's own second-order TC (+2.1e-6 /K2) cancels more than half
+   of the product term, the sink's source at 0.3 V takes body effect, and the resistor corners (rhigh
+   +-25%, rppd +-10%) unbalance the two drops by tens of millivolts, so at ss_bcs the current rises twelve
+   times over the range.
+2. A strong-inversion level shift in the sink's gate loop: a long NMOS diode (0.5u/50u) above the sink's
+   diode and a long PMOS diode (0.5u/100u) below it, whose VGS curve in opposite directions. VSENSE deviates
+   2.75, 6.16, 2.15, 2.66 and 5.48 C; the guide reads 0.36, -0.92, 1.18, 0.54 and -0.33 %/K. The two VGS
+   cancel each other's level at one corner only: their difference moves by about 0.1 V over process, the
+   sink current swings from 300 nA to 50 nA over temperature, and at slow and ss_bcs the sink leaves weak
+   inversion.
+3. One-sided degeneration: rhigh under the sink's diode carrying the string's unit current, whose drop
+   (0.27 V) bends the right way at first order. VSENSE deviates 4.77, 4.91, 4.78, 4.83 and 4.72 C; the guide
+   reads -1.4 to -1.5 %/K at every corner. The drop needs a W/L ratio of about 600 between diode and sink,
+   which puts the sink in moderate inversion, where ln I no longer follows the gate voltage over n UT.
+
+The circuit keeps its constant stack current and the cancellation in the code (dev_code_c), and
+sensor_linearity stays on signoff/pending with 3.35 to 3.50 C at the five corners on the schematic. A law
+that would pass needs a gate voltage with a T-squared term of about 1.3 uV/K2 held to +-15% over process,
+in weak inversion, from devices whose own bend is tied to their slope; none of the three gave it.
+
+## Sensor headroom over the pedestal (R4-3)
+
+At ss_bcs VSENSE(-20 C) sits only about 20 mV above the 0.125 V pedestal, and the review asked for 4 sigma of
+mismatch headroom at every corner. The fix it proposed, the sink and its diode as one matched unit of four
+times the area in the core (now 8u/8u beside a 40u/8u diode), left the spread at 9.0 mV (ten samples at
+ss_bcs, schematic), because the sink was not the main source. Trials on those samples (each group of
+devices enlarged in turn) showed the string: Ra/Rb sets VTOP, and its 0.5 um wide rhigh sections (5% per
+square micron in the kit's mismatch model) gave about 6 mV of VTOP's spread. Enlarging the OTA's pair and
+mirror changed nothing; a stack of four times the area gave 4.1 mV but moves VSENSE by 70 mV at every
+corner, which the fast corners' window cannot take.
+
+Fix: the string's rhigh sections are 1 um wide at the same resistance (four times the area), so the spread
+is 5.4 mV, and VTOP rises 12 mV to 2.00 V (Ra 2.6% longer), so the nominal headroom at ss_bcs is 40 mV. The
+ten samples at ss_bcs then lie from 28.9 to 44.7 mV (schematic). Rows: sensor_headroom (at least 24 mV,
+ten samples at every corner) and sensor_headroom_sigma (at most 6.0 mV at ss_bcs), so the bound is four
+times the largest spread the design allows.
+
 ## Window over the corners
 
 The first cut's ramp started at VSS, so the sensor's offset VSENSE(-20 C) cost codes. It moves from 0.19 V
