@@ -5,13 +5,24 @@ LIMOS whole-circuit conversion: analog blocks on transistors, control logic as R
 .include $ROOT/benches/whole_circuit.spi
 .model limos_ctrl d_cosim simulation="ivlng" delay=200p sim_args=["$ROOT/build/rtl/limos_ctrl.vvp"]
 
-* fine 1024 clocks, fast 256
+* fine 1024 clocks, fast 256: the longest conversion, which the run stops short of (below)
 .tran 5n {3u + 51.2u - 38.4u*range}
 
 .control
 save vddd cmp rst done ovf udf code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + xana.vramp xana.vsense i(vdda)
+* STOP 50 NS AFTER DONE. The logic sets CODE, OVF and UDF at the clock edge that raises DONE,
+* an overflow's at the range's last clock, so nothing after it counts. 0.7 V lies above the
+* bridges' undefined level (VDDD/2, 0.66 V at most) and below VDDD (1.08 V at least). Without
+* DONE the run goes to the range's end and the done_s measure below fails.
+stop when v(done) > 0.7
 run
+if v(done)[length(time) - 1] > 0.7
+  let stop_s = time[length(time) - 1] + 50n
+  delete all
+  stop when time > $&stop_s
+  resume
+end
 wrdata conversion.txt v(xana.vramp) v(xana.vsense) v(cmp) v(rst) v(done)
 let vhalf = v(vddd)[0] / 2
 
@@ -36,7 +47,9 @@ let udf = udf_volts gt vhalf
 meas tran cross_s when v(cmp)=vhalf rise=1 from=release_s
 meas tran ivdda_avg avg i(vdda) from=release_s to=done_s
 let ivdda_ua = -1e6 * ivdda_avg
-let vsense_mv = 1000 * v(xana.vsense)[length(v(xana.vsense)) - 1]
+* VSENSE at the operating point: the comparator's kick at the crossing has not settled by the
+* end of the run, and the operating point is the level that it settles back to
+let vsense_mv = 1000 * v(xana.vsense)[0]
 print code ovf udf cmp_at_release ivdda_ua vsense_mv
 .endc
 .end

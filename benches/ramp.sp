@@ -48,6 +48,12 @@ vplate3 xleak.t3 0 1.0
 * the extra cores stay off, since each core's sink diode would take a share of the sink bias
 xunit vdda 0 vtop vbp vbpc 0 0 range_hv range_hvb 0 0 0 0 vsense_unit vramp_unit limos_core
 vunit vramp_unit 0 0.5
+* with reset and trims off its trim plates touch only their capacitors and two off switches: held
+* at the ramp's 0.5 V they have a DC path, and their capacitors carry no voltage and no current
+vplateu0 xunit.t0 0 0.5
+vplateu1 xunit.t1 0 0.5
+vplateu2 xunit.t2 0 0.5
+vplateu3 xunit.t3 0 0.5
 * the off sinks leave both stacks without current: a DC path for their outputs
 rsense_leak vsense_leak 0 1g
 rsense_unit vsense_unit 0 1g

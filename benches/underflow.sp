@@ -16,11 +16,20 @@ rpull xana.vsense 0 20k
 .control
 save vddd cmp rst done ovf udf code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + xana.vramp xana.vsense xana.xcore.bot
+* stop 50 ns after DONE, as the conversion bench does (0.7 V: between VDDD/2 and VDDD at every corner)
+stop when v(done) > 0.7
 run
+if v(done)[length(time) - 1] > 0.7
+  let stop_s = time[length(time) - 1] + 50n
+  delete all
+  stop when time > $&stop_s
+  resume
+end
 let vhalf = v(vddd)[0] / 2
 meas tran done_s when v(done)=vhalf rise=1
 meas tran cmp_volts find v(cmp) at=done_s
-meas tran rst_min min v(rst) from=2u to=3u
+* after DONE the logic idles with RST high, so the run's end closes the window
+meas tran rst_min min v(rst) from=2u
 meas tran vsense_v find v(xana.vsense) at=done_s
 meas tran ped_v find v(xana.xcore.bot) at=done_s
 let sample_s = done_s + 25n

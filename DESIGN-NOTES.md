@@ -257,6 +257,28 @@ the comparator, but the comparator's 24 unit gates on VBP brought the ota bench 
 nulling resistor is 156 kOhm (rppd, 300 um), 65 to 71 deg over the three corners in the ota bench with
 the comparator and the core as loads.
 
+## Ramp bench's current core had floating trim plates (R4-6)
+
+In the ramp bench the third core (xunit, which measures the unit current) has reset and trims tied off,
+so its trim plates T0..T3 touched only their capacitors and two off switches. In the Newton solution
+leakage held them near its BOT (84.8 to 87.5 mV against 94.1 mV, typ sample 2 on the extracted core of
+0005924); the transient operating point, forced with `.options gminsteps=0 srcsteps=0`, left them at
+-0.34 to -0.38 V. Fix: the bench holds them at the held ramp's 0.5 V, as it holds the leakage core's
+plates, so their capacitors carry no voltage. The unit currents that vunit measures moved by at most
+0.001% at fast (i_fine_na 564.2896 to 564.2877, i_fast_na 2254.640 to 2254.617), below the runs' reltol
+of 1e-4; turning xunit's trim switches on instead, which puts the plates on its BOT, moved them as little.
+
+The fallback itself ("Note: Transient op finished successfully") did not appear here, before or after the
+fix: not in 10 samples at typ, slow and fast on the extracted core of 0005924, nor at fast on the
+extracted core of 16b87e8 (the circuit of the CI runs from 27b6e06 to 16b87e8) or the schematic of
+1585489, nor in 300 op-only copies of the fast decks (10 samples, 10 element orders each; 100 of 0005924,
+200 of 16b87e8). Every operating point of these runs needed dynamic gmin stepping, as did one with the
+two extra cores taken out, and most first print "singular matrix: check node xcore.pa", the pedestal's
+node between its two kit resistors, whose model warns during the iterations that V(i1,c) exceeds its
+vmax. The figures at fast: ratio 3.99916 and inl_lsb 0.0847 before and after (samples 3.98815 to 4.00303
+and 0.0832 to 0.0867 before and after), leak_pct 0.0106163% before, 0.0106166% after (samples 0.0103974
+to 0.0109481%, then 0.0103976 to 0.0109483%).
+
 ## Operating point lost in a mismatch sample
 
 Sample 4 of the ramp bench at typ failed its operating point (gmin and source stepping both failed),
@@ -316,6 +338,24 @@ and the operating point held as above, the same commands through `make pex CORNE
 took 33 s for a fast conversion (CODE 113) and 114 s for a fine one (CODE 444) on a built tree, while
 nothing else ran.
 
+Every whole-circuit run simulated to the end of its range, although the logic has finished at DONE (R4-8).
+The conversion and underflow decks now stop 50 ns after DONE (`stop when v(done) > 0.7`, then a second
+stop 50 ns on and `resume`); CODE, OVF and UDF are still sampled 25 ns after DONE, and an overflow raises
+DONE at the range's last clock, so it stops too. On commit 0005924 (core redrawn), `time make sim
+CORNER=typ TEMP=27 RANGE=fast` took 45.9 s before and 25.7 s after (CODE 118), and RANGE=fine 131.5 s
+before and 74.4 s after (CODE 465); one run each, load average about 1 from other work. Before and after
+print the same figures to ngspice's last digit, in those two runs, a fine overflow (typ, 120 C, FSTRIM 15:
+CODE 1023, OVF), the underflow bench (slow, -20 C) and the supply bench at typ, except vsense_mv (next
+note). The supply bench took 126 s before and 65 s after with three workers.
+
+## VSENSE figure read before it settled
+
+The conversion deck printed VSENSE at the run's last point as vsense_mv. After DONE the ramp resets and
+VSENSE recovers from the comparator's kick over about 2 us, so where DONE came late the last point still
+carried the kick: 925.540 mV against 925.725 mV settled in the fine overflow above (0.9 us after DONE).
+With the run now ending 50 ns after DONE, the deck prints VSENSE at the operating point, the level it
+settles back to: 487.2147151 mV against 487.2147129 mV at the range's end at typ, 27 C (schematic run).
+
 ## Ramp window and the comparator's kick
 
 The ramp bench fitted its INL over 0.15 to 1.05 V, and its comment said the sensor's span lay inside at
@@ -370,6 +410,17 @@ would take about a tenth of that, at the cost of a TEMP valid flag; it is not bu
 
 ## Tool facts met here
 
+- In the conversion runs, whose operating point needs dynamic gmin stepping, ngspice reports the first
+  `stop when` pause as "doAnalyses: Too many iterations without convergence", and the second as "pause
+  requested", which an RC deck whose op needs no stepping prints at both. The stopped conversions print
+  the same figures as whole ones, so the message is not a failure.
+- ngspice's transient fallback for an operating point prints "Note: Transient op started" and "Note:
+  Transient op finished successfully"; signoff notes the run when it finds "Transient op finished".
+  `.options gminsteps=0 srcsteps=0` forces it, to see which nodes it leaves unsettled; in the ramp bench
+  it finished at typ sample 2 and failed ("Transient op failed, timestep too small") at fast and slow
+  sample 2 and typ samples 4 and 8.
+- signoff writes the corner's and the run's .param lines after the deck's `.endc`, where the last one
+  wins: a copy of a run.sp cut at `.control` runs with the deck's own defaults (fstrim=0).
 - ngspice lowers the case of a path in a `.model` line, sim_args included; the conversion runs link the
   compiled logic into their folder and name it relatively.
 - A missing `limos_ctrl.vvp` makes d_cosim print "Unable to open input file" and then either exit 0 with
