@@ -1,6 +1,6 @@
 LIMOS whole-circuit conversion: analog blocks on transistors, control logic as RTL
 .param range=1
-.param fstrim=0
+.param fstrim=0 ptap=0
 .include $ROOT/spice/limos_analog.spice
 .include $ROOT/benches/whole_circuit.spi
 .model limos_ctrl d_cosim simulation="ivlng" delay=200p sim_args=["$ROOT/build/rtl/limos_ctrl.vvp"]

@@ -34,7 +34,7 @@ rfs1 fs_src fs1_hv 1k
 rfs2 fs_src fs2_hv 1k
 rfs3 fs_src fs3_hv 1k
 
-xcore vdda 0 vtop vbp vbpc vbn_sink rst_hv range_hv range_hvb fs0_hv fs1_hv fs2_hv fs3_hv vsense vramp limos_core
+xcore vdda 0 vtop vbp vbpc vbn_sink rst_hv range_hv range_hvb fs0_hv fs1_hv fs2_hv fs3_hv vdda vdda vsense vramp limos_core
 
 .control
 save vramp vsense vbp vbpc vdda

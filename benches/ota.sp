@@ -14,7 +14,7 @@ vinject inject 0 dc 0 ac 1
 .nodeset v(vbp)={vdd-0.9} v(vbpc)={vdd-1.5} v(vtop)=1.98 v(fb)=1.2 v(vbn)=0.65 v(vbn_sink)=0.56
 
 * LOADS: CORE IN THE FINE RANGE WITH ITS RAMP IN RESET, COMPARATOR ON VBP AND VBPC
-xcore vdda 0 vtop vbp vbpc vbn_sink vdda 0 vdda 0 0 0 0 vsense vramp limos_core
+xcore vdda 0 vtop vbp vbpc vbn_sink vdda 0 vdda 0 0 0 0 vdda vdda vsense vramp limos_core
 xcmp vdda 0 vsense vramp vbp vbpc cmp_hv limos_cmp
 xdn vddd 0 cmp_hv cmp limos_dnshift
 ccmp cmp 0 10f

@@ -10,7 +10,7 @@ rref vref_src vref 1k
 * REFERENCE LOOP AND CORE
 xota vdda 0 vref fb vbp vtop vbn limos_ota
 xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink limos_bias
-xcore vdda 0 vtop vbp vbpc vbn_sink rst_hv range_hv range_hvb fs_hv fs_hv fs_hv fs_hv vsense vramp limos_core
+xcore vdda 0 vtop vbp vbpc vbn_sink rst_hv range_hv range_hvb fs_hv fs_hv fs_hv fs_hv vdda vdda vsense vramp limos_core
 
 * operating-point guess for the self-biased loop, which also has a zero-current solution
 .nodeset v(vbp)={vdd-0.9} v(vbpc)={vdd-1.5} v(vtop)=1.98 v(fb)=1.2 v(vbn)=0.65 v(vbn_sink)=0.56
@@ -38,7 +38,7 @@ ccmp cmp 0 10f
 * and every FSTRIM unit off. Its ramp and the bottom plates of the trim groups are held at 1 V,
 * the top of the fine span: an off group's plate rides up with the ramp, so its switch's leakage
 * is drawn from VRAMP through the group's capacitor (DR12)
-xleak vdda 0 vtop vdda vdda 0 0 range_hv range_hvb 0 0 0 0 vsense_leak vramp_leak limos_core
+xleak vdda 0 vtop vdda vdda 0 0 range_hv range_hvb 0 0 0 0 vdda vdda vsense_leak vramp_leak limos_core
 vleak vramp_leak 0 1.0
 vplate0 xleak.t0 0 1.0
 vplate1 xleak.t1 0 1.0
@@ -46,7 +46,7 @@ vplate2 xleak.t2 0 1.0
 vplate3 xleak.t3 0 1.0
 * FINE CURRENT: a third core, reset and sensor sink off, its ramp held at 0.5 V; the sinks of
 * the extra cores stay off, since each core's sink diode would take a share of the sink bias
-xunit vdda 0 vtop vbp vbpc 0 0 range_hv range_hvb 0 0 0 0 vsense_unit vramp_unit limos_core
+xunit vdda 0 vtop vbp vbpc 0 0 range_hv range_hvb 0 0 0 0 vdda vdda vsense_unit vramp_unit limos_core
 vunit vramp_unit 0 0.5
 * with reset and trims off its trim plates touch only their capacitors and two off switches: held
 * at the ramp's 0.5 V they have a DC path, and their capacitors carry no voltage and no current

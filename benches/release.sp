@@ -10,7 +10,7 @@ rref vref_src vref 1k
 * REFERENCE LOOP, CORE AND COMPARATOR
 xota vdda 0 vref fb vbp vtop vbn limos_ota
 xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink limos_bias
-xcore vdda 0 vtop vbp vbpc vbn_sink rst_hv range_hv range_hvb fs_hv fs_hv fs_hv fs_hv vsense vramp limos_core
+xcore vdda 0 vtop vbp vbpc vbn_sink rst_hv range_hv range_hvb fs_hv fs_hv fs_hv fs_hv vdda vdda vsense vramp limos_core
 xcmp vdda 0 vsense vramp vbp vbpc cmp_hv limos_cmp
 xdn vddd 0 cmp_hv cmp limos_dnshift
 ccmp cmp 0 10f

@@ -8,11 +8,11 @@ xota vdda 0 vref fb vbp vtop vbn limos_ota
 xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink limos_bias
 * the core's VTOP feeds the stack alone, so this probe reads the stack current
 vstack vtop vtop_core 0
-xcore vdda 0 vtop_core vbp vbpc vbn_sink rst_hv range_hv range_hvb 0 0 0 0 vsense vramp limos_core
+xcore vdda 0 vtop_core vbp vbpc vbn_sink rst_hv range_hv range_hvb 0 0 0 0 vdda vdda vsense vramp limos_core
 * operating-point guess for the self-biased loop, which also has a zero-current solution
 .nodeset v(vbp)={vdd-0.9} v(vbpc)={vdd-1.5} v(vtop)=1.98 v(fb)=1.2 v(vbn)=0.65 v(vbn_sink)=0.56
 
-* fine range, reset off; the ramp current flows into a held VRAMP and on into the pedestal
+* fine range, reset off, pedestal taps at 0 (the lowest pedestal); the ramp current flows into a held VRAMP and on into the pedestal
 * node, as it does through the capacitor during a ramp, so BOT is the pedestal itself
 vrst rst_hv 0 0
 vrange range_hv 0 0

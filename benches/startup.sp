@@ -9,7 +9,7 @@ rref vref_src vref 1k
 * DEVICE UNDER TEST, LOADED BY THE CORE IN THE FINE RANGE AND THE COMPARATOR
 xota vdda 0 vref fb vbp vtop vbn limos_ota
 xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink limos_bias
-xcore vdda 0 vtop vbp vbpc vbn_sink 0 0 vdda 0 0 0 0 vsense vramp limos_core
+xcore vdda 0 vtop vbp vbpc vbn_sink 0 0 vdda 0 0 0 0 vdda vdda vsense vramp limos_core
 vramp vramp 0 0.5
 xcmp vdda 0 vsense vramp vbp vbpc cmp_hv limos_cmp
 xdn vddd 0 cmp_hv cmp limos_dnshift

@@ -1,6 +1,6 @@
 LIMOS underflow on transistors (DR7): the comparator is already high when the ramp would be released
 .param range=1
-.param fstrim=0
+.param fstrim=0 ptap=0
 .include $ROOT/spice/limos_analog.spice
 .include $ROOT/benches/whole_circuit.spi
 .model limos_ctrl d_cosim simulation="ivlng" delay=200p sim_args=["$ROOT/build/rtl/limos_ctrl.vvp"]

@@ -2,6 +2,7 @@
 * clock and controls through pad impedances, and the control logic through d_cosim
 .param fs0={fstrim-2*floor(fstrim/2)} fs1={floor(fstrim/2)-2*floor(fstrim/4)}
 .param fs2={floor(fstrim/4)-2*floor(fstrim/8)} fs3={floor(fstrim/8)-2*floor(fstrim/16)}
+.param pt0={ptap-2*floor(ptap/2)} pt1={floor(ptap/2)-2*floor(ptap/4)}
 
 * SUPPLIES AND REFERENCE
 vdda vdda 0 {vdd}
@@ -10,7 +11,7 @@ vref vref_src 0 1.2
 rref vref_src vref 1k
 
 * ANALOG
-xana vdda vddd 0 vref rst range_in fstrim0 fstrim1 fstrim2 fstrim3 cmp limos_analog
+xana vdda vddd 0 vref rst range_in fstrim0 fstrim1 fstrim2 fstrim3 ptap0 ptap1 cmp limos_analog
 ccmp cmp 0 10f
 
 * operating-point guess for the self-biased loop, which also has a zero-current solution
@@ -18,6 +19,7 @@ ccmp cmp 0 10f
 .nodeset v(xana.rst_hv)={vdd} v(xana.rst_hvb)=0 v(xana.range_hv)={range*vdd} v(xana.range_hvb)={vdd-range*vdd}
 .nodeset v(xana.fs0_hv)={fs0*vdd} v(xana.fs0_hvb)={vdd-fs0*vdd} v(xana.fs1_hv)={fs1*vdd} v(xana.fs1_hvb)={vdd-fs1*vdd}
 .nodeset v(xana.fs2_hv)={fs2*vdd} v(xana.fs2_hvb)={vdd-fs2*vdd} v(xana.fs3_hv)={fs3*vdd} v(xana.fs3_hvb)={vdd-fs3*vdd}
+.nodeset v(xana.pt0_hv)={pt0*vdd} v(xana.pt0_hvb)={vdd-pt0*vdd} v(xana.pt1_hv)={pt1*vdd} v(xana.pt1_hvb)={vdd-pt1*vdd}
 
 * The logic drives RST low until its first clock edge, so the initial operating point sees a
 * released ramp whose level only leakage sets; where that lands at VSENSE the comparator sits at
@@ -40,15 +42,19 @@ crstn rst_n 0 10f
 cstart start 0 10f
 crange range_pin 0 10f
 
-* FULL-SCALE TRIM, STATIC 1.2 V WORD
+* FULL-SCALE TRIM AND PEDESTAL TAPS, STATIC 1.2 V WORDS
 vfs0 fs0_src 0 {fs0*vddd}
 vfs1 fs1_src 0 {fs1*vddd}
 vfs2 fs2_src 0 {fs2*vddd}
 vfs3 fs3_src 0 {fs3*vddd}
+vpt0 pt0_src 0 {pt0*vddd}
+vpt1 pt1_src 0 {pt1*vddd}
 rfs0 fs0_src fstrim0 1k
 rfs1 fs1_src fstrim1 1k
 rfs2 fs2_src fstrim2 1k
 rfs3 fs3_src fstrim3 1k
+rpt0 pt0_src ptap0 1k
+rpt1 pt1_src ptap1 1k
 
 * LOGIC
 * din = {cmp, range, start, rst_n, clk}, dout = {udf, ovf, done, code[9:0], range_q, rst_ramp}
