@@ -11,6 +11,7 @@ RANGE ?= fast
 T1 ?= 25
 T2 ?= 100
 FSTRIM ?= 7
+PTAP ?= 0
 
 .PHONY: all setup netlists rtl sim sweep trim model flow datasheet test signoff clean crossing plots layout layout-png pex
 
@@ -36,7 +37,7 @@ rtl:
 	$(MAKE) -C rtl
 
 sim: all
-	$(PYTHON) -m limos.cli sim --corner $(CORNER) --temp $(TEMP) --range $(RANGE) --fstrim $(FSTRIM)
+	$(PYTHON) -m limos.cli sim --corner $(CORNER) --temp $(TEMP) --range $(RANGE) --fstrim $(FSTRIM) --ptap $(PTAP)
 
 sweep: all
 	$(PYTHON) -m limos.cli sweep --range $(RANGE)
@@ -108,7 +109,7 @@ $(LAYOUT_OUT)/limos_core.spice: $(LAYOUT_OUT)/limos_core.gds layout/limos_core_e
 
 # one whole conversion with the extracted core, which signoff/limos.toml simulates in place of its schematic
 pex: all
-	$(PYTHON) -m limos.cli sim --corner $(CORNER) --temp $(TEMP) --range $(RANGE) --fstrim $(FSTRIM)
+	$(PYTHON) -m limos.cli sim --corner $(CORNER) --temp $(TEMP) --range $(RANGE) --fstrim $(FSTRIM) --ptap $(PTAP)
 
 # picture of the drawn core for the datasheet
 layout-png: layout

@@ -17,20 +17,34 @@ def label(temp):
     return f"{temp:g}".replace("-", "minus")
 
 
-def full_scale(header, netlist, folder, vdda=None):
-    """FSTRIM from two fast conversions at the smallest capacitor, as the part is trimmed."""
-    results = convert.run_all([convert.Job(temp, "fast", vdda, 0) for temp in TRIM_C], header, netlist, folder)
-    for result in results:
+def search_jobs(vdda=None):
+    """The fast conversions of the full-scale search: both trim points at the smallest capacitor and the
+    lowest pedestal, and the first again at the top tap."""
+    top = trim.PTAP_SETTINGS.stop - 1
+    return [convert.Job(temp, "fast", vdda, 0, 0) for temp in TRIM_C] + [convert.Job(TRIM_C[0], "fast", vdda, 0, top)]
+
+
+def choose(results):
+    """FSTRIM and PTAP from the search's conversions, printed as the part is trimmed."""
+    for result in results[:len(TRIM_C)]:
         print(f"code_at_{label(result.job.temp)}_fs0 = {result.code}")
-    chosen = trim.choose_fstrim(TRIM_C[0], results[0].code, TRIM_C[1], results[1].code)
+    print(f"code_at_{label(TRIM_C[0])}_fs0_top_tap = {results[-1].code}")
+    step = trim.tap_step(results[0].code, results[-1].code)
+    chosen = trim.choose_fstrim(TRIM_C[0], results[0].code, TRIM_C[1], results[1].code, step)
     print(f"fstrim = {chosen.setting}")
-    return chosen.setting
+    print(f"ptap = {chosen.ptap}")
+    return chosen
+
+
+def full_scale(header, netlist, folder, vdda=None):
+    return choose(convert.run_all(search_jobs(vdda), header, netlist, folder))
 
 
 def sweep(range_name):
     header, netlist, folder = convert.environment_paths()
-    setting = full_scale(header, netlist, folder)
-    results = convert.run_all([convert.Job(temp, range_name, None, setting) for temp in SWEEP_C], header, netlist, folder)
+    chosen = full_scale(header, netlist, folder)
+    results = convert.run_all([convert.Job(temp, range_name, None, chosen.setting, chosen.ptap) for temp in SWEEP_C],
+                              header, netlist, folder)
     conversions = [(result.job.temp, result.code) for result in results]
     for result in results:
         print(f"code_at_{label(result.job.temp)} = {result.code}")
@@ -52,9 +66,9 @@ def sweep(range_name):
 def supply(range_name):
     header, netlist, folder = convert.environment_paths()
     temp = float(os.environ["SIGNOFF_TEMP"])
-    setting = full_scale(header, netlist, folder, 3.3)
-    jobs = ([convert.Job(point, range_name, 3.3, setting) for point in TRIM_C]
-            + [convert.Job(temp, range_name, volts, setting) for volts in SUPPLIES_V])
+    chosen = full_scale(header, netlist, folder, 3.3)
+    jobs = ([convert.Job(point, range_name, 3.3, chosen.setting, chosen.ptap) for point in TRIM_C]
+            + [convert.Job(temp, range_name, volts, chosen.setting, chosen.ptap) for volts in SUPPLIES_V])
     results = convert.run_all(jobs, header, netlist, folder)
     trimmed, shifted = results[:len(TRIM_C)], results[len(TRIM_C):]
     words = trim.derive_words(range_name, TRIM_C[0], trimmed[0].code, TRIM_C[1], trimmed[1].code)

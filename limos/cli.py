@@ -66,8 +66,9 @@ def signoff_sim(bench_name, corner, names, **params):
     return figures
 
 
-def convert(corner, temp, range_name, fstrim):
-    return signoff_sim("conversion", corner, ("code", "ovf", "udf"), temp=temp, range=RANGE_PARAM[range_name], fstrim=fstrim)
+def convert(corner, temp, range_name, fstrim, ptap=0):
+    return signoff_sim("conversion", corner, ("code", "ovf", "udf"), temp=temp, range=RANGE_PARAM[range_name], fstrim=fstrim,
+                       ptap=ptap)
 
 
 def fstrim_setting(text):
@@ -77,47 +78,61 @@ def fstrim_setting(text):
         raise argparse.ArgumentTypeError(f"FSTRIM must be an integer from 0 to 15, not {text!r}") from None
 
 
+def ptap_setting(text):
+    try:
+        return trim.check_ptap(int(text))
+    except (ValueError, trim.TrimError):
+        raise argparse.ArgumentTypeError(f"PTAP must be an integer from 0 to 3, not {text!r}") from None
+
+
 def command_sim(options):
-    figures = convert(options.corner, options.temp, options.range_name, options.fstrim)
+    figures = convert(options.corner, options.temp, options.range_name, options.fstrim, options.ptap)
     flags = "".join(f" {name.upper()}" for name in ("ovf", "udf") if figures[name])
-    print(f"corner {options.corner}, {options.temp:g} C, {options.range_name} range, FSTRIM {options.fstrim}:"
-          f" CODE = {int(figures['code'])}{flags}")
+    print(f"corner {options.corner}, {options.temp:g} C, {options.range_name} range, FSTRIM {options.fstrim},"
+          f" PTAP {options.ptap}: CODE = {int(figures['code'])}{flags}")
 
 
 def command_sweep(options):
     print(f"Error after trim at {bench.TRIM_C[0]} and {bench.TRIM_C[1]} C, {options.range_name} range, whole circuit on transistors (C)")
     columns = [f"err_at_{bench.label(temp)}_c" for temp in bench.SWEEP_C]
-    print(f"{'corner':8}{'FSTRIM':>7}" + "".join(f"{temp:>7g} C" for temp in bench.SWEEP_C) + f"{'worst':>9}")
+    print(f"{'corner':8}{'FSTRIM':>7}{'PTAP':>5}" + "".join(f"{temp:>7g} C" for temp in bench.SWEEP_C) + f"{'worst':>9}")
     for corner in CORNERS:
-        figures = signoff_sim("sweep_fast", corner, ["fstrim", *columns, "err_abs_c"], range=RANGE_PARAM[options.range_name])
-        print(f"{corner:8}{int(figures['fstrim']):7d}" + "".join(f"{figures[name]:9.2f}" for name in columns)
+        figures = signoff_sim("sweep_fast", corner, ["fstrim", "ptap", *columns, "err_abs_c"], range=RANGE_PARAM[options.range_name])
+        print(f"{corner:8}{int(figures['fstrim']):7d}{int(figures['ptap']):5d}" + "".join(f"{figures[name]:9.2f}" for name in columns)
               + f"{figures['err_abs_c']:9.2f}")
 
 
-def trim_point(corner, temp, range_name, fstrim):
-    figures = convert(corner, temp, range_name, fstrim)
+def trim_point(corner, temp, range_name, fstrim, ptap=0):
+    figures = convert(corner, temp, range_name, fstrim, ptap)
     if figures["ovf"] or figures["udf"]:
         flag = "OVF" if figures["ovf"] else "UDF"
-        raise CliError(f"the {range_name} conversion at {temp:g} C with FSTRIM {fstrim} reads {flag}: it cannot be a trim point")
+        raise CliError(f"the {range_name} conversion at {temp:g} C with FSTRIM {fstrim} and PTAP {ptap} reads {flag}:"
+                       " it cannot be a trim point")
     return int(figures["code"])
 
 
 def command_trim(options):
-    """FSTRIM from two fast conversions at the smallest capacitor, then GAIN and OFFSET of the range from
-    two conversions at the chosen setting."""
+    """FSTRIM and PTAP from three fast conversions at the smallest capacitor (both temperatures at the lowest
+    pedestal, the first again at the top tap), then GAIN and OFFSET of the range from two conversions at
+    the chosen setting."""
     first = [trim_point(options.corner, temp, "fast", 0) for temp in (options.t1, options.t2)]
-    chosen = trim.choose_fstrim(options.t1, first[0], options.t2, first[1])
-    points = [(temp, trim_point(options.corner, temp, options.range_name, chosen.setting)) for temp in (options.t1, options.t2)]
+    top = trim.PTAP_SETTINGS.stop - 1
+    top_code = trim_point(options.corner, options.t1, "fast", 0, top)
+    chosen = trim.choose_fstrim(options.t1, first[0], options.t2, first[1], trim.tap_step(first[0], top_code))
+    points = [(temp, trim_point(options.corner, temp, options.range_name, chosen.setting, chosen.ptap))
+              for temp in (options.t1, options.t2)]
     TRIM_FOLDER.mkdir(parents=True, exist_ok=True)
     codes = TRIM_FOLDER / f"codes_{options.corner}.txt"
     kept = [line for line in codes.read_text().splitlines() if not line.startswith(options.range_name + " ")] if codes.exists() else []
     codes.write_text("\n".join(kept + [f"{options.range_name} {temp:g} {code}" for temp, code in points]) + "\n")
     words_path = TRIM_FOLDER / f"words_{options.corner}.txt"
-    words = trim.trim(codes, options.range_name, options.t1, options.t2, words_path, chosen.setting)
-    print(f"fast codes at FSTRIM 0: {first[0]} at {options.t1:g} C, {first[1]} at {options.t2:g} C")
-    print(f"FSTRIM = {chosen.setting} (fast codes extrapolated to {float(chosen.cold):.1f} at {trim.ENDS_C[0]} C and"
-          f" {float(chosen.hot):.1f} at {trim.ENDS_C[1]} C, span {float(chosen.span):.3f})")
-    print(f"{options.range_name} range at {options.corner}, FSTRIM {chosen.setting}: codes {points[0][1]} at {options.t1:g} C,"
+    words = trim.trim(codes, options.range_name, options.t1, options.t2, words_path, chosen.setting, chosen.ptap)
+    print(f"fast codes at FSTRIM 0: {first[0]} at {options.t1:g} C, {first[1]} at {options.t2:g} C; {top_code} at"
+          f" {options.t1:g} C with PTAP {top}")
+    print(f"FSTRIM = {chosen.setting}, PTAP = {chosen.ptap} (fast codes extrapolated to {float(chosen.cold):.1f} at"
+          f" {trim.ENDS_C[0]} C and {float(chosen.hot):.1f} at {trim.ENDS_C[1]} C, span {float(chosen.span):.3f})")
+    print(f"{options.range_name} range at {options.corner}, FSTRIM {chosen.setting}, PTAP {chosen.ptap}: codes"
+          f" {points[0][1]} at {options.t1:g} C,"
           f" {points[1][1]} at {options.t2:g} C")
     print(f"GAIN = {words.gain}")
     print(f"OFFSET = {words.offset}")
@@ -126,7 +141,7 @@ def command_trim(options):
 
 def command_model(options):
     """The model bench at one corner; prints the model's error after trim at every temperature of the range."""
-    figures = signoff_sim("model", options.corner, ("fstrim", "code_diff_fast_lsb", "err_fine_abs_c"))
+    figures = signoff_sim("model", options.corner, ("fstrim", "ptap", "code_diff_fast_lsb", "err_fine_abs_c"))
     table = SIM_FOLDER / f"model_{options.corner}" / "spec" / "model" / options.corner / "model_sweep.txt"
     try:
         rows = model.read_sweep(table)
@@ -134,6 +149,7 @@ def command_model(options):
         raise CliError(f"the model bench's sweep: {error}") from None
     column = 2 if options.range_name == "fine" else 4
     print(f"Real-number model at {options.corner}, {options.range_name} range, FSTRIM {int(figures['fstrim'])},"
+          f" PTAP {int(figures['ptap'])},"
           f" trimmed at {bench.TRIM_C[0]} and {bench.TRIM_C[1]} C (parameters from this corner's block runs)")
     print(f"{'temp C':>7}{'code':>7}{'error C':>9}")
     for row in rows:
@@ -155,6 +171,7 @@ def main(argv=None):
         command.add_argument("--corner", required=True, choices=CORNERS)
     sim.add_argument("--temp", required=True, type=temperature)
     sim.add_argument("--fstrim", type=fstrim_setting, default=7)
+    sim.add_argument("--ptap", type=ptap_setting, default=0)
     trimming.add_argument("--t1", required=True, type=temperature)
     trimming.add_argument("--t2", required=True, type=temperature)
     options = parser.parse_args(argv)

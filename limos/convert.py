@@ -25,11 +25,12 @@ class Job:
     range_name: str
     vdda: float = None  # the corner's supply when None
     fstrim: int = 0
+    ptap: int = 0
 
     @property
     def name(self):
         supply = "" if self.vdda is None else f"_{self.vdda:g}V"
-        return f"{self.range_name}_{self.temp:g}C{supply}_fs{self.fstrim}".replace("-", "m")
+        return f"{self.range_name}_{self.temp:g}C{supply}_fs{self.fstrim}_pt{self.ptap}".replace("-", "m")
 
 
 @dataclasses.dataclass
@@ -72,14 +73,14 @@ def deck_text(job, header, netlist, folder):
     if job.range_name not in RANGES:
         raise ConversionError(f"range {job.range_name!r} is not one of {', '.join(RANGES)}")
     kept = header_lines(header, keep_vdd=job.vdda is None)
-    body = deck_body(DECK, ("range", "fstrim"))
+    body = deck_body(DECK, ("range", "fstrim", "ptap"))
     # ngspice lowers the case of a path in sim_args, so the compiled logic is linked into the folder
     logic = folder / "limos_ctrl.vvp"
     logic.unlink(missing_ok=True)
     logic.symlink_to(ROOT / "build" / "rtl" / "limos_ctrl.vvp")
     body = [re.sub(r'sim_args=\["[^"]*"\]', 'sim_args=["./limos_ctrl.vvp"]', line) for line in body]
     lines = [f"* LIMOS conversion {job.name}", *kept, f".temp {job.temp:g}", f".param range={RANGES[job.range_name]}",
-             f".param fstrim={job.fstrim}"]
+             f".param fstrim={job.fstrim}", f".param ptap={job.ptap}"]
     if job.vdda is not None:
         lines.append(f".param vdd={job.vdda:g}")
     lines += [f'.include "{netlist}"', *body, ".end", ""]

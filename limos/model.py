@@ -91,9 +91,10 @@ def slope_of(x, y):
     return measure.fit_line(x, y)[0]
 
 
-def sensor_run(header, netlist, folder, vdda):
-    """DC sweeps: the sensor table over temperature per range, the ramp current against VRAMP, the supply."""
-    deck = block_deck("sensor", BENCHES / "model_sensor.sp", header, netlist, [("hold", HOLD_V)])
+def sensor_run(header, netlist, folder, vdda, ptap):
+    """DC sweeps at the part's pedestal tap: the sensor table over temperature per range, the ramp current
+    against VRAMP, the supply."""
+    deck = block_deck("sensor", BENCHES / "model_sensor.sp", header, netlist, [("hold", HOLD_V), ("ptap", ptap)])
     where, _ = convert.simulate("model_sensor", deck, folder)
     tables = {}
     for range_name in ("fine", "fast"):
@@ -145,23 +146,24 @@ def ramp_line(path, vddd, name):
     return Ramp("", 0, slope, intercept, middle, float(waves["bot"][0]))
 
 
-def analog_params(range_name, setting, previous):
-    return [("range", convert.RANGES[range_name]), ("previous", convert.RANGES[previous]), ("fstrim", setting)]
+def analog_params(range_name, setting, previous, ptap):
+    return [("range", convert.RANGES[range_name]), ("previous", convert.RANGES[previous]), ("fstrim", setting),
+            ("ptap", ptap)]
 
 
-def ramp_run(header, netlist, folder, range_name, setting, vddd, corner_temp):
+def ramp_run(header, netlist, folder, range_name, setting, ptap, vddd, corner_temp):
     """The ramp's slope at the corner's temperature, RANGE held."""
     name = f"model_ramp_{range_name}_fs{setting}"
-    deck = block_deck(name, BENCHES / "model_ramp.sp", header, netlist, analog_params(range_name, setting, range_name))
+    deck = block_deck(name, BENCHES / "model_ramp.sp", header, netlist, analog_params(range_name, setting, range_name, ptap))
     where, _ = convert.simulate(name, deck, folder, temps=[corner_temp])
     ramp = ramp_line(where / "model_ramp.txt", vddd, name)
     return dataclasses.replace(ramp, range_name=range_name, setting=setting)
 
 
-def release_run(header, netlist, folder, range_name, setting, previous, vddd):
+def release_run(header, netlist, folder, range_name, setting, ptap, previous, vddd):
     """The ramp's start above the pedestal at each release temperature, after RANGE stayed or moved."""
     name = f"model_release_{range_name}_from_{previous}_fs{setting}"
-    deck = block_deck(name, BENCHES / "model_release.sp", header, netlist, analog_params(range_name, setting, previous))
+    deck = block_deck(name, BENCHES / "model_release.sp", header, netlist, analog_params(range_name, setting, previous, ptap))
     where, _ = convert.simulate(name, deck, folder, temps=RELEASE_C)
     steps = {}
     for temp in RELEASE_C:
@@ -315,20 +317,20 @@ def run_bench():
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     workers = int(os.environ.get("LIMOS_WORKERS", "4"))
 
-    # Each task is one single-threaded ngspice run. FSTRIM is searched on transistors first, so that the
-    # model and the transistors convert at one setting.
+    # Each task is one single-threaded ngspice run. FSTRIM and the pedestal tap are searched on transistors
+    # first, so that the model's blocks run and the transistors convert at the part's setting.
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        search = [pool.submit(convert.run, convert.Job(temp, "fast", None, 0), header, netlist, folder) for temp in bench.TRIM_C]
-        sensor = pool.submit(sensor_run, header, netlist, folder, vdda)
-        first = [task.result() for task in search]
-        for result in first:
-            print(f"code_at_{bench.label(result.job.temp)}_fs0 = {result.code}")
-        setting = trim.choose_fstrim(bench.TRIM_C[0], first[0].code, bench.TRIM_C[1], first[1].code).setting
+        search = [pool.submit(convert.run, job, header, netlist, folder) for job in bench.search_jobs()]
+        chosen = bench.choose([task.result() for task in search])
+        setting, ptap = chosen.setting, chosen.ptap
+        sensor = pool.submit(sensor_run, header, netlist, folder, vdda, ptap)
         other = 0 if setting >= 8 else 15
-        ramps = [pool.submit(ramp_run, header, netlist, folder, range_name, value, vddd, corner_temp)
+        ramps = [pool.submit(ramp_run, header, netlist, folder, range_name, value, ptap, vddd, corner_temp)
                  for range_name, value in (("fast", setting), ("fast", other), ("fine", setting))]
-        releases = {key: pool.submit(release_run, header, netlist, folder, *key[:1], setting, key[1], vddd) for key in RELEASE_ORDER}
-        checks = [pool.submit(convert.run, convert.Job(temp, "fast", None, setting), header, netlist, folder) for temp in CHECK_C]
+        releases = {key: pool.submit(release_run, header, netlist, folder, *key[:1], setting, ptap, key[1], vddd)
+                    for key in RELEASE_ORDER}
+        checks = [pool.submit(convert.run, convert.Job(temp, "fast", None, setting, ptap), header, netlist, folder)
+                  for temp in CHECK_C]
         parameters = sensor.result()
         capacitors = fit(parameters, [task.result() for task in ramps], {key: task.result() for key, task in releases.items()},
                          setting, corner_temp)
@@ -368,7 +370,6 @@ def run_bench():
                       f" {sweep['fast', setting, key[0], key[1]][0]} {errors['fast'][temp]:.4f}\n")
 
     # FIGURES
-    print(f"fstrim = {setting}")
     print(f"c_fixed_pf = {parameters.c_fixed * 1e12:.4f}")
     print(f"c_unit_pf = {parameters.c_unit * 1e12:.4f}")
     print(f"c_fine_pf = {capacitors['fine', setting] * 1e12:.4f}")

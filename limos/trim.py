@@ -27,7 +27,8 @@ so that the line with the rounded GAIN passes through the points' midpoint.
 Files. A codes file holds one conversion a line, `range temp_c code` (for
 example `fast 25 97`). A words file holds `range gain value` and `range offset
 value` lines (for example `fast gain 13964`), both words of each trimmed range,
-and at most one `fstrim value` line, the full-scale setting of both ranges.
+and at most one `fstrim value` and one `ptap value` line, the full-scale setting and pedestal tap
+of both ranges.
 Both take '#' comments and blank lines.
 """
 
@@ -214,8 +215,14 @@ def derive_words(range_name, t1, code1, t2, code2):
 # setting scales the ramp part of every code by (FIXED_UNITS + FSTRIM)/FIXED_UNITS. The comparator's
 # delay and the synchroniser add LATENCY_CODES counts that do not scale. The setting is chosen from two
 # fast conversions at the smallest capacitor (setting 0), which cannot clip where a larger one can.
+#
+# PTAP raises the pedestal by equal steps, so each step takes the same number of codes off the ramp
+# part at setting 0 (tap_codes, measured with a third conversion at the top tap) and that number
+# scaled at a larger capacitor. A higher pedestal lets a larger capacitor keep the hot end inside the
+# window where the sensor's offset is large.
 
 FSTRIM_SETTINGS = range(16)
+PTAP_SETTINGS = range(4)
 FIXED_UNITS = 11
 LATENCY_CODES = 3
 WINDOW_CODES = (8, 247)
@@ -228,6 +235,7 @@ class FullScale:
     setting: int
     cold: Fraction  # fast code extrapolated to the cold end of the range
     hot: Fraction
+    ptap: int = 0
 
     @property
     def span(self):
@@ -238,38 +246,62 @@ class FullScale:
         return WINDOW_CODES[0] <= self.cold and self.hot <= WINDOW_CODES[1]
 
 
-def predict(t1, code1, t2, code2, setting):
-    """The fast codes at the ends of the range at a setting, from two conversions at setting 0."""
+def predict(t1, code1, t2, code2, setting, ptap=0, tap_codes=0):
+    """The fast codes at the ends of the range at a setting and tap, from two conversions at setting 0
+    and tap 0, with tap_codes the codes that one tap step takes off at setting 0."""
     t1, t2 = to_temperature(t1), to_temperature(t2)
     scale = Fraction(FIXED_UNITS + setting, FIXED_UNITS)
 
     def at(temperature):
         ramp = code1 - LATENCY_CODES + Fraction(code2 - code1) * (temperature - t1) / (t2 - t1)
-        return LATENCY_CODES + ramp * scale
+        return LATENCY_CODES + (ramp - ptap * Fraction(tap_codes)) * scale
 
-    return FullScale(setting, at(ENDS_C[0]), at(ENDS_C[1]))
+    return FullScale(setting, at(ENDS_C[0]), at(ENDS_C[1]), ptap)
 
 
-def choose_fstrim(t1, code1, t2, code2):
-    """The setting whose span is nearest SPAN_TARGET with both ends inside WINDOW_CODES."""
+def tap_step(code_tap0, code_top):
+    """Codes that one tap step takes off at setting 0, from fast conversions at one temperature at tap 0
+    and at the top tap."""
+    top = PTAP_SETTINGS.stop - 1
+    for code in (code_tap0, code_top):
+        check_code("fast", code)
+        if code in (0, 2 ** RANGES["fast"] - 1):
+            raise TrimError(f"fast code {code} is the {'UDF' if code == 0 else 'OVF'} code; a tap point must lie inside the range")
+    if code_top >= code_tap0:
+        raise TrimError(f"the code at tap {top} ({code_top}) is not below the code at tap 0 ({code_tap0}):"
+                        " the pedestal taps do not act")
+    return Fraction(code_tap0 - code_top, top)
+
+
+def choose_fstrim(t1, code1, t2, code2, tap_codes=None):
+    """The setting (and, given tap_codes, the tap) whose span is nearest SPAN_TARGET with both ends inside
+    WINDOW_CODES; of equally near ones the lowest tap, then the smallest setting."""
     check_points("fast", t1, code1, t2, code2)
-    candidates = [predict(t1, code1, t2, code2, setting) for setting in FSTRIM_SETTINGS]
+    taps = PTAP_SETTINGS if tap_codes is not None else (0,)
+    candidates = [predict(t1, code1, t2, code2, setting, ptap, tap_codes or 0)
+                  for ptap in taps for setting in FSTRIM_SETTINGS]
     passing = [candidate for candidate in candidates if candidate.inside]
     if not passing:
         first, last = candidates[0], candidates[-1]
         raise TrimError(
-            f"no FSTRIM setting puts the fast codes at {ENDS_C[0]} and {ENDS_C[1]} C inside"
-            f" {WINDOW_CODES[0]}..{WINDOW_CODES[1]}: they extrapolate to {float(first.cold):.1f} and"
-            f" {float(first.hot):.1f} at setting {first.setting}, {float(last.cold):.1f} and"
-            f" {float(last.hot):.1f} at setting {last.setting}"
+            f"no FSTRIM setting{' and pedestal tap' if tap_codes is not None else ''} puts the fast codes at"
+            f" {ENDS_C[0]} and {ENDS_C[1]} C inside {WINDOW_CODES[0]}..{WINDOW_CODES[1]}: they extrapolate to"
+            f" {float(first.cold):.1f} and {float(first.hot):.1f} at setting {first.setting}, tap {first.ptap},"
+            f" {float(last.cold):.1f} and {float(last.hot):.1f} at setting {last.setting}, tap {last.ptap}"
         )
-    return min(passing, key=lambda candidate: (abs(candidate.span - SPAN_TARGET), candidate.setting))
+    return min(passing, key=lambda candidate: (abs(candidate.span - SPAN_TARGET), candidate.ptap, candidate.setting))
 
 
 def check_fstrim(setting):
     if isinstance(setting, bool) or not isinstance(setting, int) or setting not in FSTRIM_SETTINGS:
         raise TrimError(f"FSTRIM {setting!r} is outside {FSTRIM_SETTINGS.start}..{FSTRIM_SETTINGS.stop - 1}")
     return setting
+
+
+def check_ptap(tap):
+    if isinstance(tap, bool) or not isinstance(tap, int) or tap not in PTAP_SETTINGS:
+        raise TrimError(f"PTAP {tap!r} is outside {PTAP_SETTINGS.start}..{PTAP_SETTINGS.stop - 1}")
+    return tap
 
 
 # CODES FILE
@@ -343,17 +375,20 @@ def read_codes(path):
 
 
 def parse_words(path):
-    """The FSTRIM setting (None if the file has none) and the words of each trimmed range."""
-    found, fstrim = {}, None
+    """The FSTRIM setting and the pedestal tap (None where the file has none) and the words of each
+    trimmed range."""
+    found, settings = {}, {"fstrim": None, "ptap": None}
+    checks = {"fstrim": check_fstrim, "ptap": check_ptap}
     for number, fields in records(read_text(path, "words")):
         where = f"{path}:{number}"
-        if fields[0] == "fstrim":
+        if fields[0] in settings:
+            name = fields[0]
             if len(fields) != 2 or not INTEGER.fullmatch(fields[1]):
-                raise TrimError(f"{where}: expected 'fstrim value' with an integer value")
-            if fstrim is not None:
-                raise TrimError(f"{where}: second fstrim")
+                raise TrimError(f"{where}: expected '{name} value' with an integer value")
+            if settings[name] is not None:
+                raise TrimError(f"{where}: second {name}")
             try:
-                fstrim = check_fstrim(int(fields[1]))
+                settings[name] = checks[name](int(fields[1]))
             except TrimError as error:
                 raise TrimError(f"{where}: {error}") from None
             continue
@@ -382,17 +417,19 @@ def parse_words(path):
             except TrimError as error:
                 raise TrimError(f"words file {path}: {error}") from None
             table[range_name] = words
-    return fstrim, table
+    return settings["fstrim"], settings["ptap"], table
 
 
 def read_words(path):
-    return parse_words(path)[1]
+    return parse_words(path)[2]
 
 
-def format_words(table, fstrim=None):
+def format_words(table, fstrim=None, ptap=None):
     lines = ["# LIMOS trim words, T = (CODE - 2^(N-1))*GAIN/2^14 + OFFSET/2^8"]
     if fstrim is not None:
         lines.append(f"fstrim {fstrim}")
+    if ptap is not None:
+        lines.append(f"ptap {ptap}")
     for range_name in RANGES:
         if range_name in table:
             lines.append(f"{range_name} gain {table[range_name].gain}")
@@ -400,22 +437,26 @@ def format_words(table, fstrim=None):
     return "\n".join(lines) + "\n"
 
 
-def write_words(path, range_name, words, fstrim=None):
-    """Add or replace one range's words. Both ranges share the capacitor, so words trimmed at another
-    FSTRIM setting are refused rather than mixed."""
+def write_words(path, range_name, words, fstrim=None, ptap=None):
+    """Add or replace one range's words. Both ranges share the capacitor and the pedestal, so words
+    trimmed at another FSTRIM setting or pedestal tap are refused rather than mixed."""
     check_words(range_name, words)
     if fstrim is not None:
         check_fstrim(fstrim)
+    if ptap is not None:
+        check_ptap(ptap)
     path = os.fspath(path)
-    kept, table = parse_words(path) if os.path.lexists(path) else (None, {})
+    kept, kept_tap, table = parse_words(path) if os.path.lexists(path) else (None, None, {})
     others = [name for name in table if name != range_name]
-    if fstrim is not None and kept is not None and kept != fstrim and others:
-        raise TrimError(
-            f"words file {path} holds {', '.join(others)} words trimmed at FSTRIM {kept}, and this"
-            f" {range_name} trim is at FSTRIM {fstrim}: trim both ranges at one setting, into a new file"
-        )
+    for label, new, old in (("FSTRIM", fstrim, kept), ("PTAP", ptap, kept_tap)):
+        if new is not None and old is not None and old != new and others:
+            raise TrimError(
+                f"words file {path} holds {', '.join(others)} words trimmed at {label} {old}, and this"
+                f" {range_name} trim is at {label} {new}: trim both ranges at one setting, into a new file"
+            )
     table[range_name] = words
     fstrim = kept if fstrim is None else fstrim
+    ptap = kept_tap if ptap is None else ptap
 
     # Temporary file and rename, so that a failed write leaves the old file whole
     folder = os.path.dirname(path) or "."
@@ -425,7 +466,7 @@ def write_words(path, range_name, words, fstrim=None):
         raise TrimError(f"cannot write words file {path}: {error.strerror}") from None
     try:
         with os.fdopen(descriptor, "w", encoding="utf-8") as stream:
-            stream.write(format_words(table, fstrim))
+            stream.write(format_words(table, fstrim, ptap))
             stream.flush()
             os.fsync(stream.fileno())
         mask = os.umask(0)
@@ -441,12 +482,12 @@ def write_words(path, range_name, words, fstrim=None):
     return table
 
 
-def trim(codes_path, range_name, t1, t2, words_path, fstrim=None):
+def trim(codes_path, range_name, t1, t2, words_path, fstrim=None, ptap=None):
     codes = read_codes(codes_path)
     code1 = codes.code(range_name, t1)
     code2 = codes.code(range_name, t2)
     words = derive_words(range_name, t1, code1, t2, code2)
-    write_words(words_path, range_name, words, fstrim)
+    write_words(words_path, range_name, words, fstrim, ptap)
     return words
 
 
@@ -457,13 +498,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m limos.trim", description="LIMOS two-point trim and readout.")
     parser.add_argument("--readout", action="store_true", help="read a code out with the words file")
     parser.add_argument("--choose", action="store_true",
-                        help="choose FSTRIM from the fast codes at --t1 and --t2, converted at FSTRIM 0")
+                        help="choose FSTRIM from the fast codes at --t1 and --t2, converted at FSTRIM 0 and PTAP 0,"
+                             " and with --top-tap-code the pedestal tap too")
     parser.add_argument("--codes", help="codes file, 'range temp_c code' lines")
     parser.add_argument("--range", dest="range_name", choices=RANGES)
     parser.add_argument("--t1", help="first trim temperature, C")
     parser.add_argument("--t2", help="second trim temperature, C")
     parser.add_argument("--words", help="words file, written by trim and read by --readout")
     parser.add_argument("--fstrim", type=int, help="FSTRIM setting at which the codes were converted, kept with the words")
+    parser.add_argument("--ptap", type=int, help="pedestal tap at which the codes were converted, kept with the words")
+    parser.add_argument("--top-tap-code", type=int,
+                        help="for --choose: the fast code at --t1 with FSTRIM 0 and the top pedestal tap")
     parser.add_argument("--code", type=int, help="raw code for --readout")
     arguments = parser.parse_args(argv)
 
@@ -473,13 +518,14 @@ def main(argv=None):
         missing = [f"--{name}" for name in ("codes", "t1", "t2") if getattr(arguments, name) is None]
         if missing:
             parser.error(f"--choose needs {', '.join(missing)}")
-        if arguments.words or arguments.code is not None or arguments.fstrim is not None:
-            parser.error("--choose takes no --words, --code or --fstrim")
+        if arguments.words or arguments.code is not None or arguments.fstrim is not None or arguments.ptap is not None:
+            parser.error("--choose takes no --words, --code, --fstrim or --ptap")
     elif arguments.readout:
         if arguments.code is None or arguments.words is None or arguments.range_name is None:
             parser.error("--readout needs --range, --words and --code")
-        if arguments.codes or arguments.t1 or arguments.t2 or arguments.fstrim is not None:
-            parser.error("--readout takes no --codes, --t1, --t2 or --fstrim")
+        if (arguments.codes or arguments.t1 or arguments.t2 or arguments.fstrim is not None or arguments.ptap is not None
+                or arguments.top_tap_code is not None):
+            parser.error("--readout takes no --codes, --t1, --t2, --fstrim, --ptap or --top-tap-code")
     else:
         missing = [f"--{name}" for name in ("codes", "range", "t1", "t2", "words")
                    if getattr(arguments, "range_name" if name == "range" else name) is None]
@@ -487,13 +533,18 @@ def main(argv=None):
             parser.error(f"trim needs {', '.join(missing)}")
         if arguments.code is not None:
             parser.error("--code is only for --readout")
+        if arguments.top_tap_code is not None:
+            parser.error("--top-tap-code is only for --choose")
 
     try:
         if arguments.choose:
             codes = read_codes(arguments.codes)
             code1, code2 = codes.code("fast", arguments.t1), codes.code("fast", arguments.t2)
-            chosen = choose_fstrim(arguments.t1, code1, arguments.t2, code2)
+            taps = None if arguments.top_tap_code is None else tap_step(code1, arguments.top_tap_code)
+            chosen = choose_fstrim(arguments.t1, code1, arguments.t2, code2, taps)
             print(f"FSTRIM = {chosen.setting}")
+            if taps is not None:
+                print(f"PTAP = {chosen.ptap}")
             print(f"codes at {ENDS_C[0]} and {ENDS_C[1]} C, extrapolated: {float(chosen.cold):.1f} and"
                   f" {float(chosen.hot):.1f} (span {float(chosen.span):.3f} of the codes)")
         elif arguments.readout:
@@ -504,9 +555,11 @@ def main(argv=None):
             print(f"T = {temp / 256:.4f} C" + (" (saturated)" if rounded != temp else ""))
         else:
             words = trim(arguments.codes, arguments.range_name, arguments.t1, arguments.t2, arguments.words,
-                         arguments.fstrim)
+                         arguments.fstrim, arguments.ptap)
             if arguments.fstrim is not None:
                 print(f"FSTRIM = {arguments.fstrim}")
+            if arguments.ptap is not None:
+                print(f"PTAP = {arguments.ptap}")
             print(f"GAIN = {words.gain}")
             print(f"OFFSET = {words.offset}")
             print(f"SLOPE = {words.gain / 2**GAIN_FRACTION_BITS:.6f} C/LSB")

@@ -15,6 +15,7 @@ from limos.trim import (
     apply_words,
     check_words,
     choose_fstrim,
+    tap_step,
     derive_words,
     main,
     parse_words,
@@ -252,7 +253,7 @@ def test_fstrim_kept_with_the_words(tmp_path):
     path = tmp_path / "words.txt"
     fast = trim(CASES / "both_ranges.txt", "fast", 25, 100, path, 6)
     fine = trim(CASES / "both_ranges.txt", "fine", 25, 100, path, 6)
-    assert parse_words(path) == (6, {"fast": fast, "fine": fine})
+    assert parse_words(path) == (6, None, {"fast": fast, "fine": fine})
     assert path.read_text().splitlines()[1] == "fstrim 6"
 
     before = path.read_bytes()
@@ -270,6 +271,72 @@ def test_fstrim_kept_with_the_words(tmp_path):
     ],
 )
 def test_garbled_fstrim(tmp_path, text, message):
+    path = tmp_path / "words.txt"
+    path.write_text(text)
+    assert str(path) + message in error_of(read_words, path)
+
+
+# PEDESTAL TAPS
+
+
+def test_tap_chosen_where_the_capacitor_alone_loses_half_the_codes():
+    # ff devices with wcs passives: ramp parts 132 and 192 at tap 0 extrapolate to 96 and 208, a ratio
+    # of 0.46, so setting 1 keeps 0.477 of the codes and setting 2 puts 120 C past 247. Each tap step
+    # takes 7 codes off at setting 0: tap 3 leaves 75 and 187, which setting 3 (14/11) scales to
+    # 95.45 and 238.0, plus the latency of 3
+    alone = choose_fstrim(25, 135, 100, 195)
+    assert (alone.setting, alone.ptap) == (1, 0) and alone.span < Fraction(1, 2)
+    step = tap_step(135, 114)
+    assert step == 7
+    chosen = choose_fstrim(25, 135, 100, 195, step)
+    assert (chosen.setting, chosen.ptap) == (3, 3)
+    assert abs(float(chosen.cold) - 98.45) < 0.01 and abs(float(chosen.hot) - 241.0) < 0.01
+    assert abs(float(chosen.span) - 0.557) < 0.001 and chosen.inside
+    assert predict(25, 135, 100, 195, 3, 3, step) == chosen
+    assert choose_fstrim(100, 195, 25, 135, step) == chosen
+
+
+def test_tap_zero_kept_where_it_is_as_near():
+    # the typical corner's codes: tap 0 at setting 6 is nearest 55% whatever the step
+    chosen = choose_fstrim(25, 68, 100, 117, tap_step(68, 62))
+    assert (chosen.setting, chosen.ptap) == (6, 0)
+    assert choose_fstrim(25, 68, 100, 117, tap_step(68, 62)).span == choose_fstrim(25, 68, 100, 117).span
+
+
+@pytest.mark.parametrize(
+    "codes, message",
+    [
+        ((135, 135), "the code at tap 3 (135) is not below the code at tap 0 (135)"),
+        ((123, 135), "the code at tap 3 (135) is not below the code at tap 0 (123)"),
+        ((135, 0), "fast code 0 is the UDF code"),
+        ((255, 123), "fast code 255 is the OVF code"),
+    ],
+)
+def test_tap_step_refused(codes, message):
+    assert message in error_of(tap_step, *codes)
+
+
+def test_ptap_kept_with_the_words(tmp_path):
+    path = tmp_path / "words.txt"
+    fast = trim(CASES / "both_ranges.txt", "fast", 25, 100, path, 4, 3)
+    assert parse_words(path) == (4, 3, {"fast": fast})
+    assert path.read_text().splitlines()[1:3] == ["fstrim 4", "ptap 3"]
+    before = path.read_bytes()
+    message = error_of(trim, CASES / "both_ranges.txt", "fine", 25, 100, path, 4, 2)
+    assert "holds fast words trimmed at PTAP 3, and this fine trim is at PTAP 2" in message
+    assert path.read_bytes() == before
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("ptap 4\n", ":1: PTAP 4 is outside 0..3"),
+        ("ptap -1\n", ":1: PTAP -1 is outside 0..3"),
+        ("ptap x\n", ":1: expected 'ptap value' with an integer value"),
+        ("ptap 1\nptap 1\n", ":2: second ptap"),
+    ],
+)
+def test_garbled_ptap(tmp_path, text, message):
     path = tmp_path / "words.txt"
     path.write_text(text)
     assert str(path) + message in error_of(read_words, path)

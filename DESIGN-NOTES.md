@@ -16,7 +16,8 @@ inversion, so no mix of sizes cancels it. Recorded attempts (hand runs of the st
    transistor source gives that law without a large spread over process.
 
 The first cut therefore cancels the curvature in the code instead of in VSENSE. The string resistors are
-55% rhigh and 45% rppd by resistance, so the unit current VREF/(8 Rb) rises about 1400 ppm/K. The code is
+55% rhigh and 45% rppd by sheet resistance and squares (60% and 40% of the simulated resistance at 27 C,
+end resistances included), so the unit current VREF/(8 Rb) rises about 1400 ppm/K. The code is
 VSENSE C / (I Tclk), and the rising current bends it back. The sensor bench prints both figures: VSENSE
 alone deviates 3.43 C (sensor_linearity, missed), and VSENSE / I deviates 0.04 C at typ, 0.50 C at slow,
 0.72 C at fast (dev_code_c), from `signoff sim signoff/limos.toml sensor`. Ra and Rb have the same
@@ -118,7 +119,7 @@ with wcs over-cancels, ff with bcs under-cancels). Attempts, sensor bench at the
 3. Rp of another mix than the string: its own curvature shifts every corner alike (about 0.2 C at 26
    codes of pedestal), so it cannot narrow the spread, and VPED would take the string's TC.
 
-The share stays at 55%. Carried 1.1 times to -20 C by the 25/100 trim, the slow corner's 0.63 C is about
+The share stays at 55% by sheet resistance and squares. Carried 1.1 times to -20 C by the 25/100 trim, the slow corner's 0.63 C is about
 1.1 C of the error budget; error_fast_trimmed is judged at every corner.
 
 ## Trim switches leaked past the budget
@@ -185,14 +186,17 @@ VTOP, which overloaded the reference loop, so the comparator was not yet high at
 An underflow is a cold event, so the underflow rows run at -20 C at every corner. ff_wcs and ss_bcs are
 corners of signoff/limos.toml, where every row is judged.
 
-## Slope-ratio spread on the extracted core
+## Slope-ratio spread on the extracted core (R4-4)
 
 With the core extracted, the ten mismatch samples a corner gave slope ratios of 3.968 to 4.035 (sigma
 0.25 to 0.44% over typ, slow and fast, CI of 6813248), against 3.978 to 4.011 on the schematic at slow
-with the same seeds. The devices and sizes are the same (6u/10u units, 6u/2u cascodes); the seeds fall on
-other devices of the renumbered netlist, so the two runs sample the same spread differently. Every sample
-is within 4.00 +-1%, but sigma is above the plan's 0.3% and the largest sample leaves 0.005. Units of
-twice the area (about 0.3% sigma) are the fix if a later run comes closer.
+with the same seeds. The seeds fall on other devices of the renumbered netlist, so the two runs sample
+the same spread differently. Every sample was within 4.00 +-1%, but sigma was above the plan's 0.3%, the
+largest sample left 0.005, and the fine unit sat off the four units' centroid (order D U2 U1 U3 U4 D).
+
+Fix: each unit is two halves of 4.2u/14u (twice the area of the old 6u/10u unit at the same W/L), drawn
+in one row in the order D U2 U3 U4 U1 U1 U4 U3 U2 D. Ten samples at typ gave 3.981 to 4.003, sigma 0.17%,
+on the extracted core (`signoff sim ... ramp --corner typ --samples 10`), and 0.21% on the schematic.
 
 ## Drawing the core
 
@@ -442,7 +446,10 @@ would take about a tenth of that, at the cost of a TEMP valid flag; it is not bu
   capacitor and resistor subcircuits, and the first step then jolts the circuit. The startup bench holds
   its `.ic` values through the initial operating point instead (no `uic`).
 - In ngspice, `set temp` is ignored after `reset`, and .param values are not visible in `.control`.
-- The hv PCells draw at most 10 um a finger.
+- The kit's KLayout PCells draw at most 10 um of W or L a finger (maxW and maxL in sg13g2_tech.json); Magic's
+  hv generator draws longer gates as one (l=8u and l=14u in limos_core).
+- signoff sizes its pool of parallel runs by the CPUs it may use: `signoff sim ... --samples 10` starts eight
+  ngspice runs at once here, and `taskset -c 0-2` keeps it to three.
 - An element at the top of a deck can connect to a subcircuit's inner net by its flattened name
   (`rpull xana.vsense 0 20k`); benches use it to hold or pull inner nets of the core, which the layout
   labels in its top cell.
