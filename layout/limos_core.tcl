@@ -83,6 +83,14 @@ set Y_R1 12.0
 set R1_L 13.9
 set R2_L 60.2
 set Y_R2 4.0
+# PEDESTAL TAPS: their four resistors in one row over XR2, leftwards from its right end (PB1), and each
+# tap's switch turned to lie over its own segment; the switch stripes drop onto a Metal2 jog track
+set Y_TAP 6.0        ;# resistor row
+set Y_TJ 6.9         ;# jog track between the row and the switches
+set Y_TSW 8.3        ;# switch centre line
+# name, kind, l, and the nets at its right and left ends, right to left
+set TAPRES {XR3 rhigh 2.3 PB1 PC1 XR4 rppd 9.5 PC1 PB2 XR5 rhigh 4.7 PB2 PC2 XR6 rppd 19.5 PC2 VSS}
+set TGAP 1.0         ;# poly end to poly end between the resistors of the row
 
 # ---------------------------------------------------------------- HELPERS
 proc g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
@@ -283,8 +291,72 @@ set r2right [expr {$x2c + $R2_L / 2.0 + 0.24}]
 VW m2 $X_R1 $Y_R2 $r1bot
 HW m2 $Y_R2 $X_R1 $r2left
 L PA m2 [expr {$X_R1 + 1.0}] $Y_R2
-HW m2 $Y_R2 $r2right [expr {$r2right + 1.0}]
-VW m2 [expr {$r2right + 1.0}] $Y_PTAP $Y_R2
+
+# ---------------------------------------------------------------- PEDESTAL TAPS
+# Kit generator turned by 90 to lie along x, as XR2, centred at x y
+proc TURNED {name gen x y args} {
+    box values [g $x]um [g $y]um [g $x]um [g $y]um
+    magic::gencell sg13g2::$gen $name {*}$args
+    select cell $name
+    rotate 90
+    lassign [box values] x1 y1 x2 y2
+    MOVE [expr {$x - ($x1 + $x2) / 2.0}] [expr {$y - ($y1 + $y2) / 2.0}]
+    select clear
+}
+# RESISTORS: XR3 XR4 XR5 XR6 leftwards from PB1, which sits over XR2's right end; each pair of facing
+# terminals joined on Metal2 along the row
+set xr $r2right
+set xprev {}
+foreach {name gen l right left} $TAPRES {
+    set xc [expr {$xr - $l / 2.0 - 0.24}]
+    TURNED $name $gen $xc $Y_TAP w 0.5 l $l bar 0 guard 0
+    set rt($name) [list [expr {$xc - $l / 2.0 - 0.24}] [expr {$xc + $l / 2.0 + 0.24}]]
+    if {$xprev ne {}} { HW m2 $Y_TAP [lindex $rt($name) 1] $xprev }
+    set xprev [lindex $rt($name) 0]
+    set xr [expr {$xc - $l / 2.0 - 0.43 - $TGAP - 0.19}]
+}
+set xpb1 $r2right
+set xpb2 [lindex $rt(XR4) 0]
+set xvss [lindex $rt(XR6) 0]
+# PB1: XR2's right end up to XR3's; XR6's end down to the VSS rail, across XR2's body
+VW m2 $xpb1 $Y_R2 $Y_TJ
+VW m2 $xvss $Y_PTAP $Y_TAP
+L PB1 m2 $xpb1 [expr {$Y_R2 + 1.0}]
+L PC1 m2 [expr {([lindex $rt(XR3) 0] + [lindex $rt(XR4) 1]) / 2.0}] $Y_TAP
+L PC2 m2 [expr {([lindex $rt(XR5) 0] + [lindex $rt(XR6) 1]) / 2.0}] $Y_TAP
+# SWITCHES: XMP0 centred over its segment, PB1 to PB2; XMP1 left of it, PB2 to VSS. Each stripe drops on
+# Metal2 from a via near one end: XMP0 both onto the jog track (right to PB1, left to PB2), XMP1's PB2
+# stripe onto the same PB2 jog, its VSS stripe straight down to the rail. The gate leaves from the
+# outer end's pad up a via stack to its Metal3 pin; the inner end's pad is drawn out to its area. A turned
+# 10u/0.5u PCell is 10.74 long, its gate contacts 5.22 from its centre, its stripes 0.44 above and below.
+# The VSS tie strip 7 um below keeps both within LU.b's 20 um.
+set xs0 [expr {($xpb1 + $xpb2) / 2.0}]
+set xs1 [expr {$xs0 - 10.74 - 1.0}]
+foreach {name xs gate far near} [list XMP0 $xs0 PT0_HVB 1 -1 XMP1 $xs1 PT1_HVB -1 1] {
+    TURNED $name sg13_hv_nmos $xs $Y_TSW w 10 l 0.5 nf 1 viasrc 0 viadrn 0 viagate 0
+    set x0 [expr {$xs + $far * 5.14}]
+    R m1 $x0 [expr {$Y_TSW - 0.23}] [expr {$x0 + $far * 0.6}] [expr {$Y_TSW + 0.23}]
+    set x0 [expr {$xs + $near * 5.14}]
+    R m1 $x0 [expr {$Y_TSW - 0.23}] [expr {$x0 + $near * 0.6}] [expr {$Y_TSW + 0.23}]
+    set xg [expr {$xs + $far * 5.59}]
+    STK $xg $Y_TSW 1 3
+    PIN $gate m3 $xg 0 $Y_TSW
+    set vx($name) [list [expr {$xs - 4.5}] [expr {$xs + 4.5}]]
+}
+lassign $vx(XMP0) xa xb
+SQ via1 $xb [expr {$Y_TSW - 0.44}] 0.3
+VW m2 $xb $Y_TJ [expr {$Y_TSW - 0.44}]
+HW m2 $Y_TJ $xb $xpb1
+SQ via1 $xa [expr {$Y_TSW + 0.44}] 0.3
+VW m2 $xa $Y_TJ [expr {$Y_TSW + 0.44}]
+lassign $vx(XMP1) xc xd
+SQ via1 $xd [expr {$Y_TSW + 0.44}] 0.3
+VW m2 $xd $Y_TJ [expr {$Y_TSW + 0.44}]
+HW m2 $Y_TJ $xd $xa
+VW m2 $xpb2 $Y_TAP $Y_TJ
+SQ via1 $xc [expr {$Y_TSW - 0.44}] 0.3
+VW m2 $xc $Y_PTAP [expr {$Y_TSW - 0.44}]
+L PB2 m2 $xpb2 [expr {$Y_TAP + 0.45}]
 
 # ---------------------------------------------------------------- RAMP MIRROR AND STEERING
 R nwell $NW_X1 1.8 $NW_X2 [expr {$Y_SW + 1.8}]

@@ -107,7 +107,9 @@ def spice_lines(path):
 
 
 def schematic_ports(path, top_name):
-    for line in spice_lines(path):
+    # xschem comments out a top cell's .subckt line, and its continuations with it ("*+ VRAMP")
+    text = re.sub(r"\n\*+\+", " ", Path(path).read_text(errors="replace"))
+    for line in re.sub(r"\n\+", " ", text).splitlines():
         words = line.split()
         if len(words) > 1 and words[0].lower().lstrip("*") == ".subckt" and words[1].lower() == top_name.lower():
             return words[2:]
@@ -141,10 +143,13 @@ def write(gds, magic, schematic, target, top_name):
             inside = True
         elif words[:1] == [".ends"]:
             inside = False
-        elif inside and words and words[0][0] in "Cc" and (ends := next((split[node] for node in words[1:3] if node in split), None)):
-            other = words[2] if words[1] in split else words[1]
-            value = words[3].rstrip("fF")
-            body += [f"{words[0]}{tag} {end} {other} {float(value) / 2:.5g}f" for tag, end in (("a", ends[0]), ("b", ends[1])) if end != other]
+        elif inside and words and words[0][0] in "Cc" and any(node in split for node in words[1:3]):
+            # a body next to another resistor's body is split at both: a quarter between each pair of ends
+            sides = [split.get(node, (node,)) for node in words[1:3]]
+            share = float(words[3].rstrip("fF")) / (len(sides[0]) * len(sides[1]))
+            pairs = [(one, two) for one in sides[0] for two in sides[1]]
+            body += [f"{words[0]}{'abcd'[number]} {one} {two} {share:.5g}f"
+                     for number, (one, two) in enumerate(pairs) if one != two]
         elif inside and words:
             body.append(line)
     if not body:

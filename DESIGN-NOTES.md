@@ -223,7 +223,21 @@ Layout failures met while drawing limos_core in Magic, each with its fix:
   length and width in the GDS and in Magic's extraction. The 10 um limit is the KLayout PCells' (maxW and
   maxL of 10u in the kit's sg13g2_tech.json), not the Magic generator's, so no device is split in series.
 
-The core is 422 x 63.4 um (26,757 um2) with 987 fF of extracted wiring, every device under the MIM array.
+- Pedestal taps (schematic of 6259f71): XR3 to XR6 lie in one row over XR2, leftwards from its right end
+  (PB1), with each tap's 10u/0.5u switch turned to lie over its segment. Three failures on the way:
+  - netlist.py found no VRAMP port: with PT0_HVB and PT1_HVB the schematic's `.subckt` line, which xschem
+    comments out for a top cell, wraps onto `*+ VRAMP`, and the port reader joined only `+` lines. It now
+    joins commented continuations too.
+  - The PB2 label was placed before the Metal2 wire under it, so Magic put it on TopMetal1: the MIM top
+    plates (VRAMP) were named PB2 and PB2 got a generated name. Labels now follow the wire they name.
+  - XR4 runs 2 um beside XR2, and Magic extracted a capacitance between the two body nodes (0.075 fF).
+    netlist.py split only one of them onto its ends, so the other node carried only capacitance, and
+    core_ramp's operating point was singular there ("check node xcore.a_16594_1150#") and needed
+    ngspice's transient fallback at typ, slow and fast. A capacitance between two bodies now goes in
+    quarters between their ends; the fallback is gone and slope_ratio_core reads 3.9963, 3.9966 and
+    3.9957 at typ, slow and fast (`signoff run signoff/limos_core.toml`).
+
+The core is 422 x 63.4 um (26,757 um2) with 1,004 fF of extracted wiring, every device under the MIM array.
 
 ## Start-up locked with the cascodes off
 
