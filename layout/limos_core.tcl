@@ -89,7 +89,7 @@ set Y_TAP 6.0        ;# resistor row
 set Y_TJ 6.9         ;# jog track between the row and the switches
 set Y_TSW 8.3        ;# switch centre line
 # name, kind, l, and the nets at its right and left ends, right to left
-set TAPRES {XR3 rhigh 2.3 PB1 PC1 XR4 rppd 9.5 PC1 PB2 XR5 rhigh 4.7 PB2 PC2 XR6 rppd 19.5 PC2 VSS}
+set TAPRES {XR3 rhigh 3.5 PB1 PC1 XR4 rppd 14.6 PC1 PB2 XR5 rhigh 7.1 PB2 PC2 XR6 rppd 29.4 PC2 VSS}
 set TGAP 1.0         ;# poly end to poly end between the resistors of the row
 
 # ---------------------------------------------------------------- HELPERS
@@ -320,7 +320,11 @@ set xpb2 [lindex $rt(XR4) 0]
 set xvss [lindex $rt(XR6) 0]
 # PB1: XR2's right end up to XR3's; XR6's end down to the VSS rail, across XR2's body
 VW m2 $xpb1 $Y_R2 $Y_TJ
-VW m2 $xvss $Y_PTAP $Y_TAP
+# XR6's VSS end drops on Metal3, since Metal2 at the row's left end would cross PA's link to XR2
+SQ m2 $xvss $Y_TAP 0.42
+SQ via2 $xvss $Y_TAP 0.3
+VW m3 $xvss $Y_PTAP $Y_TAP
+SQ via2 $xvss $Y_PTAP 0.3
 L PB1 m2 $xpb1 [expr {$Y_R2 + 1.0}]
 L PC1 m2 [expr {([lindex $rt(XR3) 0] + [lindex $rt(XR4) 1]) / 2.0}] $Y_TAP
 L PC2 m2 [expr {([lindex $rt(XR5) 0] + [lindex $rt(XR6) 1]) / 2.0}] $Y_TAP
@@ -352,7 +356,7 @@ VW m2 $xa $Y_TJ [expr {$Y_TSW + 0.44}]
 lassign $vx(XMP1) xc xd
 SQ via1 $xd [expr {$Y_TSW + 0.44}] 0.3
 VW m2 $xd $Y_TJ [expr {$Y_TSW + 0.44}]
-HW m2 $Y_TJ $xd $xa
+HW m2 $Y_TJ [expr {min($xd, $xpb2)}] $xa
 VW m2 $xpb2 $Y_TAP $Y_TJ
 SQ via1 $xc [expr {$Y_TSW - 0.44}] 0.3
 VW m2 $xc $Y_PTAP [expr {$Y_TSW - 0.44}]

@@ -311,29 +311,29 @@ C {lab_pin.sym} 2800 1570 0 1 {name=l279 lab=PA}
 C {lab_pin.sym} 2800 1630 0 1 {name=l280 lab=PB1}
 T {Rp, rppd part: a fifth of Rb's} 2860 1590 0 0 0.2 0.2 {}
 T {PEDESTAL TAPS} 3400 1300 0 0 0.3 0.3 {}
-T {PTAP[1:0], static and chosen with FSTRIM, adds 0 to 3 steps of about 20 mV below Rp, of the same mix, so VPED stays free of the string's TC. A high pedestal takes the cold codes down where the sensor's offset is large (ff devices), so that a larger capacitor keeps half the codes for the span; a switch shorts each segment while its bit is 0.} 3400 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 3400 1450 0 0 {name=R3 w=0.5e-6 l=2.3e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {PTAP[1:0], static and chosen with FSTRIM, adds 0 to 3 steps of about 30 mV below Rp, of the same mix, so VPED stays free of the string's TC. A high pedestal takes the cold codes down where the sensor's offset is large (ff devices), so that a larger capacitor keeps half the codes for the span; a switch shorts each segment while its bit is 0.} 3400 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3400 1450 0 0 {name=R3 w=0.5e-6 l=3.5e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3400 1420 0 1 {name=l501 lab=PB1}
 C {lab_pin.sym} 3400 1480 0 1 {name=l502 lab=PC1}
-T {tap 1, rhigh part: 7.8 kOhm} 3460 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3400 1600 0 0 {name=R4 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {tap 1, rhigh part: 11.7 kOhm} 3460 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3400 1600 0 0 {name=R4 w=0.5e-6 l=14.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3400 1570 0 1 {name=l503 lab=PC1}
 C {lab_pin.sym} 3400 1630 0 1 {name=l504 lab=PB2}
-T {tap 1, rppd part: 5.0 kOhm; 12.7 kOhm is 20 mV at four unit currents} 3460 1590 0 0 0.2 0.2 {}
+T {tap 1, rppd part: 7.6 kOhm; 19.2 kOhm is 30 mV at four unit currents, so that three steps take about 16 codes off a fast conversion at the smallest capacitor} 3460 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3700 1500 0 0 {name=MP0 l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 1470 0 1 {name=l505 lab=PB1}
 C {lab_pin.sym} 3680 1500 0 0 {name=l506 lab=PT0_HVB}
 C {lab_pin.sym} 3720 1530 0 1 {name=l507 lab=PB2}
 C {lab_pin.sym} 3720 1500 0 1 {name=l508 lab=VSS}
 T {wide: about 300 Ohm at full gate drive, under 1 mV at 1.6 uA} 3760 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 3400 1750 0 0 {name=R5 w=0.5e-6 l=4.7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3400 1750 0 0 {name=R5 w=0.5e-6 l=7.1e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3400 1720 0 1 {name=l509 lab=PB2}
 C {lab_pin.sym} 3400 1780 0 1 {name=l510 lab=PC2}
-T {tap 2, rhigh part: 15.5 kOhm} 3460 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3400 1900 0 0 {name=R6 w=0.5e-6 l=19.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {tap 2, rhigh part: 23.3 kOhm} 3460 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3400 1900 0 0 {name=R6 w=0.5e-6 l=29.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3400 1870 0 1 {name=l511 lab=PC2}
 C {lab_pin.sym} 3400 1930 0 1 {name=l512 lab=VSS}
-T {tap 2, rppd part: 10.0 kOhm} 3460 1890 0 0 0.2 0.2 {}
+T {tap 2, rppd part: 15.1 kOhm} 3460 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3700 1800 0 0 {name=MP1 l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 1770 0 1 {name=l513 lab=PB2}
 C {lab_pin.sym} 3680 1800 0 0 {name=l514 lab=PT1_HVB}

@@ -103,6 +103,25 @@ code 15 at -20 C and ff_wcs filled 50.8% of the codes; at 0.125 V, 10 and 51.2% 
 ff_wcs span is held by the top of the window: setting 3 would put 120 C past code 247. The figures at the
 five corners are in the README's results table.
 
+## Pedestal taps (span_half at ff_wcs, R5-2)
+
+The first CI run after the headroom fix (VTOP 2.00 V, the redrawn core) missed span_half at ff_wcs:
+0.4844 against 0.5. The search chose FSTRIM 1 (codes 106 to 230), because setting 2 would put 120 C at
+about 249, past the window's 247; on the schematic the same corner had fitted setting 2 (codes 112 to
+243, 0.512). Cause: at ff devices the sensor's offset leaves a cold-to-hot code ratio of 0.46, so even
+a perfect capacitor keeps only about 0.52 of the codes below 247, and the capacitor's 8% steps lose up
+to 0.04 of that. The margin of the earlier design was luck in where a step fell; the 12 mV of VTOP and
+the extraction's extra 1% of VRAMP capacitance moved the top just past it.
+
+Fix: the plan's pedestal taps. PTAP[1:0] adds 0 to 3 steps of about 30 mV below Rp, of the string's mix,
+each shorted by a 10u/0.5u switch while its bit is 0; the search converts once more at the top tap (at
+T1, FSTRIM 0), takes the tap step in codes from it, and picks tap and setting together, nearest 55% of
+the codes, the lowest tap of equally near ones. A higher pedestal takes the cold codes down, so a larger
+capacitor fits under 247. Over the ff_wcs codes scaled by +-5% the chosen span is at least 0.477
+without taps, 0.500 with 20 mV steps and 0.517 with 30 mV steps (`limos.trim.choose_fstrim` on the
+codes of that run); 40 mV steps did not fit beside Rp in the core. At ff_wcs, 25 C, FSTRIM 0 on the
+extracted core, the top tap takes 23 codes off (135 to 112).
+
 ## Code curvature over the corners (R3-3, design target missed)
 
 The code is (VSENSE - VPED) C / (I Tclk), and the rising ramp current cancels the stack's curvature. The
@@ -236,8 +255,12 @@ Layout failures met while drawing limos_core in Magic, each with its fix:
     ngspice's transient fallback at typ, slow and fast. A capacitance between two bodies now goes in
     quarters between their ends; the fallback is gone and slope_ratio_core reads 3.9963, 3.9966 and
     3.9957 at typ, slow and fast (`signoff run signoff/limos_core.toml`).
+  - The taps were then lengthened from 20 mV to 30 mV steps (the trim search needs that much at ff_wcs,
+    see "Pedestal taps"), and the longer row reached PA's link to XR2: XR6's VSS drop on Metal2 shorted PA
+    to VSS, and PB2's Metal2 riser missed the switches' jog track. XR6's end now drops on Metal3, and the
+    jog track runs on to PB2's riser.
 
-The core is 422 x 63.4 um (26,757 um2) with 1,004 fF of extracted wiring, every device under the MIM array.
+The core is 422 x 63.4 um (26,757 um2) with 1,007 fF of extracted wiring, every device under the MIM array.
 
 ## Start-up locked with the cascodes off
 
