@@ -38,7 +38,7 @@ SOURCE_NOTES = (
 )
 FAST_ERROR_ROW = "error_fast_trimmed"
 FINE_ERROR_ROW = "error_fine_model"
-SENSOR_COLUMNS = ["vsense", "bot", "iramp"]
+SENSOR_COLUMNS = ["vsense", "bot", "iramp", "istack"]
 RAMP_COLUMNS = ["vramp", "vsense"]
 CONVERSION_COLUMNS = ["vramp", "vsense", "cmp", "rst", "done"]
 FIGURE_LINE = re.compile(r"([a-z][a-z0-9_]*) = (\S+)")
@@ -173,13 +173,13 @@ def figure_of(figures, name, path):
 
 
 def read_sweep(folder):
-    """Fast codes and trimmed errors at the sweep's temperatures, and the FSTRIM chosen."""
+    """Fast codes and trimmed errors at the sweep's temperatures, and the FSTRIM and PTAP chosen."""
     path = folder / "command.log"
     figures = read_figures(path)
     temps = np.array(bench.SWEEP_C, float)
     codes = np.array([figure_of(figures, f"code_at_{bench.label(temp)}", path) for temp in bench.SWEEP_C])
     errors = np.array([figure_of(figures, f"err_at_{bench.label(temp)}_c", path) for temp in bench.SWEEP_C])
-    return temps, codes, errors, int(figure_of(figures, "fstrim", path))
+    return temps, codes, errors, (int(figure_of(figures, "fstrim", path)), int(figure_of(figures, "ptap", path)))
 
 
 def read_model_sweep(path):
@@ -367,9 +367,9 @@ def titled(figure, what, source, run_name):
 
 def sensor_plot(data, run_name):
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.9))
-    for corner, (temp, vsense, codes_temp, codes, fstrim) in data.items():
+    for corner, (temp, vsense, codes_temp, codes, (fstrim, ptap)) in data.items():
         left.plot(temp, vsense, label=corner)
-        right.plot(codes_temp, codes, marker="o", markersize=3, label=f"{corner}, FSTRIM {fstrim}")
+        right.plot(codes_temp, codes, marker="o", markersize=3, label=f"{corner}, FSTRIM {fstrim}, PTAP {ptap}")
     left.set_xlabel("temperature (C)")
     left.set_ylabel("VSENSE (V)")
     left.legend(fontsize=8)
@@ -507,8 +507,8 @@ def build(options):
     sensor, fast, fine, ramps = {}, {}, {}, {}
     for corner in whole.corners:
         temp, waves = read_wrdata(spec / "sensor" / corner / "sensor.txt", SENSOR_COLUMNS)
-        sweep_temp, codes, errors, fstrim = read_sweep(spec / "sweep_fast" / corner)
-        sensor[corner] = temp, waves["vsense"], sweep_temp, codes, fstrim
+        sweep_temp, codes, errors, settings = read_sweep(spec / "sweep_fast" / corner)
+        sensor[corner] = temp, waves["vsense"], sweep_temp, codes, settings
         fast[corner] = sweep_temp, errors
         model_temp, fine_error, _ = read_model_sweep(spec / "model" / corner / "model_sweep.txt")
         fine[corner] = model_temp, fine_error

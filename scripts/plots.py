@@ -63,7 +63,7 @@ def sensor():
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.8))
     for corner in CORNERS:
         run = simulate("sensor", corner)
-        temp, waves = measure.read_wrdata(run / "sensor.txt", ["vsense", "bot", "iramp"])
+        temp, waves = measure.read_wrdata(run / "sensor.txt", ["vsense", "bot", "iramp", "istack"])
         left.plot(temp, waves["vsense"], label=corner)
         code = (waves["vsense"] - waves["bot"]) / waves["iramp"]
         slope, intercept = measure.fit_line(temp, code)

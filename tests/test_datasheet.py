@@ -47,11 +47,12 @@ def make_run(folder):
         temp = np.arange(-20, 125, 5.0)
         sensor = spec_folder / "sensor" / corner
         sensor.mkdir(parents=True)
-        write_wrdata(sensor / "sensor.txt", temp, 0.3 + 0.004 * (temp + 20), np.full_like(temp, 0.125), np.full_like(temp, 4e-7))
+        write_wrdata(sensor / "sensor.txt", temp, 0.3 + 0.004 * (temp + 20), np.full_like(temp, 0.125), np.full_like(temp, 4e-7),
+                      np.full_like(temp, 8e-8))
 
         sweep = spec_folder / "sweep_fast" / corner
         sweep.mkdir(parents=True)
-        lines = [f"fstrim = {FSTRIM[corner]}"]
+        lines = [f"fstrim = {FSTRIM[corner]}", "ptap = 0"]
         for point in bench.SWEEP_C:
             lines.append(f"code_at_{bench.label(point)} = {60 + index + point}")
             lines.append(f"err_at_{bench.label(point)}_c = {0.1 * index:.4f}")

@@ -21,12 +21,14 @@ readout) goes through the kit's stock OpenROAD flow.
                   ▲                 Ra/Rb string (rhigh + rppd) ──FB──┘     │
                   └──────────────────── FB                                  ▼
                                     VBP, VBPC, VBN_SINK ──► limos_core (drawn): P diode, N diode, N diode
-                                                              long-L NMOS sink                ──► VSENSE
-                                                            4 cascoded unit PMOS, steered ──► VRAMP
+                                                              long-L NMOS sink beside its diode ──► VSENSE
+                                                            4 cascoded unit PMOS in halves, steered ──► VRAMP
                                                             cap_cmim: 11 fixed units + FSTRIM 1, 2, 4, 8
                                                             bottom plates on BOT = pedestal Rp (0.125 V)
+                                                              + PTAP 0 to 3 steps of 30 mV
                                                             reset shorts VRAMP to BOT            │
- RST, RANGE, FSTRIM[3:0] (1.2 V) ──► limos_upshift x6 ──► RST_HV, RANGE_HV/B, FS0..3_HV           │
+ RST, RANGE, FSTRIM[3:0], PTAP[1:0] (1.2 V) ──► limos_upshift x8 ──► RST_HV, RANGE_HV/B, FS0..3_HV, │
+                                                                     PT0..1_HVB                    │
                                                                                                   ▼
                      limos_cmp (INP = VSENSE, INN = VRAMP) ──CMP_HV──► limos_dnshift ──► CMP (1.2 V)
                                                                                                   │
@@ -43,7 +45,9 @@ counter runs until the synchronised comparator output is high. The code is there
 gives CODE 0 with UDF; no crossing within the range gives 2^N - 1 with OVF.
 
 FSTRIM scales C from 14.9 to 35.3 pF so that the sensor's span fills about 55% of the fast codes at every
-corner; both ranges share the capacitor, so the fine-to-fast slope ratio does not depend on it.
+corner; both ranges share the capacitor, so the fine-to-fast slope ratio does not depend on it. PTAP
+raises the pedestal by up to three steps of about 30 mV, so that with fast devices, whose sensor sits high
+above the pedestal when cold, a larger capacitor still keeps the hot end inside the codes.
 
 ## Results
 
@@ -110,10 +114,10 @@ make test                                  # pytest, then signoff run on every c
 
 | Target | What it does |
 |---|---|
-| `make sim CORNER=slow TEMP=120 RANGE=fast FSTRIM=7` | one whole conversion at a corner (typ, slow, fast, ff_wcs, ss_bcs), a temperature (-20 to 120 C), a range (fine, fast) and a full-scale setting (0 to 15, default 7), with the extracted core |
+| `make sim CORNER=slow TEMP=120 RANGE=fast FSTRIM=7 PTAP=0` | one whole conversion at a corner (typ, slow, fast, ff_wcs, ss_bcs), a temperature (-20 to 120 C), a range (fine, fast), a full-scale setting (0 to 15, default 7) and a pedestal tap (0 to 3, default 0), with the extracted core |
 | `make pex` | the same conversion, named for the extracted core that every bench simulates |
-| `make sweep RANGE=fast` | at every corner: FSTRIM, then eight temperatures trimmed at 25 and 100 C; prints the setting and the error after trim |
-| `make trim T1=25 T2=100 RANGE=fast CORNER=typ` | the trim procedure below; writes FSTRIM, GAIN and OFFSET to build/trim/words_CORNER.txt |
+| `make sweep RANGE=fast` | at every corner: FSTRIM and PTAP, then eight temperatures trimmed at 25 and 100 C; prints the settings and the error after trim |
+| `make trim T1=25 T2=100 RANGE=fast CORNER=typ` | the trim procedure below; writes FSTRIM, PTAP, GAIN and OFFSET to build/trim/words_CORNER.txt |
 | `make crossing PROCESS=ff PASSIVES=wcs` | the trimmed sweep with transistors and passives of any two corners, by hand |
 | `make layout`, `make layout-png` | draws limos_core in Magic, fixes up and extracts its GDS in build/layout/; the picture in docs/ |
 | `make model RANGE=fine CORNER=typ` | the real-number model at a corner: block runs for its parameters, FSTRIM on transistors, then -20 to 120 C in 1 C steps; prints the error after trim at each temperature |
@@ -121,7 +125,7 @@ make test                                  # pytest, then signoff run on every c
 | `make datasheet` | the datasheet's curves and its table of characteristics, from the last `make signoff` run |
 | `make plots` | the ramp release and the sensor over temperature, in docs/ |
 | `python3 -m limos.trim --readout --words FILE --range fast --code 97` | applies the words to a raw code |
-| `python3 -m limos.trim --choose --codes FILE --t1 25 --t2 100` | chooses FSTRIM from fast codes taken at FSTRIM 0 |
+| `python3 -m limos.trim --choose --codes FILE --t1 25 --t2 100 --top-tap-code 112` | chooses FSTRIM and PTAP from fast codes taken at FSTRIM 0 (without `--top-tap-code`, FSTRIM alone at PTAP 0) |
 
 A wrong corner, temperature, range or setting is refused with a message, and nothing is run.
 
@@ -129,14 +133,18 @@ A wrong corner, temperature, range or setting is refused with a message, and not
 
 Each part (each corner and mismatch sample in simulation) is trimmed at its own two points:
 
-1. Convert in the fast range at T1 and T2 with FSTRIM 0, the smallest capacitor, which cannot clip.
-2. Scale both codes by the capacitor ratio (11 + FSTRIM)/11, less a latency of 3 counts, extrapolate them
-   to -20 and 120 C, and choose the setting whose span is nearest 55% of the codes with both ends inside
-   8 to 247. A trim point that reads OVF or UDF, or a part with no such setting, fails the trim.
-3. Convert at T1 and T2 again at the chosen setting, in each range, and derive its GAIN and OFFSET.
+1. Convert in the fast range at T1 and T2 with FSTRIM 0, the smallest capacitor, which cannot clip, and
+   PTAP 0, the lowest pedestal; convert at T1 once more with PTAP 3, which gives the codes that one tap
+   step takes off.
+2. For every FSTRIM and PTAP, take the tap steps off the codes, scale them by the capacitor ratio
+   (11 + FSTRIM)/11, less a latency of 3 counts, extrapolate them to -20 and 120 C, and choose the pair
+   whose span is nearest 55% of the codes with both ends inside 8 to 247 (of equally near ones, the lowest
+   tap). A trim point that reads OVF or UDF, taps that do not lower the code, or a part with no such pair
+   fails the trim.
+3. Convert at T1 and T2 again at the chosen pair, in each range, and derive its GAIN and OFFSET.
 
-The words file holds `fstrim N` and, per range, `RANGE gain N` and `RANGE offset N`; words of two ranges
-trimmed at different settings are refused. The readout is `T = (CODE - 2^(N-1)) GAIN / 2^14 + OFFSET / 2^8`
+The words file holds `fstrim N`, `ptap N` and, per range, `RANGE gain N` and `RANGE offset N`; words of two
+ranges trimmed at different settings are refused. The readout is `T = (CODE - 2^(N-1)) GAIN / 2^14 + OFFSET / 2^8`
 with N = 10 (fine) or 8 (fast), GAIN unsigned 16 bit, OFFSET signed 16 bit, a signed 24-bit accumulator
 and TEMP in 1/256 C, rounded half up and saturated at the ends. OVF and UDF read as the ends of TEMP.
 

@@ -4,10 +4,11 @@ LIMOS is a MOS-only temperature-to-digital converter for line-scan image sensors
 of diode-connected sg13_hv devices in weak inversion gives VSENSE, which rises about 4.3 mV/K. A
 single-slope converter compares it with a ramp that starts from a pedestal of about 0.125 V, and the
 logic counts 20 MHz clocks until the comparator switches. The fine range gives 10 bits in 51.2 us and the
-fast range 8 bits in 12.8 us. Each part sets its full scale once (FSTRIM) and is trimmed at 25 and 100 C,
+fast range 8 bits in 12.8 us. Each part sets its full scale (FSTRIM) and pedestal tap (PTAP) once and is
+trimmed at 25 and 100 C,
 with one GAIN and OFFSET pair per range; the readout turns the code into TEMP in 1/256 C.
 
-The ramp current comes from a resistor string that is 55% rhigh and 45% rppd, so it rises about
+The ramp current comes from a resistor string that is 60% rhigh and 40% rppd, so it rises about
 1400 ppm/K. The code is (VSENSE - VPED) C / (I Tclk), and the rising current cancels most of the stack's
 curvature in the code instead of in VSENSE. VSENSE alone stays 3.4 to 3.5 C away from its best-fit line,
 which is why the specification's sensor-linearity row is still open; the code's own curvature is 0.12 to
@@ -26,6 +27,7 @@ which is why the specification's sensor-linearity row is still open; the code's 
 | RST | input, 1.2 V | ramp reset, high while idle (from limos_logic rst_ramp) |
 | RANGE | input, 1.2 V | 1 fast (four unit currents), 0 fine (one), from limos_logic range_q |
 | FSTRIM0 to FSTRIM3 | input, 1.2 V | static full-scale setting, adds 1, 2, 4 and 8 of 26 MIM units |
+| PTAP0, PTAP1 | input, 1.2 V | static pedestal tap, adds 1 and 2 steps of about 30 mV to the pedestal |
 | CMP | output, 1.2 V | rises when the ramp passes VSENSE |
 
 ### Logic (limos_logic: limos_ctrl and limos_readout)
@@ -50,7 +52,8 @@ which is why the specification's sensor-linearity row is still open; the code's 
 
 | Word | Width | Meaning |
 |---|---|---|
-| FSTRIM | 4 bit | full-scale setting, one for both ranges, chosen from two fast conversions at FSTRIM 0 |
+| FSTRIM | 4 bit | full-scale setting, one for both ranges, chosen with PTAP from three fast conversions at FSTRIM 0 |
+| PTAP | 2 bit | pedestal tap, one for both ranges, chosen with FSTRIM |
 | GAIN (per range) | 16 bit unsigned | slope in 2^-14 C per LSB, at most 4 C/LSB |
 | OFFSET (per range) | 16 bit signed | temperature at mid-scale (code 512 fine, 128 fast) in 2^-8 C |
 
@@ -94,6 +97,7 @@ specification's sensor-linearity row is not met: VSENSE alone deviates 3.37 to 3
 | Supplies | VDDA 3.0 to 3.6 V, VDDD 1.08 to 1.32 V |
 | Temperature | -20 to 120 C |
 | Ramp capacitor | 14.9 to 35.3 pF by FSTRIM, 9% step |
+| Pedestal | about 0.125 V, plus 0 to 3 steps of about 30 mV by PTAP |
 | Core area (drawn) | 26,757 um2 |
 | Logic area (routed, 40% utilisation) | 42,130 um2, 1,740 cells |
 
