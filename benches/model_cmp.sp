@@ -27,7 +27,7 @@ rinn inn_src inn 1k
 .control
 save vddd cmp inn inp
 * INN passes INP by 7 us after the step at either slope
-tran 1n 9u 1u
+tran 5n 9u 1u
 let vhalf = v(vddd)[0] / 2
 meas tran cmp_rise_s when v(cmp)=vhalf rise=1 from=2.001u
 meas tran inp_v find v(inp) at=1.99u

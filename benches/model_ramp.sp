@@ -5,8 +5,8 @@ LIMOS model parameters: slope of the ramp at one range and full-scale setting
 
 .control
 save rst xana.vramp xana.xcore.bot
-* the fast range's 256 clocks, or the fine range's first 260
-tran 5n 15u 1.9u
+* the fast range's 256 clocks; the capacitor line takes the fast ramp at two settings
+tran 20n 15u 1.9u
 wrdata model_ramp.txt v(rst) v(xana.vramp) v(xana.xcore.bot)
 .endc
 .end

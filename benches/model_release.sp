@@ -7,7 +7,7 @@ LIMOS model parameters: step of the ramp at its release across temperature, afte
 save rst xana.vramp xana.xcore.bot
 foreach celsius -20 50 120
   option temp=$celsius
-  tran 5n 5u 1.9u
+  tran 20n 5u 1.9u
   wrdata model_release_{$celsius}.txt v(rst) v(xana.vramp) v(xana.xcore.bot)
 end
 .endc

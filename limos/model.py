@@ -326,7 +326,7 @@ def run_bench():
         sensor = pool.submit(sensor_run, header, netlist, folder, vdda, ptap)
         other = 0 if setting >= 8 else 15
         ramps = [pool.submit(ramp_run, header, netlist, folder, range_name, value, ptap, vddd, corner_temp)
-                 for range_name, value in (("fast", setting), ("fast", other), ("fine", setting))]
+                 for range_name, value in (("fast", setting), ("fast", other))]
         releases = {key: pool.submit(release_run, header, netlist, folder, *key[:1], setting, ptap, key[1], vddd)
                     for key in RELEASE_ORDER}
         checks = [pool.submit(convert.run, convert.Job(temp, "fast", None, setting, ptap), header, netlist, folder)
@@ -372,7 +372,6 @@ def run_bench():
     # FIGURES
     print(f"c_fixed_pf = {parameters.c_fixed * 1e12:.4f}")
     print(f"c_unit_pf = {parameters.c_unit * 1e12:.4f}")
-    print(f"c_fine_pf = {capacitors['fine', setting] * 1e12:.4f}")
     print(f"c_fast_pf = {capacitors['fast', setting] * 1e12:.4f}")
     for row in parameters.release:
         for (range_name, previous), charge in zip(RELEASE_ORDER, row[1:]):
