@@ -1,12 +1,15 @@
 Design review
 =============
 
-The plan was reviewed three times, by readers who had only the requirements and the plan. The first
-round found DR1 to DR12, the second R2-1 and R2-2, and the review of the amendment after the first cut
-R3-1 to R3-5. Each row gives the failing case, its severity, the fix (or why there is none), the test or
+The plan was reviewed five times, by readers who had only the requirements and the plan. The first
+round found DR1 to DR12, the second R2-1 and R2-2, the review of the amendment after the first cut
+R3-1 to R3-5, the review of the built design R4-1 to R4-8, and the review of its amendment R5-1 to R5-5.
+R4-1, R4-2, R4-5, R4-7, R5-4 and R5-5 belong to the reference loop and the comparator and stay open
+until those blocks are redesigned. Each row gives the failing case, its severity, the fix (or why there is none), the test or
 run that covers it, and the result of its last run. "CI of 6813248" and "CI of 27b6e06" are `.ci/run` on a
 fresh clone of those commits, with the core extracted and five corners (typ, slow, fast, ff_wcs, ss_bcs);
-the second adds the model, the logic and the flow.
+the second adds the model, the logic and the flow. "CI of 5018a4c" is the same on the redesigned core,
+with the pedestal taps and the headroom rows.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +135,81 @@ the second adds the model, the logic and the flow.
      - TEMP saturates; OVF and UDF read as the ends, in Python and in rtl/limos_readout.sv alike.
      - trim tests with codes beyond 127 C and with OVF and UDF; tests/test_readout.py (the SV readout against the Python readout on every code of both ranges and seven word sets, OVF and UDF forcing, answers worked on paper); logic bench (overflow and underflow read as the ends)
      - tests pass; logic_bench 0 failures (CI of 27b6e06)
+   * - R4-1
+     - From the zero-current state VTOP falls 0.47 to 0.73 V below VSS: the start-up device pulls VBP down and the Miller network carries it onto VTOP while VBPC holds the pass cascode off. The P diode's n-well on VTOP would inject beside the sensor.
+     - high
+     - The start-up also pulls VBPC, so the pass device conducts as VBP falls; the isolbox n-wells leave VDDA only once that holds (R5-5).
+     - startup bench, VTOP's minimum; a project row of at least -50 mV at every corner
+     - open: belongs to the reference loop's redesign
+   * - R4-2
+     - VSENSE follows VDDA above about 300 kHz (+0.65 dB at 1 MHz, typ, AC): the Miller capacitor hangs from VBP, which follows VDDA above the loop's crossover. supply_shift is static.
+     - high
+     - Indirect (cascode) compensation of the OTA, then 1-2 pF on VTOP (R5-4).
+     - an AC bench; a project row of VSENSE/VDDA at most -20 dB from 1 kHz to 10 MHz
+     - open: belongs to the reference loop's redesign
+   * - R4-3
+     - At ss_bcs VSENSE(-20 C) lies 2.9 to 3.5 sigma above the 0.125 V pedestal (sigma 7 to 9 mV); mismatch was judged at typ only.
+     - medium
+     - The sink and its diode one common-centroid unit of four times the area in the core. That left sigma at 9.0 mV, because the string's 0.5 um rhigh sections set most of VTOP's spread: they are now 1 um wide at the same resistance, and VTOP is 2.00 V (12 mV higher).
+     - sensor bench headroom_mv; rows sensor_headroom (at least 24 mV, ten samples at every corner) and sensor_headroom_sigma (at most 6.0 mV at ss_bcs)
+     - sensor_headroom met at every corner, 32 to 48 mV over ten samples at ss_bcs; sensor_headroom_sigma 4.75 mV (CI of 5018a4c)
+   * - R4-4
+     - The slope ratio's sigma is 0.25 to 0.44% on the extracted core, and the fine unit sits off the four units' centroid.
+     - medium
+     - Each ramp unit two halves of 4.2u/14u (twice the area), drawn in the order D U2 U3 U4 U1 U1 U4 U3 U2 D.
+     - rows slope_ratio (ten samples at typ, slow and fast) and slope_ratio_core
+     - slope_ratio 3.985 to 4.019; sigma 0.245% (typ), 0.289% (slow), 0.168% (fast), the 0.25% target missed at slow; slope_ratio_core 3.996 (CI of 5018a4c)
+   * - R4-5
+     - RANGE is latched one clock before the release and BOT dips 2 mV: the first fine conversion after fast ones reads up to 0.4 C differently.
+     - medium
+     - The control holds the reset 32 more clocks when START brings a new range.
+     - logic bench case; one transistor run of a fine conversion after fast ones
+     - open: belongs to the logic's next change; the datasheet keeps the caveat
+   * - R4-6
+     - The ramp bench reached its operating point only through ngspice's transient fallback in 12 of its runs.
+     - medium
+     - The trim plates of the bench's fine-current core touched only their capacitors and off switches; they are held at the ramp's 0.5 V. That core and the leakage core then left the ramp deck for an operating-point deck of their own (bench leak, row ramp_leakage).
+     - ramp bench run logs
+     - no ramp or leak run printed the fallback, 35 ramp runs and 5 leak runs, and signoff printed no note of it (CI of 5018a4c)
+   * - R4-7
+     - The comparator's kick moves VSENSE by about 1 mV before the crossing (slow, 120 C, fast range), about 0.2 C, varying with temperature.
+     - medium
+     - Shield the input pair or hold VSENSE with a small capacitor; target 0.2 mV.
+     - conversion bench, VSENSE's move before the crossing
+     - open: belongs to the comparator's redesign
+   * - R4-8
+     - A whole fast conversion simulates to the end of its range (DONE at 5.7 of 15.8 us at code 70); CI took 190 CPU-minutes, against 120 minutes on a 2-core machine.
+     - medium
+     - Every conversion stops 50 ns after DONE.
+     - README conversion times; CI's CPU time
+     - 25 s for a fast and 69 s for a fine conversion at typ (README); CI 19 min 46 s and 132 CPU-minutes (CI of 5018a4c), after 160 CPU-minutes in the CI of 663558b before the model's block runs and the ramp deck were cut
+   * - R5-1
+     - The law proposed for the stack current (a flat part plus a weak-inversion part) rises 0.1 %/K cold and 4.2 %/K hot; a law exp(-E/kT) adds no T-squared term at all.
+     - high
+     - The law is judged by d2(T ln I)/dT2 and VSENSE's deviation on the sensor bench at five corners. Ideal laws put the passing window at 1.9 to 2.6 %/K. Three attempts with kit devices (unlike-TC degeneration of the sink mirror, a strong-inversion level shift, one-sided degeneration of the sink's diode) failed at every corner or at slow and ss_bcs; the cancellation in the code stays.
+     - sensor bench dev_c and law_pct_k at five corners; the attempts in the design notes
+     - sensor_linearity 3.35 to 3.50 C at the five corners, pending (CI of 5018a4c)
+   * - R5-2
+     - A smaller span under a linear law misses half the codes at ff and ff_wcs at every FSTRIM.
+     - medium
+     - Pedestal taps chosen with FSTRIM. No law passed, but the headroom fix of R4-3 (VTOP 12 mV higher) and the redrawn core took span_half at ff_wcs to 0.484, since the capacitor's 8% steps fell badly there. PTAP[1:0] adds 0 to 3 steps of 30 mV below Rp, of the string's mix; the search converts once more at the top tap and picks tap and setting together.
+     - span_half and window rows at five corners; trim tests for the tap
+     - ff_wcs chooses FSTRIM 3 and PTAP 3, span 0.582, codes 92 to 241; the other corners keep PTAP 0 (CI of 5018a4c)
+   * - R5-3
+     - A zero-TC string would leave up to 0.5 C of code curvature per 200 ppm/K and break the error budget.
+     - medium
+     - The rhigh share stays the knob for the code's curvature (60% by resistance at 27 C, unchanged in the 1 um string); dev_code_c target 0.4 C.
+     - sensor bench dev_code_c at five corners; error_fast_trimmed; error_fine_model
+     - dev_code_c 0.13 to 0.63 C, the target still missed at slow and fast; error_fast_trimmed 0.46 to 1.62 C, error_fine_model 0.22 to 1.21 C (CI of 5018a4c)
+   * - R5-4
+     - A capacitor on VTOP alone needs about 6 pF for -20 dB at 1 MHz and takes the phase margin below 45 deg.
+     - medium
+     - Indirect (cascode) compensation, then 1-2 pF on VTOP.
+     - AC supply-rejection row; ota_phase_margin; ref_startup
+     - open: belongs to the reference loop's redesign
+   * - R5-5
+     - A -0.2 V start-up target sits 50 mV from a recorded failure (the isolbox model is made for reverse bias only).
+     - medium
+     - VTOP at least -50 mV at every corner; the n-wells stay on VDDA until the start-up bench shows it.
+     - startup bench, VTOP's minimum, project row at every corner
+     - open: belongs to the reference loop's redesign

@@ -42,6 +42,7 @@ SENSOR_COLUMNS = ["vsense", "bot", "iramp", "istack"]
 RAMP_COLUMNS = ["vramp", "vsense"]
 CONVERSION_COLUMNS = ["vramp", "vsense", "cmp", "rst", "done"]
 FIGURE_LINE = re.compile(r"([a-z][a-z0-9_]*) = (\S+)")
+STATISTIC = re.compile(r", (?P<text>(?:mean|sigma|sigma/mean|3sigma) of \d+ samples)")
 WHERE_PART = re.compile(r"[ _](?:sample[ _](?P<sample>\d+)|(?P<name>[a-z][a-z0-9]*)[=_](?P<value>[^ _]+))")
 
 
@@ -261,10 +262,14 @@ def read_values(path, configs):
 
 
 def split_where(where, corners, place):
-    """A corner and its conditions, from `typ`, `typ sample 3`, `typ_sample_3`, `typ temp=-20` or `typ_temp_-20`."""
+    """A corner and its conditions, from `typ`, `typ sample 3`, `typ_sample_3`, `typ temp=-20`, `typ_temp_-20` or,
+    for a row judged on a statistic of its samples, `ss_bcs, sigma of 10 samples`."""
     for corner in sorted(corners, key=len, reverse=True):
         if where == corner or where.startswith((corner + " ", corner + "_")):
             break
+        statistic = STATISTIC.fullmatch(where[len(corner):]) if where.startswith(corner + ", ") else None
+        if statistic:
+            return corner, (statistic["text"],)
     else:
         raise DatasheetError(f"{place}: {where!r} names no corner of the run")
     rest, position, conditions = where[len(corner):], 0, []

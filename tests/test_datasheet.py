@@ -260,3 +260,23 @@ def test_project_configurations_read():
     assert datasheet.row_named(whole, "error_fast_trimmed").high == 3.0
     assert datasheet.row_named(whole, "error_fine_model").source == "model"
     assert {row.source for row in core.rows} == {"extracted core"}
+
+
+@pytest.mark.parametrize(
+    "where, expected",
+    [
+        ("ss_bcs", ("ss_bcs", ())),
+        ("typ sample 3", ("typ", ("sample 3",))),
+        ("typ_temp_-20", ("typ", ("temp=-20",))),
+        ("ss_bcs, sigma of 10 samples", ("ss_bcs", ("sigma of 10 samples",))),
+        ("slow, mean of 4 samples", ("slow", ("mean of 4 samples",))),
+    ],
+)
+def test_where_of_a_value(where, expected):
+    assert datasheet.split_where(where, ("typ", "slow", "ss_bcs"), "values.csv:2") == expected
+
+
+@pytest.mark.parametrize("where", ["ss_bcs, median of 10 samples", "ss_bcs, sigma of ten samples", "ff, sigma of 10 samples"])
+def test_garbled_where_fails(where):
+    with pytest.raises(datasheet.DatasheetError, match="values.csv:2"):
+        datasheet.split_where(where, ("typ", "slow", "ss_bcs"), "values.csv:2")

@@ -76,7 +76,8 @@ corner, which the fast corners' window cannot take.
 
 Fix: the string's rhigh sections are 1 um wide at the same resistance (four times the area), so the spread
 is 5.4 mV, and VTOP rises 12 mV to 2.00 V (Ra 2.6% longer), so the nominal headroom at ss_bcs is 40 mV. The
-ten samples at ss_bcs then lie from 28.9 to 44.7 mV (schematic). Rows: sensor_headroom (at least 24 mV,
+ten samples at ss_bcs then lie from 28.9 to 44.7 mV (schematic), and from 32.3 to 47.8 mV with sigma 4.75 mV on
+the extracted core (CI of 5018a4c). Rows: sensor_headroom (at least 24 mV,
 ten samples at every corner) and sensor_headroom_sigma (at most 6.0 mV at ss_bcs), so the bound is four
 times the largest spread the design allows.
 
@@ -388,6 +389,29 @@ before and 74.4 s after (CODE 465); one run each, load average about 1 from othe
 print the same figures to ngspice's last digit, in those two runs, a fine overflow (typ, 120 C, FSTRIM 15:
 CODE 1023, OVF), the underflow bench (slow, -20 C) and the supply bench at typ, except vsense_mv (next
 note). The supply bench took 126 s before and 65 s after with three workers.
+
+## CI past its CPU budget
+
+The first green CI of this work (commit 663558b, fresh clone, 8 cores) took 23 min 25 s and 160 CPU-minutes
+by the `user` line of `time bash .ci/run`, against 150. The third search conversion at the top pedestal
+tap (24 fast conversions in all), the ten-sample sensor rows and the core's extra devices had added to
+what the stopped conversions saved. Single runs of that CI's decks, timed with /usr/bin/time: a fast
+conversion 23 to 25 s, a ramp deck 28.5 s (35 runs), a model comparator run 9.9 s, a release run 10.0 s.
+The comparator run stepped at 1 ns and the release and ramp runs at 5 ns, with no digital events to
+need it. Fixes, each checked on the figures it feeds:
+
+- The model's comparator runs step at 5 ns (2.7 s; the delay moves by 0.1 ns), its release and ramp runs
+  at 20 ns (4.9 s; the release steps agree to 0.1 uV), and the fine ramp run, which fed only a printed
+  cross-check of the capacitor, is gone. The model bench at typ prints the same error_fine_model
+  (0.2617 C) and model_vs_transistors (0) as before.
+- The ramp deck carried two more cores for the leakage and the fine current in all four transients of
+  every sample. They moved into an operating-point deck of their own (bench leak), which gives the same
+  leak_pct (0.010612% against 0.010616% at fast), and the ramp deck now takes 12 s a run. The 0.05%
+  leakage budget of DR12 became the row ramp_leakage.
+
+The CI of 5018a4c then took 19 min 46 s and 132 CPU-minutes. A conversion's own time does not fall with a
+coarser print step: the d_cosim clock's edges set ngspice's steps (a fast conversion took 23 to 28 s at
+5, 10 and 20 ns).
 
 ## VSENSE figure read before it settled
 

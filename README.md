@@ -51,49 +51,57 @@ above the pedestal when cold, a larger capacitor still keeps the hot end inside 
 
 ## Results
 
-The figures below are from `.ci/run` on a fresh clone of commit 27b6e06, beside the project
-(2026-12-24, 1516 s on 8 cores): pytest 160 passed, then `signoff run` on both configurations. Every
-transistor bench simulates the drawn core from its extraction; the other blocks are schematics, so
-signoff labels the figures "on the schematic". The model's figures come from the real-number model with parameters from
-block runs at the same corner. Each corner chooses its own FSTRIM and is trimmed at its own 25 and 100 C.
-Both runs end SIGNOFF OPEN, with every miss on signoff/pending. The datasheet's table
-(docs/characteristics.md) holds the same run's figures in full.
+The figures below are from `.ci/run` on a fresh clone of commit 5018a4c, beside the project
+(2026-12-25, 19 min 46 s on 8 cores, 132 CPU-minutes by the `user` line of `time bash .ci/run`): pytest
+176 passed, then `signoff run` on both configurations. Every transistor bench simulates the drawn core
+from its extraction; the other blocks are schematics, so signoff labels the figures "on the schematic".
+The model's figures come from the real-number model with parameters from block runs at the same corner.
+Each corner chooses its own FSTRIM and PTAP and is trimmed at its own 25 and 100 C. Both runs end SIGNOFF
+OPEN, with every miss on signoff/pending. The datasheet's table (docs/characteristics.md) holds the same
+run's figures in full.
 
 | Row (limit) | typ | slow | fast | ff_wcs | ss_bcs | Status |
 |---|---|---|---|---|---|---|
-| FSTRIM chosen | 6 | 1 | 13 | 2 | 11 | |
-| error_fast_trimmed, fast range after trim (at most 3 C) | 0.73 C | 1.62 C | 0.68 C | 0.43 C | 1.00 C | met |
-| error_fast_mismatch, 4 samples at typ (at most 3 C) | 0.60 to 1.38 C, FSTRIM 6 in each | | | | | met |
-| error_fine_model, fine range after trim on the model (at most 2 C; stretch 1.5 C) | 0.60 C | 0.95 C | 0.88 C | 0.54 C | 0.24 C | met, stretch met |
-| model_vs_transistors, fast codes at five temperatures (within 1 LSB) | 0 | 0 | 0 | 0 | 0 | met |
-| window_low, fast code at -20 C (at least 1) | 59 | 21 | 98 | 110 | 10 | met |
-| window_high, fast code at 120 C (at most 254) | 201 | 160 | 236 | 243 | 151 | met |
-| span_half (at least 0.5) | 0.555 | 0.543 | 0.539 | 0.520 | 0.551 | met |
-| sensor_linearity, VSENSE (at most 1 C) | 3.43 C | 3.37 C | 3.51 C | 3.42 C | 3.47 C | pending |
-| code curvature dev_code_c (design target 0.4 C) | 0.19 C | 0.63 C | 0.53 C | 0.28 C | 0.12 C | target missed at slow and fast |
-| ramp_inl, fine (at most 1 LSB) | 0.147 | 0.140 | 0.142 | 0.161 | 0.066 | met |
-| slope_ratio, 10 samples a corner (4.00 +-1%) | 3.973 to 4.028 | 3.968 to 4.035 | 3.981 to 4.020 | | | met |
-| supply_shift, 3.0 to 3.6 V (at most 2 C; stretch 0.5 C) | 0.100 C | 0.111 C | 0.106 C | 0.095 C | 0.108 C | met, stretch met |
-| analog_current (at most 150 uA, typ) | 21.9 uA | | | | | met |
-| ota_phase_margin (at least 45 deg) | 67.2 | 70.6 | 64.6 | 69.2 | 65.3 | met |
-| ref_startup (at most 20 us) | 3.67 us | 5.56 us | 3.00 us | 4.55 us | 2.42 us | met |
+| FSTRIM and PTAP chosen | 6, 0 | 1, 0 | 13, 0 | 3, 3 | 11, 0 | |
+| error_fast_trimmed, fast range after trim (at most 3 C) | 0.46 C | 1.62 C | 0.68 C | 0.63 C | 0.79 C | met |
+| error_fast_mismatch, 4 samples at typ (at most 3 C) | 0.59 to 1.38 C, FSTRIM 6 and PTAP 0 in each | | | | | met |
+| error_fine_model, fine range after trim on the model (at most 2 C; stretch 1.5 C) | 0.26 C | 1.21 C | 0.82 C | 0.81 C | 0.22 C | met, stretch met |
+| model_vs_transistors, fast codes at five temperatures (within 1 LSB) | 0 | 0 | 1 | 1 | 0 | met |
+| window_low, fast code at -20 C (at least 1) | 64 | 25 | 103 | 92 | 14 | met |
+| window_high, fast code at 120 C (at most 254) | 206 | 165 | 241 | 241 | 155 | met |
+| span_half (at least 0.5) | 0.555 | 0.547 | 0.539 | 0.582 | 0.551 | met |
+| sensor_linearity, VSENSE (at most 1 C) | 3.41 C | 3.35 C | 3.50 C | 3.41 C | 3.44 C | pending |
+| code curvature dev_code_c (design target 0.4 C) | 0.17 C | 0.63 C | 0.54 C | 0.26 C | 0.13 C | target missed at slow and fast |
+| stack current's law d2(T ln I)/dT2 (guide, no limit) | 0.20 %/K | 0.21 %/K | 0.18 %/K | 0.23 %/K | 0.16 %/K | |
+| sensor_headroom, VSENSE(-20 C) above the pedestal, 10 samples (at least 24 mV) | 193 to 210 mV | 69 to 85 mV | 319 to 334 mV | 355 to 372 mV | 32 to 48 mV | met |
+| sensor_headroom_sigma, at ss_bcs (at most 6.0 mV) | | | | | 4.75 mV | met |
+| ramp_inl, fine (at most 1 LSB) | 0.152 | 0.158 | 0.089 | 0.082 | 0.077 | met |
+| slope_ratio, 10 samples a corner (4.00 +-1%) | 3.987 to 4.016 | 3.985 to 4.019 | 3.991 to 4.012 | | | met |
+| slope ratio's sigma over those 10 samples (design target 0.25%) | 0.245% | 0.289% | 0.168% | | | target missed at slow |
+| ramp_leakage, every trim unit off (at most 0.05%) | 0.00001% | 0.00001% | 0.011% | 0.011% | 0.000003% | met |
+| supply_shift, 3.0 to 3.6 V (at most 2 C; stretch 0.5 C) | 0.109 C | 0.114 C | 0.133 C | 0.077 C | 0.110 C | met, stretch met |
+| analog_current (at most 150 uA, typ) | 22.0 uA | | | | | met |
+| ota_phase_margin (at least 45 deg) | 65.5 | 68.6 | 63.4 | 67.7 | 63.6 | met |
+| ref_startup (at most 20 us) | 5.14 us | 6.77 us | 3.34 us | 5.63 us | 4.02 us | met |
 | cmp_low_at_release (DR2) | 0 | 0 | 0 | 0 | 0 | met |
 | underflow_flag and underflow_code at -20 C (DR7) | UDF, 0 | UDF, 0 | UDF, 0 | UDF, 0 | UDF, 0 | met |
-| ramp leakage, every trim unit off (budget 0.05%) | 0.00001% | 0.00002% | 0.010% | 0.010% | 0.00001% | |
 | logic_bench, failures of the logic's self-checking bench (0) | 0 failures | | | | | met |
 | logic_reset, unknown outputs after reset in Icarus (0) | 0 | | | | | met |
 | flow_violations, router violations (0) | 0 | | | | | met |
 | flow_setup_slack, flow_hold_slack, slow and fast with 5% derate (at least 0 ns) | setup 8.83 ns, hold 0.11 ns | | | | | met |
 
-The drawn core (`signoff/limos_core.toml`) is 422 x 63 um (26,757 um2) with 830 fF of extracted wiring.
-It has zero DRC errors, its extraction matches the schematic in the pex check, and its own slope ratio
-is 3.997 to 3.998 at typ, slow and fast. The planted layout fault (isolboxes drawn 0.6 um too narrow) is
+The drawn core (`signoff/limos_core.toml`) is 422 x 63 um (26,757 um2) with 1,007 fF of extracted
+wiring. It has zero DRC errors, its extraction matches the schematic in the pex check, and its own slope
+ratio is 3.996 at typ, slow and fast. The planted layout fault (isolboxes drawn 0.6 um too narrow) is
 caught by DRC. LVS is pending as a tool row: signoff 1.6c's LVS reader has no isolbox. In
-`signoff/limos.toml` the planted circuit faults are caught: the start-up device removed (ref_startup),
-and Rb's rhigh section drawn as rppd (error_fine_model, 9.4 to 10.3 C at the five corners). So is the
-logic fault, the readout's rounding sign (logic_bench). On the schematic the slope ratio spans 3.978 to
-4.011 at slow with the same seeds; its sigma of 0.25 to 0.44% over the extracted runs is above the 0.3%
-design target.
+`signoff/limos.toml` the planted circuit faults are caught: the start-up device removed (ref_startup, no
+start within 40 us at every corner), and Rb's rhigh section drawn as rppd (error_fine_model, 9.1 to
+10.4 C at the five corners). So is the logic fault, the readout's rounding sign (logic_bench).
+
+One whole conversion on this machine, one ngspice thread, typical corner, 27 C, FSTRIM 7, extracted core,
+timed with `/usr/bin/time make sim CORNER=typ TEMP=27 RANGE=...` on a built tree of commit 5018a4c with
+nothing else running: 25 s for a fast conversion (CODE 118) and 69 s for a fine one (CODE 464). Each run
+stops 50 ns after DONE.
 
 The logic (limos_ctrl and limos_readout) through the stock flow is 1,740 cells (fillers not counted) on
 a 42,130 um2 core at 40% utilisation; most of it is the readout's 11 by 17 bit product (design notes).
