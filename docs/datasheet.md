@@ -71,7 +71,7 @@ conversion that ends with OVF lasts exactly 1024 (fine) or 256 (fast) clocks.
 The range's steering switches move when START latches a new range, one clock before the release, and
 the move dips the pedestal by about 2 mV. The first conversion after a range change therefore starts its
 ramp up to 1.7 mV away from a steady one's, about 0.4 C in the fine range (120 C, typical corner: the
-model bench's release runs in the CI run of commit 27b6e06). Where that matters, the first conversion
+model bench's release runs in the CI run of commit 27b6e06, before the pedestal taps). Where that matters, the first conversion
 after a range change is discarded.
 
 ## Electrical characteristics
@@ -82,12 +82,14 @@ core extracted and the other blocks as schematics; the fine-range error comes fr
 model, whose parameters are block runs at the same corner; the logic's figures come from Icarus and from
 the routed logic.
 
-In the CI run of commit 27b6e06 (2026-12-24), at the five corners (typ, slow, fast, and the crossings
-ff_wcs and ss_bcs), the fast range's error after trim is 0.43 to 1.62 C on transistors with the core
-extracted, and the fine range's is 0.24 to 0.95 C on the model, against 3 C and 2 C. The model's fast
-codes equal the transistors' at -20, 15, 50, 85 and 120 C at every corner. The code shifts 0.095 to
-0.111 C from 3.0 to 3.6 V, and the analog part draws 21.9 uA at 3.3 V and 27 C (typical corner). The
-specification's sensor-linearity row is not met: VSENSE alone deviates 3.37 to 3.51 C from its line.
+In the CI run of commit 5018a4c (2026-12-25), at the five corners (typ, slow, fast, and the crossings
+ff_wcs and ss_bcs), the fast range's error after trim is 0.46 to 1.62 C on transistors with the core
+extracted, and the fine range's is 0.22 to 1.21 C on the model, against 3 C and 2 C. The model's fast
+codes lie within 1 LSB of the transistors' at -20, 15, 50, 85 and 120 C at every corner. The code shifts
+0.077 to 0.133 C from 3.0 to 3.6 V, and the analog part draws 22.0 uA at 3.3 V and 27 C (typical
+corner). VSENSE stays at least 32 mV above the pedestal at -20 C in ten mismatch samples at every
+corner. The specification's sensor-linearity row is not met: VSENSE alone deviates 3.35 to 3.50 C from
+its line.
 
 | Item | Value |
 |---|---|
