@@ -26,7 +26,9 @@ DOCS = ROOT / "docs"
 
 def simulate(bench, corner):
     folder = OUT / f"{bench}_{corner}"
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder.relative_to(ROOT))],
+    # the nominal run alone: rows with mismatch samples would add a run folder a sample
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+                           "--out", str(folder.relative_to(ROOT))],
                           cwd=ROOT, capture_output=True, text=True)
     # a missed row makes signoff sim exit non-zero; the plot needs only the bench's own run
     printed = any(line.startswith(f"{bench} {corner}:") for line in done.stdout.splitlines())
@@ -52,7 +54,7 @@ def release(corner):
     bottom.plot(time, waves["rst_hv"])
     bottom.set_ylabel("RST_HV (V)")
     bottom.set_xlabel("time (us)")
-    figure.suptitle(f"Ramp release, fast range, every trim unit on, {corner} corner (schematic)")
+    figure.suptitle(f"Ramp release, fast range, every trim unit on, {corner} corner (core extracted, other blocks schematic)")
     figure.tight_layout()
     path = DOCS / "release.png"
     figure.savefig(path, dpi=80)
@@ -73,7 +75,7 @@ def sensor():
     left.legend()
     right.set_xlabel("temperature (C)")
     right.set_ylabel("code deviation from its line (C)")
-    figure.suptitle("Sensor and code curvature, (VSENSE - VPED) / I, at every corner (schematic)")
+    figure.suptitle("Sensor and code curvature, (VSENSE - VPED) / I, at every corner (core extracted, other blocks schematic)")
     figure.tight_layout()
     path = DOCS / "sensor.png"
     figure.savefig(path, dpi=80)
