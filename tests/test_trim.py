@@ -268,9 +268,13 @@ def test_fstrim_kept_with_the_words(tmp_path):
         ("fstrim 16\n", ":1: FSTRIM 16 is outside 0..15"),
         ("fstrim six\n", ":1: expected 'fstrim value' with an integer value"),
         ("fstrim 3\nfstrim 3\n", ":2: second fstrim"),
+        ("ptap 4\n", ":1: PTAP 4 is outside 0..3"),
+        ("ptap -1\n", ":1: PTAP -1 is outside 0..3"),
+        ("ptap x\n", ":1: expected 'ptap value' with an integer value"),
+        ("ptap 1\nptap 1\n", ":2: second ptap"),
     ],
 )
-def test_garbled_fstrim(tmp_path, text, message):
+def test_garbled_settings(tmp_path, text, message):
     path = tmp_path / "words.txt"
     path.write_text(text)
     assert str(path) + message in error_of(read_words, path)
@@ -327,19 +331,6 @@ def test_ptap_kept_with_the_words(tmp_path):
     assert path.read_bytes() == before
 
 
-@pytest.mark.parametrize(
-    "text, message",
-    [
-        ("ptap 4\n", ":1: PTAP 4 is outside 0..3"),
-        ("ptap -1\n", ":1: PTAP -1 is outside 0..3"),
-        ("ptap x\n", ":1: expected 'ptap value' with an integer value"),
-        ("ptap 1\nptap 1\n", ":2: second ptap"),
-    ],
-)
-def test_garbled_ptap(tmp_path, text, message):
-    path = tmp_path / "words.txt"
-    path.write_text(text)
-    assert str(path) + message in error_of(read_words, path)
 
 
 def test_command_line_chooses_fstrim(capsys):
