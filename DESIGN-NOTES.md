@@ -216,7 +216,11 @@ largest sample left 0.005, and the fine unit sat off the four units' centroid (o
 
 Fix: each unit is two halves of 4.2u/14u (twice the area of the old 6u/10u unit at the same W/L), drawn
 in one row in the order D U2 U3 U4 U1 U1 U4 U3 U2 D. Ten samples at typ gave 3.981 to 4.003, sigma 0.17%,
-on the extracted core (`signoff sim ... ramp --corner typ --samples 10`), and 0.21% on the schematic.
+on the extracted core (`signoff sim ... ramp --corner typ --samples 10`), and 0.21% on the schematic. In the CI run of 5018a4c, after
+the pedestal taps had renumbered the extracted devices, the ten samples gave sigma 0.245% at typ, 0.289%
+at slow and 0.168% at fast (3.985 to 4.019): every sample holds the row, and the 0.25% target is missed
+at slow. Ten samples estimate sigma only to about +-25%, and the seeds fall on other devices with every
+renumbering, so we did not chase the slow figure further.
 
 ## Drawing the core
 
