@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed five times, by readers who had only the requirements and the plan. The first
+The plan was reviewed six times, by readers who had only the requirements and the plan. The first
 round found DR1 to DR12, the second R2-1 and R2-2, the review of the amendment after the first cut
-R3-1 to R3-5, the review of the built design R4-1 to R4-8, and the review of its amendment R5-1 to R5-5.
+R3-1 to R3-5, the review of the built design R4-1 to R4-8, the review of its amendment R5-1 to R5-5,
+and the review of the pedestal taps, built for span_half at ff_wcs without a new sensor law, R6-1 and
+R6-2.
 R4-1, R4-2, R4-5, R4-7, R5-4 and R5-5 belong to the reference loop and the comparator and stay open
 until those blocks are redesigned. Each row gives the failing case, its severity, the fix (or why there is none), the test or
 run that covers it, and the result of its last run. "CI of 6813248" and "CI of 27b6e06" are `.ci/run` on a
@@ -213,3 +215,15 @@ with the pedestal taps and the headroom rows.
      - VTOP at least -50 mV at every corner; the n-wells stay on VDDA until the start-up bench shows it.
      - startup bench, VTOP's minimum, project row at every corner
      - open: belongs to the reference loop's redesign
+   * - R6-1
+     - The search measured the tap step at T1 only and took it as constant, but a step in codes is the segment's resistance times C over the clock, and the segment's mix has about -1300 ppm/K: at 120 C the step is 0.875 of its 25 C value. A part one code below ff_wcs at 100 C (codes 135, 194; 112 at the top tap) chose FSTRIM 3 and PTAP 2 with 120 C predicted at 246.6 and reading about 249, past the window and window_high's 97%; the lowest-tap rule puts the predicted top as near 247 as the tap grid allows.
+     - high
+     - The top-tap conversion is made at both trim points and the step is extrapolated with temperature like the codes. The case above then chooses PTAP 3 (120 C at 240.1).
+     - trim tests (the case above, steps of 7.67 and 7.0 codes); sweep_fast and supply at ff_wcs
+     - RESULT_R6_1
+   * - R6-2
+     - The tap conversion sat at the first trim point given, so `make trim T1=100 T2=25` chose other words than T1=25 T2=100 for the same part; a cold first point at ss_bcs (-20 C) read UDF at the top tap and failed the trim although tap 0 is chosen there.
+     - medium
+     - Both points are converted at the top tap (R6-1), so the order does not matter; a top-tap conversion that reads UDF leaves PTAP at 0; the tap conversions are made only where the window refuses the setting whose span is nearest 55%, which at the five corners is ff_wcs alone.
+     - trim tests (both orders with taps, UDF at the top tap, no tap conversions at typ's codes)
+     - RESULT_R6_2

@@ -17,27 +17,26 @@ def label(temp):
     return f"{temp:g}".replace("-", "minus")
 
 
-def search_jobs(vdda=None):
-    """The fast conversions of the full-scale search: both trim points at the smallest capacitor and the
-    lowest pedestal, and the first again at the top tap."""
-    top = trim.PTAP_SETTINGS.stop - 1
-    return [convert.Job(temp, "fast", vdda, 0, 0) for temp in TRIM_C] + [convert.Job(TRIM_C[0], "fast", vdda, 0, top)]
-
-
-def choose(results):
-    """FSTRIM and PTAP from the search's conversions, printed as the part is trimmed."""
-    for result in results[:len(TRIM_C)]:
-        print(f"code_at_{label(result.job.temp)}_fs0 = {result.code}")
-    print(f"code_at_{label(TRIM_C[0])}_fs0_top_tap = {results[-1].code}")
-    step = trim.tap_step(results[0].code, results[-1].code)
-    chosen = trim.choose_fstrim(TRIM_C[0], results[0].code, TRIM_C[1], results[1].code, step)
+def full_scale(header, netlist, folder, vdda=None):
+    """FSTRIM and PTAP as the part is trimmed: fast conversions at both trim points at the smallest capacitor
+    and the lowest pedestal, and at both again with the top tap where a tap could bring the span nearer its
+    target."""
+    first = convert.run_all([convert.Job(temp, "fast", vdda, 0, 0) for temp in TRIM_C], header, netlist, folder)
+    codes = [result.code for result in first]
+    for temp, code in zip(TRIM_C, codes):
+        print(f"code_at_{label(temp)}_fs0 = {code}")
+    top_codes = None
+    if trim.taps_needed(TRIM_C[0], codes[0], TRIM_C[1], codes[1]):
+        top = trim.PTAP_SETTINGS.stop - 1
+        tops = convert.run_all([convert.Job(temp, "fast", vdda, 0, top) for temp in TRIM_C], header, netlist, folder)
+        top_codes = [result.code for result in tops]
+        for temp, code in zip(TRIM_C, top_codes):
+            print(f"code_at_{label(temp)}_fs0_top_tap = {code}")
+    chosen = trim.choose_fstrim(TRIM_C[0], codes[0], TRIM_C[1], codes[1], top_codes)
+    print(f"tap_conversions = {0 if top_codes is None else len(top_codes)}")
     print(f"fstrim = {chosen.setting}")
     print(f"ptap = {chosen.ptap}")
     return chosen
-
-
-def full_scale(header, netlist, folder, vdda=None):
-    return choose(convert.run_all(search_jobs(vdda), header, netlist, folder))
 
 
 def sweep(range_name):

@@ -112,13 +112,16 @@ def trim_point(corner, temp, range_name, fstrim, ptap=0):
 
 
 def command_trim(options):
-    """FSTRIM and PTAP from three fast conversions at the smallest capacitor (both temperatures at the lowest
-    pedestal, the first again at the top tap), then GAIN and OFFSET of the range from two conversions at
-    the chosen setting."""
+    """FSTRIM and PTAP from fast conversions at the smallest capacitor (both temperatures at the lowest
+    pedestal, and again at the top tap where a tap could help), then GAIN and OFFSET of the range from two
+    conversions at the chosen setting."""
     first = [trim_point(options.corner, temp, "fast", 0) for temp in (options.t1, options.t2)]
     top = trim.PTAP_SETTINGS.stop - 1
-    top_code = trim_point(options.corner, options.t1, "fast", 0, top)
-    chosen = trim.choose_fstrim(options.t1, first[0], options.t2, first[1], trim.tap_step(first[0], top_code))
+    tops = None
+    if trim.taps_needed(options.t1, first[0], options.t2, first[1]):
+        # a top-tap conversion that reads UDF leaves tap 0 alone, so it is not refused as a trim point
+        tops = [int(convert(options.corner, temp, "fast", 0, top)["code"]) for temp in (options.t1, options.t2)]
+    chosen = trim.choose_fstrim(options.t1, first[0], options.t2, first[1], tops)
     points = [(temp, trim_point(options.corner, temp, options.range_name, chosen.setting, chosen.ptap))
               for temp in (options.t1, options.t2)]
     TRIM_FOLDER.mkdir(parents=True, exist_ok=True)
@@ -127,8 +130,8 @@ def command_trim(options):
     codes.write_text("\n".join(kept + [f"{options.range_name} {temp:g} {code}" for temp, code in points]) + "\n")
     words_path = TRIM_FOLDER / f"words_{options.corner}.txt"
     words = trim.trim(codes, options.range_name, options.t1, options.t2, words_path, chosen.setting, chosen.ptap)
-    print(f"fast codes at FSTRIM 0: {first[0]} at {options.t1:g} C, {first[1]} at {options.t2:g} C; {top_code} at"
-          f" {options.t1:g} C with PTAP {top}")
+    print(f"fast codes at FSTRIM 0: {first[0]} at {options.t1:g} C, {first[1]} at {options.t2:g} C"
+          + ("" if tops is None else f"; with PTAP {top}: {tops[0]} and {tops[1]}"))
     print(f"FSTRIM = {chosen.setting}, PTAP = {chosen.ptap} (fast codes extrapolated to {float(chosen.cold):.1f} at"
           f" {trim.ENDS_C[0]} C and {float(chosen.hot):.1f} at {trim.ENDS_C[1]} C, span {float(chosen.span):.3f})")
     print(f"{options.range_name} range at {options.corner}, FSTRIM {chosen.setting}, PTAP {chosen.ptap}: codes"

@@ -319,10 +319,9 @@ def run_bench():
 
     # Each task is one single-threaded ngspice run. FSTRIM and the pedestal tap are searched on transistors
     # first, so that the model's blocks run and the transistors convert at the part's setting.
+    chosen = bench.full_scale(header, netlist, folder)
+    setting, ptap = chosen.setting, chosen.ptap
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        search = [pool.submit(convert.run, job, header, netlist, folder) for job in bench.search_jobs()]
-        chosen = bench.choose([task.result() for task in search])
-        setting, ptap = chosen.setting, chosen.ptap
         sensor = pool.submit(sensor_run, header, netlist, folder, vdda, ptap)
         other = 0 if setting >= 8 else 15
         ramps = [pool.submit(ramp_run, header, netlist, folder, range_name, value, ptap, vddd, corner_temp)

@@ -217,9 +217,9 @@ def derive_words(range_name, t1, code1, t2, code2):
 # fast conversions at the smallest capacitor (setting 0), which cannot clip where a larger one can.
 #
 # PTAP raises the pedestal by equal steps, so each step takes the same number of codes off the ramp
-# part at setting 0 (tap_codes, measured with a third conversion at the top tap) and that number
-# scaled at a larger capacitor. A higher pedestal lets a larger capacitor keep the hot end inside the
-# window where the sensor's offset is large.
+# part at setting 0 (measured at both trim points with the top tap, since it follows the segments' TC)
+# and that number scaled at a larger capacitor. A higher pedestal lets a larger capacitor keep the hot
+# end inside the window where the sensor's offset is large.
 
 FSTRIM_SETTINGS = range(16)
 PTAP_SETTINGS = range(4)
@@ -246,45 +246,68 @@ class FullScale:
         return WINDOW_CODES[0] <= self.cold and self.hot <= WINDOW_CODES[1]
 
 
-def predict(t1, code1, t2, code2, setting, ptap=0, tap_codes=0):
+def predict(t1, code1, t2, code2, setting, ptap=0, steps=(0, 0)):
     """The fast codes at the ends of the range at a setting and tap, from two conversions at setting 0
-    and tap 0, with tap_codes the codes that one tap step takes off at setting 0."""
+    and tap 0; steps are the codes that one tap step takes off at setting 0 at t1 and at t2. The step
+    follows the segments' TC, so it is extrapolated with the temperature like the codes."""
     t1, t2 = to_temperature(t1), to_temperature(t2)
     scale = Fraction(FIXED_UNITS + setting, FIXED_UNITS)
 
+    def line(first, second, temperature):
+        return first + Fraction(second - first) * (temperature - t1) / (t2 - t1)
+
     def at(temperature):
-        ramp = code1 - LATENCY_CODES + Fraction(code2 - code1) * (temperature - t1) / (t2 - t1)
-        return LATENCY_CODES + (ramp - ptap * Fraction(tap_codes)) * scale
+        ramp = line(code1, code2, temperature) - LATENCY_CODES
+        return LATENCY_CODES + (ramp - ptap * line(*steps, temperature)) * scale
 
     return FullScale(setting, at(ENDS_C[0]), at(ENDS_C[1]), ptap)
 
 
 def tap_step(code_tap0, code_top):
     """Codes that one tap step takes off at setting 0, from fast conversions at one temperature at tap 0
-    and at the top tap."""
+    and at the top tap; None where the top tap's conversion reads UDF, since the taps then lift the
+    pedestal above the sensor and are not available."""
     top = PTAP_SETTINGS.stop - 1
-    for code in (code_tap0, code_top):
-        check_code("fast", code)
-        if code in (0, 2 ** RANGES["fast"] - 1):
-            raise TrimError(f"fast code {code} is the {'UDF' if code == 0 else 'OVF'} code; a tap point must lie inside the range")
+    check_code("fast", code_tap0)
+    check_code("fast", code_top)
+    overflow = 2 ** RANGES["fast"] - 1
+    if code_tap0 in (0, overflow) or code_top == overflow:
+        code = code_top if code_top == overflow else code_tap0
+        raise TrimError(f"fast code {code} is the {'UDF' if code == 0 else 'OVF'} code; a tap point must lie inside the range")
+    if code_top == 0:
+        return None
     if code_top >= code_tap0:
         raise TrimError(f"the code at tap {top} ({code_top}) is not below the code at tap 0 ({code_tap0}):"
                         " the pedestal taps do not act")
     return Fraction(code_tap0 - code_top, top)
 
 
-def choose_fstrim(t1, code1, t2, code2, tap_codes=None):
-    """The setting (and, given tap_codes, the tap) whose span is nearest SPAN_TARGET with both ends inside
-    WINDOW_CODES; of equally near ones the lowest tap, then the smallest setting."""
+def taps_needed(t1, code1, t2, code2):
+    """Whether a tap could bring the span nearer SPAN_TARGET than tap 0 does. A tap shifts both ends nearly
+    alike, so the span depends on the setting almost alone; the search takes taps only where the window
+    refuses the setting whose span is nearest, and converts with the top tap only then."""
+    candidates = [predict(t1, code1, t2, code2, setting) for setting in FSTRIM_SETTINGS]
+    nearest = min(abs(candidate.span - SPAN_TARGET) for candidate in candidates)
+    return not any(candidate.inside and abs(candidate.span - SPAN_TARGET) == nearest for candidate in candidates)
+
+
+def choose_fstrim(t1, code1, t2, code2, top_codes=None):
+    """The setting (and, given the fast codes at t1 and t2 with setting 0 and the top tap, the tap) whose
+    span is nearest SPAN_TARGET with both ends inside WINDOW_CODES; of equally near ones the lowest tap,
+    then the smallest setting. A top-tap conversion that reads UDF leaves tap 0 alone."""
     check_points("fast", t1, code1, t2, code2)
-    taps = PTAP_SETTINGS if tap_codes is not None else (0,)
-    candidates = [predict(t1, code1, t2, code2, setting, ptap, tap_codes or 0)
+    steps = None
+    if top_codes is not None:
+        steps = (tap_step(code1, top_codes[0]), tap_step(code2, top_codes[1]))
+        steps = None if None in steps else steps
+    taps = PTAP_SETTINGS if steps is not None else (0,)
+    candidates = [predict(t1, code1, t2, code2, setting, ptap, steps or (0, 0))
                   for ptap in taps for setting in FSTRIM_SETTINGS]
     passing = [candidate for candidate in candidates if candidate.inside]
     if not passing:
         first, last = candidates[0], candidates[-1]
         raise TrimError(
-            f"no FSTRIM setting{' and pedestal tap' if tap_codes is not None else ''} puts the fast codes at"
+            f"no FSTRIM setting{' and pedestal tap' if steps is not None else ''} puts the fast codes at"
             f" {ENDS_C[0]} and {ENDS_C[1]} C inside {WINDOW_CODES[0]}..{WINDOW_CODES[1]}: they extrapolate to"
             f" {float(first.cold):.1f} and {float(first.hot):.1f} at setting {first.setting}, tap {first.ptap},"
             f" {float(last.cold):.1f} and {float(last.hot):.1f} at setting {last.setting}, tap {last.ptap}"
@@ -499,7 +522,7 @@ def main(argv=None):
     parser.add_argument("--readout", action="store_true", help="read a code out with the words file")
     parser.add_argument("--choose", action="store_true",
                         help="choose FSTRIM from the fast codes at --t1 and --t2, converted at FSTRIM 0 and PTAP 0,"
-                             " and with --top-tap-code the pedestal tap too")
+                             " and with --top-tap-codes the pedestal tap too")
     parser.add_argument("--codes", help="codes file, 'range temp_c code' lines")
     parser.add_argument("--range", dest="range_name", choices=RANGES)
     parser.add_argument("--t1", help="first trim temperature, C")
@@ -507,8 +530,8 @@ def main(argv=None):
     parser.add_argument("--words", help="words file, written by trim and read by --readout")
     parser.add_argument("--fstrim", type=int, help="FSTRIM setting at which the codes were converted, kept with the words")
     parser.add_argument("--ptap", type=int, help="pedestal tap at which the codes were converted, kept with the words")
-    parser.add_argument("--top-tap-code", type=int,
-                        help="for --choose: the fast code at --t1 with FSTRIM 0 and the top pedestal tap")
+    parser.add_argument("--top-tap-codes", type=int, nargs=2, metavar=("CODE1", "CODE2"),
+                        help="for --choose: the fast codes at --t1 and --t2 with FSTRIM 0 and the top pedestal tap")
     parser.add_argument("--code", type=int, help="raw code for --readout")
     arguments = parser.parse_args(argv)
 
@@ -524,8 +547,8 @@ def main(argv=None):
         if arguments.code is None or arguments.words is None or arguments.range_name is None:
             parser.error("--readout needs --range, --words and --code")
         if (arguments.codes or arguments.t1 or arguments.t2 or arguments.fstrim is not None or arguments.ptap is not None
-                or arguments.top_tap_code is not None):
-            parser.error("--readout takes no --codes, --t1, --t2, --fstrim, --ptap or --top-tap-code")
+                or arguments.top_tap_codes is not None):
+            parser.error("--readout takes no --codes, --t1, --t2, --fstrim, --ptap or --top-tap-codes")
     else:
         missing = [f"--{name}" for name in ("codes", "range", "t1", "t2", "words")
                    if getattr(arguments, "range_name" if name == "range" else name) is None]
@@ -533,18 +556,19 @@ def main(argv=None):
             parser.error(f"trim needs {', '.join(missing)}")
         if arguments.code is not None:
             parser.error("--code is only for --readout")
-        if arguments.top_tap_code is not None:
-            parser.error("--top-tap-code is only for --choose")
+        if arguments.top_tap_codes is not None:
+            parser.error("--top-tap-codes is only for --choose")
 
     try:
         if arguments.choose:
             codes = read_codes(arguments.codes)
             code1, code2 = codes.code("fast", arguments.t1), codes.code("fast", arguments.t2)
-            taps = None if arguments.top_tap_code is None else tap_step(code1, arguments.top_tap_code)
-            chosen = choose_fstrim(arguments.t1, code1, arguments.t2, code2, taps)
+            chosen = choose_fstrim(arguments.t1, code1, arguments.t2, code2, arguments.top_tap_codes)
             print(f"FSTRIM = {chosen.setting}")
-            if taps is not None:
+            if arguments.top_tap_codes is not None:
                 print(f"PTAP = {chosen.ptap}")
+            elif taps_needed(arguments.t1, code1, arguments.t2, code2):
+                print("a pedestal tap could bring the span nearer 55%: give --top-tap-codes")
             print(f"codes at {ENDS_C[0]} and {ENDS_C[1]} C, extrapolated: {float(chosen.cold):.1f} and"
                   f" {float(chosen.hot):.1f} (span {float(chosen.span):.3f} of the codes)")
         elif arguments.readout:

@@ -16,6 +16,7 @@ from limos.trim import (
     check_words,
     choose_fstrim,
     tap_step,
+    taps_needed,
     derive_words,
     main,
     parse_words,
@@ -284,27 +285,35 @@ def test_garbled_settings(tmp_path, text, message):
 
 
 def test_tap_chosen_where_the_capacitor_alone_loses_half_the_codes():
-    # ff devices with wcs passives: ramp parts 132 and 192 at tap 0 extrapolate to 96 and 208, a ratio
-    # of 0.46, so setting 1 keeps 0.477 of the codes and setting 2 puts 120 C past 247. Each tap step
-    # takes 7 codes off at setting 0: tap 3 leaves 75 and 187, which setting 3 (14/11) scales to
-    # 95.45 and 238.0, plus the latency of 3
-    alone = choose_fstrim(25, 135, 100, 195)
+    # ff devices with wcs passives: ramp parts 132 and 191 at tap 0 extrapolate to 96.6 and 206.7, so
+    # setting 1 keeps 0.48 of the codes and setting 2 puts 120 C at 247.3, past 247. The top tap takes
+    # 23 codes off at 25 C and 21 at 100 C: a step of 7.67 falling to 7.0, 8.07 at -20 C and 6.82 at
+    # 120 C. Tap 2 at setting 3 would end at 248.8, tap 3 gives 95.2 and 240.1 with 14/11
+    alone = choose_fstrim(25, 135, 100, 194)
     assert (alone.setting, alone.ptap) == (1, 0) and alone.span < Fraction(1, 2)
-    step = tap_step(135, 114)
-    assert step == 7
-    chosen = choose_fstrim(25, 135, 100, 195, step)
+    assert taps_needed(25, 135, 100, 194)
+    chosen = choose_fstrim(25, 135, 100, 194, (112, 173))
     assert (chosen.setting, chosen.ptap) == (3, 3)
-    assert abs(float(chosen.cold) - 98.45) < 0.01 and abs(float(chosen.hot) - 241.0) < 0.01
-    assert abs(float(chosen.span) - 0.557) < 0.001 and chosen.inside
-    assert predict(25, 135, 100, 195, 3, 3, step) == chosen
-    assert choose_fstrim(100, 195, 25, 135, step) == chosen
+    assert abs(float(chosen.cold) - 95.15) < 0.01 and abs(float(chosen.hot) - 240.06) < 0.01
+    assert chosen.inside and abs(float(chosen.span) - 0.566) < 0.001
+    steps = (Fraction(23, 3), Fraction(7))
+    assert abs(float(predict(25, 135, 100, 194, 3, 2, steps).hot) - 248.75) < 0.01
+    assert predict(25, 135, 100, 194, 3, 3, steps) == chosen
 
 
-def test_tap_zero_kept_where_it_is_as_near():
-    # the typical corner's codes: tap 0 at setting 6 is nearest 55% whatever the step
-    chosen = choose_fstrim(25, 68, 100, 117, tap_step(68, 62))
-    assert (chosen.setting, chosen.ptap) == (6, 0)
-    assert choose_fstrim(25, 68, 100, 117, tap_step(68, 62)).span == choose_fstrim(25, 68, 100, 117).span
+def test_tap_choice_in_either_order():
+    assert choose_fstrim(100, 194, 25, 135, (173, 112)) == choose_fstrim(25, 135, 100, 194, (112, 173))
+
+
+def test_taps_not_needed_where_tap_zero_is_nearest():
+    # the typical corner's codes: setting 6 at tap 0 is nearest 55%, so the search converts no tap
+    assert not taps_needed(25, 68, 100, 117)
+    assert choose_fstrim(25, 68, 100, 117, (62, 112)) == choose_fstrim(25, 68, 100, 117)
+
+
+def test_top_tap_at_udf_leaves_tap_zero():
+    assert tap_step(135, 0) is None
+    assert choose_fstrim(25, 135, 100, 194, (0, 173)) == choose_fstrim(25, 135, 100, 194)
 
 
 @pytest.mark.parametrize(
@@ -312,8 +321,9 @@ def test_tap_zero_kept_where_it_is_as_near():
     [
         ((135, 135), "the code at tap 3 (135) is not below the code at tap 0 (135)"),
         ((123, 135), "the code at tap 3 (135) is not below the code at tap 0 (123)"),
-        ((135, 0), "fast code 0 is the UDF code"),
+        ((135, 255), "fast code 255 is the OVF code"),
         ((255, 123), "fast code 255 is the OVF code"),
+        ((135, 256), "code 256 is outside the fast range 0..255"),
     ],
 )
 def test_tap_step_refused(codes, message):

@@ -123,6 +123,16 @@ without taps, 0.500 with 20 mV steps and 0.517 with 30 mV steps (`limos.trim.cho
 codes of that run); 40 mV steps did not fit beside Rp in the core. At ff_wcs, 25 C, FSTRIM 0 on the
 extracted core, the top tap takes 23 codes off (135 to 112).
 
+A review of the taps (R6-1, R6-2) found two faults in that first search, which took the tap step at T1
+alone. The step in codes is the segment's resistance times C over the clock period, so it carries the
+segments' TC (about -1300 ppm/K) and is 12% smaller at 120 C than at 25 C: the hot end read 2.5 codes
+above the prediction at ff_wcs (241 against 238.5), and a part one code lower at 100 C would have chosen
+a tap that puts 120 C at about 249. And the answer depended on which trim point came first, while a cold
+first point at ss_bcs read UDF at the top tap. Fix: the top tap is converted at both trim points and its
+step extrapolated like the codes, a UDF at the top tap leaves PTAP at 0, and the tap conversions are made
+only where the window refuses the setting whose span is nearest 55% (ff_wcs alone at the five corners),
+which also takes the extra conversions off every other trim.
+
 ## Code curvature over the corners (R3-3, design target missed)
 
 The code is (VSENSE - VPED) C / (I Tclk), and the rising ramp current cancels the stack's curvature. The

@@ -133,7 +133,7 @@ make test                                  # pytest, then signoff run on every c
 | `make datasheet` | the datasheet's curves and its table of characteristics, from the last `make signoff` run |
 | `make plots` | the ramp release and the sensor over temperature, in docs/ |
 | `python3 -m limos.trim --readout --words FILE --range fast --code 97` | applies the words to a raw code |
-| `python3 -m limos.trim --choose --codes FILE --t1 25 --t2 100 --top-tap-code 112` | chooses FSTRIM and PTAP from fast codes taken at FSTRIM 0 (without `--top-tap-code`, FSTRIM alone at PTAP 0) |
+| `python3 -m limos.trim --choose --codes FILE --t1 25 --t2 100 --top-tap-codes 112 173` | chooses FSTRIM and PTAP from fast codes taken at FSTRIM 0 (without `--top-tap-codes`, FSTRIM alone at PTAP 0, and it says when a tap could help) |
 
 A wrong corner, temperature, range or setting is refused with a message, and nothing is run.
 
@@ -142,13 +142,14 @@ A wrong corner, temperature, range or setting is refused with a message, and not
 Each part (each corner and mismatch sample in simulation) is trimmed at its own two points:
 
 1. Convert in the fast range at T1 and T2 with FSTRIM 0, the smallest capacitor, which cannot clip, and
-   PTAP 0, the lowest pedestal; convert at T1 once more with PTAP 3, which gives the codes that one tap
-   step takes off.
-2. For every FSTRIM and PTAP, take the tap steps off the codes, scale them by the capacitor ratio
-   (11 + FSTRIM)/11, less a latency of 3 counts, extrapolate them to -20 and 120 C, and choose the pair
-   whose span is nearest 55% of the codes with both ends inside 8 to 247 (of equally near ones, the lowest
-   tap). A trim point that reads OVF or UDF, taps that do not lower the code, or a part with no such pair
-   fails the trim.
+   PTAP 0, the lowest pedestal.
+2. Scale both codes by the capacitor ratio (11 + FSTRIM)/11, less a latency of 3 counts, extrapolate them
+   to -20 and 120 C, and choose the setting whose span is nearest 55% of the codes with both ends inside
+   8 to 247. Where the window refuses the setting whose span is nearest, convert at T1 and T2 once more
+   with PTAP 3: the codes that one tap step takes off at each point (the step follows the segments' TC)
+   are extrapolated like the codes, and FSTRIM and PTAP are chosen together by the same rule (of equally
+   near pairs, the lowest tap). A top-tap conversion that reads UDF leaves PTAP at 0. A trim point that
+   reads OVF or UDF, or a part with no passing setting, fails the trim.
 3. Convert at T1 and T2 again at the chosen pair, in each range, and derive its GAIN and OFFSET.
 
 The words file holds `fstrim N`, `ptap N` and, per range, `RANGE gain N` and `RANGE offset N`; words of two

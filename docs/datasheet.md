@@ -52,7 +52,7 @@ which is why the specification's sensor-linearity row is still open; the code's 
 
 | Word | Width | Meaning |
 |---|---|---|
-| FSTRIM | 4 bit | full-scale setting, one for both ranges, chosen with PTAP from three fast conversions at FSTRIM 0 |
+| FSTRIM | 4 bit | full-scale setting, one for both ranges, chosen with PTAP from fast conversions at FSTRIM 0 |
 | PTAP | 2 bit | pedestal tap, one for both ranges, chosen with FSTRIM |
 | GAIN (per range) | 16 bit unsigned | slope in 2^-14 C per LSB, at most 4 C/LSB |
 | OFFSET (per range) | 16 bit signed | temperature at mid-scale (code 512 fine, 128 fast) in 2^-8 C |
