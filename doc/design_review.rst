@@ -10,7 +10,7 @@ R4-1, R4-2, R4-5, R4-7, R5-4 and R5-5 belong to the reference loop and the compa
 until those blocks are redesigned. Each row gives the failing case, its severity, the fix (or why there is none), the test or
 run that covers it, and the result of its last run. "CI of 6813248" and "CI of 27b6e06" are `.ci/run` on a
 fresh clone of those commits, with the core extracted and five corners (typ, slow, fast, ff_wcs, ss_bcs);
-the second adds the model, the logic and the flow. "CI of 5018a4c" is the same on the redesigned core,
+the second adds the model, the logic and the flow. "CI of 4c6c6f0" is the same on the redesigned core,
 with the pedestal taps and the headroom rows.
 
 .. list-table::
@@ -154,13 +154,13 @@ with the pedestal taps and the headroom rows.
      - medium
      - The sink and its diode one common-centroid unit of four times the area in the core. That left sigma at 9.0 mV, because the string's 0.5 um rhigh sections set most of VTOP's spread: they are now 1 um wide at the same resistance, and VTOP is 2.00 V (12 mV higher).
      - sensor bench headroom_mv; rows sensor_headroom (at least 24 mV, ten samples at every corner) and sensor_headroom_sigma (at most 6.0 mV at ss_bcs)
-     - sensor_headroom met at every corner, 32 to 48 mV over ten samples at ss_bcs; sensor_headroom_sigma 4.75 mV (CI of 5018a4c)
+     - sensor_headroom met at every corner, 32 to 48 mV over ten samples at ss_bcs; sensor_headroom_sigma 4.75 mV (CI of 4c6c6f0)
    * - R4-4
      - The slope ratio's sigma is 0.25 to 0.44% on the extracted core, and the fine unit sits off the four units' centroid.
      - medium
      - Each ramp unit two halves of 4.2u/14u (twice the area), drawn in the order D U2 U3 U4 U1 U1 U4 U3 U2 D.
      - rows slope_ratio (ten samples at typ, slow and fast) and slope_ratio_core
-     - slope_ratio 3.985 to 4.019; sigma 0.245% (typ), 0.289% (slow), 0.168% (fast), the 0.25% target missed at slow; slope_ratio_core 3.996 (CI of 5018a4c)
+     - slope_ratio 3.985 to 4.019; sigma 0.245% (typ), 0.289% (slow), 0.168% (fast), the 0.25% target missed at slow; slope_ratio_core 3.996 (CI of 4c6c6f0)
    * - R4-5
      - RANGE is latched one clock before the release and BOT dips 2 mV: the first fine conversion after fast ones reads up to 0.4 C differently.
      - medium
@@ -172,7 +172,7 @@ with the pedestal taps and the headroom rows.
      - medium
      - The trim plates of the bench's fine-current core touched only their capacitors and off switches; they are held at the ramp's 0.5 V. That core and the leakage core then left the ramp deck for an operating-point deck of their own (bench leak, row ramp_leakage).
      - ramp bench run logs
-     - no ramp or leak run printed the fallback, 35 ramp runs and 5 leak runs, and signoff printed no note of it (CI of 5018a4c)
+     - no ramp or leak run printed the fallback, 35 ramp runs and 5 leak runs, and signoff printed no note of it (CI of 4c6c6f0)
    * - R4-7
      - The comparator's kick moves VSENSE by about 1 mV before the crossing (slow, 120 C, fast range), about 0.2 C, varying with temperature.
      - medium
@@ -184,25 +184,25 @@ with the pedestal taps and the headroom rows.
      - medium
      - Every conversion stops 50 ns after DONE.
      - README conversion times; CI's CPU time
-     - 25 s for a fast and 69 s for a fine conversion at typ (README); CI 19 min 46 s and 132 CPU-minutes (CI of 5018a4c), after 160 CPU-minutes in the CI of 663558b before the model's block runs and the ramp deck were cut
+     - 25 s for a fast and 69 s for a fine conversion at typ (README); CI 20 min 5 s and 131 CPU-minutes (CI of 4c6c6f0), after 160 CPU-minutes in the CI of 663558b before the model's block runs and the ramp deck were cut
    * - R5-1
      - The law proposed for the stack current (a flat part plus a weak-inversion part) rises 0.1 %/K cold and 4.2 %/K hot; a law exp(-E/kT) adds no T-squared term at all.
      - high
      - The law is judged by d2(T ln I)/dT2 and VSENSE's deviation on the sensor bench at five corners. Ideal laws put the passing window at 1.9 to 2.6 %/K. Three attempts with kit devices (unlike-TC degeneration of the sink mirror, a strong-inversion level shift, one-sided degeneration of the sink's diode) failed at every corner or at slow and ss_bcs; the cancellation in the code stays.
      - sensor bench dev_c and law_pct_k at five corners; the attempts in the design notes
-     - sensor_linearity 3.35 to 3.50 C at the five corners, pending (CI of 5018a4c)
+     - sensor_linearity 3.35 to 3.50 C at the five corners, pending (CI of 4c6c6f0)
    * - R5-2
      - A smaller span under a linear law misses half the codes at ff and ff_wcs at every FSTRIM.
      - medium
-     - Pedestal taps chosen with FSTRIM. No law passed, but the headroom fix of R4-3 (VTOP 12 mV higher) and the redrawn core took span_half at ff_wcs to 0.484, since the capacitor's 8% steps fell badly there. PTAP[1:0] adds 0 to 3 steps of 30 mV below Rp, of the string's mix; the search converts once more at the top tap and picks tap and setting together.
+     - Pedestal taps chosen with FSTRIM. No law passed, but the headroom fix of R4-3 (VTOP 12 mV higher) and the redrawn core took span_half at ff_wcs to 0.484, since the capacitor's 8% steps fell badly there. PTAP[1:0] adds 0 to 3 steps of 30 mV below Rp, of the string's mix; where the window refuses the setting nearest 55%, the search converts both trim points once more at the top tap and picks tap and setting together (R6-1, R6-2).
      - span_half and window rows at five corners; trim tests for the tap
-     - ff_wcs chooses FSTRIM 3 and PTAP 3, span 0.582, codes 92 to 241; the other corners keep PTAP 0 (CI of 5018a4c)
+     - ff_wcs chooses FSTRIM 2 and PTAP 3, span 0.543, codes 86 to 225; the other corners keep PTAP 0 and make no tap conversion (CI of 4c6c6f0)
    * - R5-3
      - A zero-TC string would leave up to 0.5 C of code curvature per 200 ppm/K and break the error budget.
      - medium
      - The rhigh share stays the knob for the code's curvature (60% by resistance at 27 C, unchanged in the 1 um string); dev_code_c target 0.4 C.
      - sensor bench dev_code_c at five corners; error_fast_trimmed; error_fine_model
-     - dev_code_c 0.13 to 0.63 C, the target still missed at slow and fast; error_fast_trimmed 0.46 to 1.62 C, error_fine_model 0.22 to 1.21 C (CI of 5018a4c)
+     - dev_code_c 0.13 to 0.63 C, the target still missed at slow and fast; error_fast_trimmed 0.46 to 1.62 C, error_fine_model 0.22 to 1.21 C (CI of 4c6c6f0)
    * - R5-4
      - A capacitor on VTOP alone needs about 6 pF for -20 dB at 1 MHz and takes the phase margin below 45 deg.
      - medium
@@ -220,10 +220,10 @@ with the pedestal taps and the headroom rows.
      - high
      - The top-tap conversion is made at both trim points and the step is extrapolated with temperature like the codes. The case above then chooses PTAP 3 (120 C at 240.1).
      - trim tests (the case above, steps of 7.67 and 7.0 codes); sweep_fast and supply at ff_wcs
-     - RESULT_R6_1
+     - trim tests pass; ff_wcs converts at the top tap at 25 and 100 C (112 and 175), chooses FSTRIM 2 and PTAP 3, and reads 225 at 120 C against 247; window_high met at every corner (CI of 4c6c6f0)
    * - R6-2
      - The tap conversion sat at the first trim point given, so `make trim T1=100 T2=25` chose other words than T1=25 T2=100 for the same part; a cold first point at ss_bcs (-20 C) read UDF at the top tap and failed the trim although tap 0 is chosen there.
      - medium
      - Both points are converted at the top tap (R6-1), so the order does not matter; a top-tap conversion that reads UDF leaves PTAP at 0; the tap conversions are made only where the window refuses the setting whose span is nearest 55%, which at the five corners is ff_wcs alone.
      - trim tests (both orders with taps, UDF at the top tap, no tap conversions at typ's codes)
-     - RESULT_R6_2
+     - trim tests pass; only ff_wcs makes tap conversions, in sweep_fast, supply and model (CI of 4c6c6f0)

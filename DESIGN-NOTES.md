@@ -77,7 +77,7 @@ corner, which the fast corners' window cannot take.
 Fix: the string's rhigh sections are 1 um wide at the same resistance (four times the area), so the spread
 is 5.4 mV, and VTOP rises 12 mV to 2.00 V (Ra 2.6% longer), so the nominal headroom at ss_bcs is 40 mV. The
 ten samples at ss_bcs then lie from 28.9 to 44.7 mV (schematic), and from 32.3 to 47.8 mV with sigma 4.75 mV on
-the extracted core (CI of 5018a4c). Rows: sensor_headroom (at least 24 mV,
+the extracted core (CIs of 5018a4c and 4c6c6f0). Rows: sensor_headroom (at least 24 mV,
 ten samples at every corner) and sensor_headroom_sigma (at most 6.0 mV at ss_bcs), so the bound is four
 times the largest spread the design allows.
 
@@ -423,7 +423,8 @@ need it. Fixes, each checked on the figures it feeds:
   leak_pct (0.010612% against 0.010616% at fast), and the ramp deck now takes 12 s a run. The 0.05%
   leakage budget of DR12 became the row ramp_leakage.
 
-The CI of 5018a4c then took 19 min 46 s and 132 CPU-minutes. A conversion's own time does not fall with a
+The CI of 5018a4c then took 19 min 46 s and 132 CPU-minutes, and the CI of 4c6c6f0, whose tap search
+converts at the top tap only at ff_wcs, 20 min 5 s and 131. A conversion's own time does not fall with a
 coarser print step: the d_cosim clock's edges set ngspice's steps (a fast conversion took 23 to 28 s at
 5, 10 and 20 ns).
 

@@ -51,9 +51,9 @@ above the pedestal when cold, a larger capacitor still keeps the hot end inside 
 
 ## Results
 
-The figures below are from `.ci/run` on a fresh clone of commit 5018a4c, beside the project
-(2026-12-25, 19 min 46 s on 8 cores, 132 CPU-minutes by the `user` line of `time bash .ci/run`): pytest
-176 passed, then `signoff run` on both configurations. Every transistor bench simulates the drawn core
+The figures below are from `.ci/run` on a fresh clone of commit 4c6c6f0, beside the project
+(2026-12-25, 20 min 5 s on 8 cores, 131 CPU-minutes by the `user` line of `time bash .ci/run`): pytest
+187 passed, then `signoff run` on both configurations. Every transistor bench simulates the drawn core
 from its extraction; the other blocks are schematics, so signoff labels the figures "on the schematic".
 The model's figures come from the real-number model with parameters from block runs at the same corner.
 Each corner chooses its own FSTRIM and PTAP and is trimmed at its own 25 and 100 C. Both runs end SIGNOFF
@@ -62,14 +62,14 @@ run's figures in full.
 
 | Row (limit) | typ | slow | fast | ff_wcs | ss_bcs | Status |
 |---|---|---|---|---|---|---|
-| FSTRIM and PTAP chosen | 6, 0 | 1, 0 | 13, 0 | 3, 3 | 11, 0 | |
-| error_fast_trimmed, fast range after trim (at most 3 C) | 0.46 C | 1.62 C | 0.68 C | 0.63 C | 0.79 C | met |
+| FSTRIM and PTAP chosen | 6, 0 | 1, 0 | 13, 0 | 2, 3 | 11, 0 | |
+| error_fast_trimmed, fast range after trim (at most 3 C) | 0.46 C | 1.62 C | 0.68 C | 0.81 C | 0.79 C | met |
 | error_fast_mismatch, 4 samples at typ (at most 3 C) | 0.59 to 1.38 C, FSTRIM 6 and PTAP 0 in each | | | | | met |
-| error_fine_model, fine range after trim on the model (at most 2 C; stretch 1.5 C) | 0.26 C | 1.21 C | 0.82 C | 0.81 C | 0.22 C | met, stretch met |
-| model_vs_transistors, fast codes at five temperatures (within 1 LSB) | 0 | 0 | 1 | 1 | 0 | met |
-| window_low, fast code at -20 C (at least 1) | 64 | 25 | 103 | 92 | 14 | met |
-| window_high, fast code at 120 C (at most 254) | 206 | 165 | 241 | 241 | 155 | met |
-| span_half (at least 0.5) | 0.555 | 0.547 | 0.539 | 0.582 | 0.551 | met |
+| error_fine_model, fine range after trim on the model (at most 2 C; stretch 1.5 C) | 0.26 C | 1.21 C | 0.82 C | 0.86 C | 0.22 C | met, stretch met |
+| model_vs_transistors, fast codes at five temperatures (within 1 LSB) | 0 | 0 | 1 | 0 | 0 | met |
+| window_low, fast code at -20 C (at least 1) | 64 | 25 | 103 | 86 | 14 | met |
+| window_high, fast code at 120 C (at most 254) | 206 | 165 | 241 | 225 | 155 | met |
+| span_half (at least 0.5) | 0.555 | 0.547 | 0.539 | 0.543 | 0.551 | met |
 | sensor_linearity, VSENSE (at most 1 C) | 3.41 C | 3.35 C | 3.50 C | 3.41 C | 3.44 C | pending |
 | code curvature dev_code_c (design target 0.4 C) | 0.17 C | 0.63 C | 0.54 C | 0.26 C | 0.13 C | target missed at slow and fast |
 | stack current's law d2(T ln I)/dT2 (guide, no limit) | 0.20 %/K | 0.21 %/K | 0.18 %/K | 0.23 %/K | 0.16 %/K | |
@@ -79,10 +79,10 @@ run's figures in full.
 | slope_ratio, 10 samples a corner (4.00 +-1%) | 3.987 to 4.016 | 3.985 to 4.019 | 3.991 to 4.012 | | | met |
 | slope ratio's sigma over those 10 samples (design target 0.25%) | 0.245% | 0.289% | 0.168% | | | target missed at slow |
 | ramp_leakage, every trim unit off (at most 0.05%) | 0.00001% | 0.00001% | 0.011% | 0.011% | 0.000003% | met |
-| supply_shift, 3.0 to 3.6 V (at most 2 C; stretch 0.5 C) | 0.109 C | 0.114 C | 0.133 C | 0.077 C | 0.110 C | met, stretch met |
+| supply_shift, 3.0 to 3.6 V (at most 2 C; stretch 0.5 C) | 0.112 C | 0.113 C | 0.130 C | 0.090 C | 0.109 C | met, stretch met |
 | analog_current (at most 150 uA, typ) | 22.0 uA | | | | | met |
 | ota_phase_margin (at least 45 deg) | 65.5 | 68.6 | 63.4 | 67.7 | 63.6 | met |
-| ref_startup (at most 20 us) | 5.14 us | 6.77 us | 3.34 us | 5.63 us | 4.02 us | met |
+| ref_startup (at most 20 us) | 5.14 us | 6.78 us | 3.32 us | 5.63 us | 4.02 us | met |
 | cmp_low_at_release (DR2) | 0 | 0 | 0 | 0 | 0 | met |
 | underflow_flag and underflow_code at -20 C (DR7) | UDF, 0 | UDF, 0 | UDF, 0 | UDF, 0 | UDF, 0 | met |
 | logic_bench, failures of the logic's self-checking bench (0) | 0 failures | | | | | met |
@@ -99,7 +99,8 @@ start within 40 us at every corner), and Rb's rhigh section drawn as rppd (error
 10.4 C at the five corners). So is the logic fault, the readout's rounding sign (logic_bench).
 
 One whole conversion on this machine, one ngspice thread, typical corner, 27 C, FSTRIM 7, extracted core,
-timed with `/usr/bin/time make sim CORNER=typ TEMP=27 RANGE=...` on a built tree of commit 5018a4c with
+timed with `/usr/bin/time make sim CORNER=typ TEMP=27 RANGE=...` on a built tree of commit 5018a4c (whose
+conversion deck and circuit are those of 4c6c6f0) with
 nothing else running: 25 s for a fast conversion (CODE 118) and 69 s for a fine one (CODE 464). Each run
 stops 50 ns after DONE.
 
