@@ -21,18 +21,15 @@ def full_scale(header, netlist, folder, vdda=None):
     """FSTRIM and PTAP as the part is trimmed: fast conversions at both trim points at the smallest capacitor
     and the lowest pedestal, and at both again with the top tap where a tap could bring the span nearer its
     target."""
-    first = convert.run_all([convert.Job(temp, "fast", vdda, 0, 0) for temp in TRIM_C], header, netlist, folder)
-    codes = [result.code for result in first]
+    def fast_codes(temps, ptap):
+        jobs = [convert.Job(temp, "fast", vdda, 0, ptap) for temp in temps]
+        return [result.code for result in convert.run_all(jobs, header, netlist, folder)]
+
+    codes, top_codes, chosen = trim.search_full_scale(*TRIM_C, fast_codes)
     for temp, code in zip(TRIM_C, codes):
         print(f"code_at_{label(temp)}_fs0 = {code}")
-    top_codes = None
-    if trim.taps_needed(TRIM_C[0], codes[0], TRIM_C[1], codes[1]):
-        top = trim.PTAP_SETTINGS.stop - 1
-        tops = convert.run_all([convert.Job(temp, "fast", vdda, 0, top) for temp in TRIM_C], header, netlist, folder)
-        top_codes = [result.code for result in tops]
-        for temp, code in zip(TRIM_C, top_codes):
-            print(f"code_at_{label(temp)}_fs0_top_tap = {code}")
-    chosen = trim.choose_fstrim(TRIM_C[0], codes[0], TRIM_C[1], codes[1], top_codes)
+    for temp, code in zip(TRIM_C, top_codes or ()):
+        print(f"code_at_{label(temp)}_fs0_top_tap = {code}")
     print(f"tap_conversions = {0 if top_codes is None else len(top_codes)}")
     print(f"fstrim = {chosen.setting}")
     print(f"ptap = {chosen.ptap}")

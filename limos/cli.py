@@ -115,13 +115,15 @@ def command_trim(options):
     """FSTRIM and PTAP from fast conversions at the smallest capacitor (both temperatures at the lowest
     pedestal, and again at the top tap where a tap could help), then GAIN and OFFSET of the range from two
     conversions at the chosen setting."""
-    first = [trim_point(options.corner, temp, "fast", 0) for temp in (options.t1, options.t2)]
     top = trim.PTAP_SETTINGS.stop - 1
-    tops = None
-    if trim.taps_needed(options.t1, first[0], options.t2, first[1]):
+
+    def fast_codes(temps, ptap):
         # a top-tap conversion that reads UDF leaves tap 0 alone, so it is not refused as a trim point
-        tops = [int(convert(options.corner, temp, "fast", 0, top)["code"]) for temp in (options.t1, options.t2)]
-    chosen = trim.choose_fstrim(options.t1, first[0], options.t2, first[1], tops)
+        if ptap == top:
+            return [int(convert(options.corner, temp, "fast", 0, top)["code"]) for temp in temps]
+        return [trim_point(options.corner, temp, "fast", 0) for temp in temps]
+
+    first, tops, chosen = trim.search_full_scale(options.t1, options.t2, fast_codes)
     points = [(temp, trim_point(options.corner, temp, options.range_name, chosen.setting, chosen.ptap))
               for temp in (options.t1, options.t2)]
     TRIM_FOLDER.mkdir(parents=True, exist_ok=True)

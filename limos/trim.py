@@ -315,6 +315,15 @@ def choose_fstrim(t1, code1, t2, code2, top_codes=None):
     return min(passing, key=lambda candidate: (abs(candidate.span - SPAN_TARGET), candidate.ptap, candidate.setting))
 
 
+def search_full_scale(t1, t2, convert):
+    """The part's full-scale search: convert(temperatures, ptap) gives fast codes at FSTRIM 0. Both trim
+    points at tap 0, and at the top tap only where taps_needed; returns those codes (the top ones None
+    where not converted) and the choice."""
+    codes = convert((t1, t2), 0)
+    tops = convert((t1, t2), PTAP_SETTINGS.stop - 1) if taps_needed(t1, codes[0], t2, codes[1]) else None
+    return codes, tops, choose_fstrim(t1, codes[0], t2, codes[1], tops)
+
+
 def check_fstrim(setting):
     if isinstance(setting, bool) or not isinstance(setting, int) or setting not in FSTRIM_SETTINGS:
         raise TrimError(f"FSTRIM {setting!r} is outside {FSTRIM_SETTINGS.start}..{FSTRIM_SETTINGS.stop - 1}")

@@ -15,6 +15,7 @@ from limos.trim import (
     apply_words,
     check_words,
     choose_fstrim,
+    search_full_scale,
     tap_step,
     taps_needed,
     derive_words,
@@ -309,6 +310,20 @@ def test_taps_not_needed_where_tap_zero_is_nearest():
     # the typical corner's codes: setting 6 at tap 0 is nearest 55%, so the search converts no tap
     assert not taps_needed(25, 68, 100, 117)
     assert choose_fstrim(25, 68, 100, 117, (62, 112)) == choose_fstrim(25, 68, 100, 117)
+
+
+@pytest.mark.parametrize("codes, tops", [({0: (68, 117)}, None), ({0: (135, 194), 3: (112, 173)}, (112, 173))])
+def test_search_converts_the_top_tap_only_where_needed(codes, tops):
+    asked = []
+
+    def convert(temps, ptap):
+        asked.append((tuple(temps), ptap))
+        return list(codes[ptap])
+
+    found, found_tops, chosen = search_full_scale(25, 100, convert)
+    assert asked == [((25, 100), ptap) for ptap in sorted(codes)]
+    assert (found, found_tops) == (list(codes[0]), None if tops is None else list(tops))
+    assert chosen == choose_fstrim(25, codes[0][0], 100, codes[0][1], tops)
 
 
 def test_top_tap_at_udf_leaves_tap_zero():
