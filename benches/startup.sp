@@ -36,6 +36,7 @@ tran 20n 40u
 * last time outside 1% of the settled current; the end of the run if it never settles
 let outside = abs(i(vramp) / op1.i_settled - 1) gt 0.01
 let settle_zero_us = 1e6 * vecmax(time * outside)
+let vtop_min_zero_mv = 1000 * vecmin(v(vtop))
 alterparam mode=1
 reset
 tran 200n 1.1m
@@ -45,6 +46,8 @@ let settle_ramp_us = max(0, 1e6 * (vecmax(time * outside) - 0.9m))
 let settle_us = max(tran1.settle_zero_us, settle_ramp_us)
 let i_settled_na = 1e9 * op1.i_settled
 let settle_zero_us = tran1.settle_zero_us
-print settle_zero_us settle_ramp_us settle_us i_settled_na
+* VTOP's lowest point in either start: below VSS the P diode's n-well injects beside the stack
+let vtop_min_mv = min(tran1.vtop_min_zero_mv, 1000 * vecmin(v(vtop)))
+print settle_zero_us settle_ramp_us settle_us i_settled_na vtop_min_mv
 .endc
 .end
