@@ -6,32 +6,33 @@
 vclk   clk_src   0 pulse(0 1.2 25n 1n 1n 24n 50n)
 vrst   rst_n_src 0 pwl(0 0 100n 0 101n 1.2)
 
-* Start pulses one clock wide, sampled at 2.025, 9.025, 41.025, 56.025 and 110.025 us.
-* The one at 7.505 us falls inside the 32 reset clocks after the first conversion
+* Start pulses one clock wide, sampled at 2.025, 10.625, 44.225, 60.825 and 116.425 us.
+* The one at 9.105 us falls inside the 32 reset clocks after the first conversion
 * and must be ignored.
 vstart start_src 0 pwl(0 0
 + 2.005u 0 2.006u 1.2 2.055u 1.2 2.056u 0
-+ 7.505u 0 7.506u 1.2 7.555u 1.2 7.556u 0
-+ 9.005u 0 9.006u 1.2 9.055u 1.2 9.056u 0
-+ 41.005u 0 41.006u 1.2 41.055u 1.2 41.056u 0
-+ 56.005u 0 56.006u 1.2 56.055u 1.2 56.056u 0
-+ 110.005u 0 110.006u 1.2 110.055u 1.2 110.056u 0)
++ 9.105u 0 9.106u 1.2 9.155u 1.2 9.156u 0
++ 10.605u 0 10.606u 1.2 10.655u 1.2 10.656u 0
++ 44.205u 0 44.206u 1.2 44.255u 1.2 44.256u 0
++ 60.805u 0 60.806u 1.2 60.855u 1.2 60.856u 0
++ 116.405u 0 116.406u 1.2 116.455u 1.2 116.456u 0)
 
-* Range: fast, fine, fast, fine, fast. Each change falls inside the conversion before,
-* where it must not reach range_q.
+* Range: fast, fine, fast, fine, fast, after the fine range of the reset, so each start
+* brings a new range and holds the ramp in reset 32 clocks more. Each change falls inside
+* the conversion before, where it must not reach range_q.
 vrange range_src 0 pwl(0 1.2
-+ 4.005u 1.2 4.006u 0
-+ 35.005u 0 35.006u 1.2
-+ 50.005u 1.2 50.006u 0
-+ 100.005u 0 100.006u 1.2)
++ 5.605u 1.2 5.606u 0
++ 38.205u 0 38.206u 1.2
++ 54.805u 1.2 54.806u 0
++ 106.405u 0 106.406u 1.2)
 
-* Comparator: the ramp is released at 2.075 and 9.075 us; the crossings are 100.5 and
+* Comparator: the ramp is released at 3.675 and 12.275 us; the crossings are 100.5 and
 * 600.5 clocks later. It stays low through the two overflows and is already high
 * before the release of the last conversion (underflow).
 vcmp   cmp_src   0 pwl(0 0
-+ 7.100u 0 7.101u 1.2 7.400u 1.2 7.401u 0
-+ 39.100u 0 39.101u 1.2 39.400u 1.2 39.401u 0
-+ 109.000u 0 109.001u 1.2 111.000u 1.2 111.001u 0)
++ 8.700u 0 8.701u 1.2 9.000u 1.2 9.001u 0
++ 42.300u 0 42.301u 1.2 42.600u 1.2 42.601u 0
++ 115.400u 0 115.401u 1.2 119.000u 1.2 119.001u 0)
 
 * Source impedance of the pads
 rclk   clk_src   clk   100
@@ -69,7 +70,7 @@ aout [d_udf d_ovf d_done d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3
 set num_threads=1
 save cmp done rst_ramp range_q ovf udf code0 code1 code2 code3 code4 code5 code6 code7
 + code8 code9
-tran 5n 112u
+tran 5n 120u
 
 let code = (v(code0) gt 0.6) + 2*(v(code1) gt 0.6) + 4*(v(code2) gt 0.6)
 + + 8*(v(code3) gt 0.6) + 16*(v(code4) gt 0.6) + 32*(v(code5) gt 0.6)

@@ -15,12 +15,12 @@ module limos_ctrl (
   output logic       udf
 );
 
-  localparam int unsigned SETTLE = 32;  // reset clocks before a start is taken
+  localparam int unsigned SETTLE = 32;  // reset clocks before a start is taken, and after a range change
 
-  typedef enum logic [1:0] {IDLE, ARM, RUN} state_t;
+  typedef enum logic [1:0] {IDLE, HOLD, ARM, RUN} state_t;
 
   state_t     state;
-  logic [9:0] count;  // reset clocks while idle, ramp clocks while running
+  logic [9:0] count;  // reset clocks while idle or holding, ramp clocks while running
   logic [9:0] full_scale;
   logic       settled;
   logic       cmp_meta;
@@ -55,7 +55,9 @@ module limos_ctrl (
       case (state)
         IDLE: begin
           if (start && settled) begin
-            state   <= ARM;
+            if (range == range_q) state <= ARM;
+            else state <= HOLD;
+            count   <= '0;
             range_q <= range;
             code    <= '0;
             done    <= 1'b0;
@@ -64,6 +66,13 @@ module limos_ctrl (
           end else if (!settled) begin
             count <= count + 10'd1;
           end
+        end
+
+        // A new range steers the ramp mirror, which moves the pedestal: the reset holds
+        // SETTLE more clocks, so that the ramp starts from a settled pedestal.
+        HOLD: begin
+          if (settled) state <= ARM;
+          else count <= count + 10'd1;
         end
 
         // Last reset clock: the comparator is checked before the ramp is released,

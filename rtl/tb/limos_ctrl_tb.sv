@@ -19,6 +19,7 @@ module limos_ctrl_tb;
   logic       udf;
 
   int failures       = 0;
+  int last_reset     = 0;  // reset clocks from the last START clock to its release
   int reset_unknowns = 0;
   int checks         = 0;
   bit armed          = 1'b0;  // set once the reset test has started
@@ -63,13 +64,24 @@ module limos_ctrl_tb;
     end
 
   // CONVERSION
+  // A START that brings a new range holds the ramp in reset for HOLD more clocks
+  localparam int HOLD = 32;
+
+  // Reset clocks from the START clock to the release (or to the underflow), as the latched range asks
+  function automatic int reset_clocks_for(input logic fast);
+    return fast === range_q ? 1 : 1 + HOLD;
+  endfunction
+
   // The comparator rises `crossing` clocks after the clock edge that releases the ramp.
-  // It is scheduled from the falling edge before START, so crossing >= -1.5.
-  task automatic convert(input logic fast, input real crossing);
+  // It is scheduled from the falling edge before START, so crossing >= -1.5. With high_until >= 0
+  // it is high from before START until high_until clocks after the START clock's edge.
+  task automatic convert(input logic fast, input real crossing, input real high_until = -1.0);
     int   full_scale;
     int   expected_code;
     int   expected_clocks;
+    int   expected_reset;
     logic expected_ovf;
+    int   reset_clocks;
     int   ramp_clocks;
 
     full_scale      = fast ? 255 : 1023;
@@ -80,12 +92,18 @@ module limos_ctrl_tb;
       expected_code   = full_scale;
       expected_clocks = full_scale + 1;
     end
+    expected_reset = reset_clocks_for(fast);
 
+    if (high_until >= 0.0) begin
+      cmp = 1'b1;
+      repeat (3) @(negedge clk);
+    end
     @(negedge clk);
     start = 1'b1;
     range = fast;
     fork
-      #((1.5 + crossing) * PERIOD) cmp = 1'b1;
+      #((1.5 + expected_reset - 1 + crossing) * PERIOD) cmp = 1'b1;
+      if (high_until >= 0.0) #((0.5 + high_until) * PERIOD) cmp = 1'b0;
     join_none
 
     @(posedge clk);
@@ -94,13 +112,20 @@ module limos_ctrl_tb;
     check("range latched at start", range_q === fast);
     check("ramp still in reset in the start clock", rst_ramp === 1'b1);
 
-    @(negedge clk);
-    start = 1'b0;
-    range = !fast;
-
-    @(posedge clk);
-    #1;
-    check("ramp released on the clock after start", rst_ramp === 1'b0);
+    // Start pulses and range changes while the reset holds must be ignored
+    reset_clocks = 0;
+    while (rst_ramp === 1'b1 && reset_clocks <= HOLD + 8) begin
+      @(negedge clk);
+      start = reset_clocks % 5 == 3;
+      range = reset_clocks % 2 == 0 ? !fast : fast;
+      @(posedge clk);
+      #1;
+      reset_clocks++;
+      check("range_q kept while the reset holds", range_q === fast);
+      check("no result while the reset holds", done === 1'b0 && udf === 1'b0);
+    end
+    check($sformatf("%s range %s: ramp released %0d clocks after the start clock", fast ? "fast" : "fine",
+                    expected_reset > 1 ? "changed" : "kept", expected_reset), reset_clocks == expected_reset);
 
     // Start pulses and range changes while running must be ignored
     ramp_clocks = 0;
@@ -121,32 +146,55 @@ module limos_ctrl_tb;
     check("done at the end", done === 1'b1);
     check("range_q kept", range_q === fast);
     check($sformatf("ramp released for %0d clocks", expected_clocks), ramp_clocks == expected_clocks);
-    $display("%s crossing %7.2f clocks: code %4d ovf %b ramp %4d clocks", fast ? "fast" : "fine",
-             crossing, code, ovf, ramp_clocks);
+    last_reset = reset_clocks;
+    $display("%s crossing %7.2f clocks: reset %2d clocks, code %4d ovf %b ramp %4d clocks", fast ? "fast" : "fine",
+             crossing, reset_clocks, code, ovf, ramp_clocks);
 
     // Comparator follows the ramp reset
     #10 cmp = 1'b0;
   endtask
 
-  // Comparator already high before the release
-  task automatic underflow(input logic fast);
-    @(negedge clk);
-    cmp = 1'b1;
-    repeat (3) @(negedge clk);
+  // Comparator high before the release. It rises `rise` clocks after the START clock's edge, or
+  // before START when rise < 0; the synchroniser takes two clocks, so the last reset clock sees
+  // a rise up to 2.5 clocks before it.
+  task automatic underflow(input logic fast, input real rise = -3.5);
+    int expected_reset;
+    int reset_clocks;
+
+    expected_reset = reset_clocks_for(fast);
+    if (rise < 0.0) begin
+      @(negedge clk);
+      cmp = 1'b1;
+      repeat (3) @(negedge clk);
+    end else begin
+      @(negedge clk);
+    end
     start = 1'b1;
     range = fast;
+    if (rise >= 0.0)
+      fork
+        #((0.5 + rise) * PERIOD) cmp = 1'b1;
+      join_none
     @(negedge clk);
     start = 1'b0;
-    @(posedge clk);
-    #1;
-    check("underflow ends at once", done === 1'b1 && udf === 1'b1 && code === '0 && ovf === 1'b0);
-    check("underflow keeps the ramp in reset", rst_ramp === 1'b1);
+    reset_clocks = 0;
+    while (done !== 1'b1 && reset_clocks <= HOLD + 8) begin
+      @(posedge clk);
+      #1;
+      reset_clocks++;
+      check("underflow keeps the ramp in reset", rst_ramp === 1'b1);
+      check("range_q latched while the reset holds", range_q === fast);
+    end
+    check("underflow at the end", done === 1'b1 && udf === 1'b1 && code === '0 && ovf === 1'b0);
+    check($sformatf("%s range %s: underflow in the last reset clock, %0d clocks after the start clock",
+                    fast ? "fast" : "fine", expected_reset > 1 ? "changed" : "kept", expected_reset),
+          reset_clocks == expected_reset);
     for (int index = 0; index < 5; index++) begin
       @(posedge clk);
       #1;
       check("ramp stays in reset after underflow", rst_ramp === 1'b1);
     end
-    $display("%s underflow: code %4d udf %b", fast ? "fast" : "fine", code, udf);
+    $display("%s underflow: reset %2d clocks, code %4d udf %b", fast ? "fast" : "fine", reset_clocks, code, udf);
     cmp = 1'b0;
   endtask
 
@@ -176,6 +224,7 @@ module limos_ctrl_tb;
   // SEQUENCE
   initial begin
     int gap;
+    int moved;
 
     // Reset with unknown inputs
     rst_n = 1'b0;
@@ -212,6 +261,13 @@ module limos_ctrl_tb;
     settle();
     underflow(1'b0);
 
+    // After a range change the comparator counts in the last reset clock alone: a rise 2.5 clocks
+    // before it is an underflow, a level that falls in the hold is not
+    settle();
+    underflow(1'b1, 30.5);
+    settle();
+    convert(1'b0, 20.5, 10.5);
+
     // Fast full scale
     settle();
     convert(1'b1, 252.7);
@@ -225,8 +281,11 @@ module limos_ctrl_tb;
     // Fine range, and the hold-off after a conversion
     early_start();
     convert(1'b0, 600.5);
+    moved = last_reset;
     settle();
     convert(1'b0, 37.25);
+    check($sformatf("a new range releases the ramp 32 clocks later than the same range (%0d and %0d reset clocks)",
+                    moved, last_reset), moved == 33 && last_reset == 1);
     settle();
     convert(1'b0, 1021.5);
     settle();
