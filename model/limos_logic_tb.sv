@@ -6,6 +6,7 @@ module limos_logic_tb;
   localparam real    PERIOD_NS = 50.0;  // 20 MHz
   localparam longint PERIOD_PS = 50000;
   localparam int     HOLD_OFF  = 34;    // reset clocks before a start, two more than the logic needs
+  localparam int     HOLD      = 32;    // reset clocks more after a START that brings a new range
   localparam int     T1_C      = 25;    // trim points
   localparam int     T2_C      = 100;
   localparam real    LIMIT_FINE_C = 2.0;
@@ -98,20 +99,26 @@ module limos_logic_tb;
   // MONITORS
   // cmp rises and RST edges, in ps; cleared at the start of each conversion
   longint cmp_rises[$];
+  longint edge_times[$];  // rising clock edges, with the comparator at each
+  logic   edge_cmps[$];
   longint ramp_falls[$];
   longint ramp_rises[$];
-  longint last_edge_ps = 0;
   longint done_rise_ps = 0;
-  logic   cmp_at_last_edge = 1'b0;
 
   always @(posedge cmp) cmp_rises.push_back(now_ps());
   always @(negedge rst_ramp) ramp_falls.push_back(now_ps());
   always @(posedge rst_ramp) ramp_rises.push_back(now_ps());
   always @(posedge done) done_rise_ps = now_ps();
   always @(posedge clk) begin
-    last_edge_ps     = now_ps();
-    cmp_at_last_edge = cmp;
+    edge_times.push_back(now_ps());
+    edge_cmps.push_back(cmp);
   end
+
+  function automatic logic cmp_at(input longint edge_ps);
+    foreach (edge_times[index])
+      if (edge_times[index] == edge_ps) return edge_cmps[index];
+    return 1'bx;
+  endfunction
 
   // READOUT REFERENCE
   // TEMP = floor(((CODE - 2^(N-1))*GAIN + OFFSET*2^6 + 2^5) / 2^6), saturated; OVF wins over UDF
@@ -129,14 +136,17 @@ module limos_logic_tb;
   endfunction
 
   // CONVERSION
-  // Expected results come from the comparator: UDF when cmp is high at the clock before START
+  // The ramp is released on the clock after START, or HOLD clocks later when START brings a new range.
+  // Expected results come from the comparator: UDF when cmp is high two clocks before the release
   // (the synchroniser's second stage holds it in the last reset clock), else
   // CODE = floor(crossing) + 2 with the crossing in clocks after the releasing edge.
+  // A late pull moves VSENSE at the falling edge after the late_clock-th clock after START.
   typedef struct packed {
     int   code;
     logic ovf;
     logic udf;
     int   temp;
+    int   reset;   // clocks from START to the release, or to the underflow
     int   clocks;  // ramp released, -1 for none
   } result_t;
 
@@ -144,7 +154,8 @@ module limos_logic_tb;
   result_t held;
 
   task automatic convert(input string label, input logic fast, input int setting, input real temperature,
-                         input real pull, input bit disturb, output result_t got);
+                         input real pull, input bit disturb, output result_t got,
+                         input real late_pull = 0.0, input int late_clock = -1);
     int     full_scale;
     int     expected_code;
     int     expected_clocks;
@@ -154,8 +165,9 @@ module limos_logic_tb;
     bit     tie;
     bit     finished;
     longint start_ps;
-    longint before_ps;
+    longint seen_ps;     // the edge whose comparator the last reset clock sees
     longint release_ps;
+    int     expected_reset;
     longint crossing_ps;
     longint rise_ps;
     int     edges;
@@ -169,6 +181,8 @@ module limos_logic_tb;
 
     full_scale    = fast ? 255 : 1023;
     cmp_rises.delete();
+    edge_times.delete();
+    edge_cmps.delete();
     ramp_falls.delete();
     ramp_rises.delete();
     range         = fast;
@@ -209,14 +223,14 @@ module limos_logic_tb;
     check($sformatf("%s: ramp held in reset between conversions", label), ramp_falls.size() == 0 && rst_ramp === 1'b1);
     ramp_falls.delete();
     ramp_rises.delete();
-    before_ps  = last_edge_ps;
-    cmp_before = cmp_at_last_edge;
-    start      = 1'b1;
+    expected_reset = range_q === fast ? 1 : 1 + HOLD;
+    start          = 1'b1;
 
     // START clock
     @(posedge clk);
     start_ps   = now_ps();
-    release_ps = start_ps + PERIOD_PS;
+    release_ps = start_ps + expected_reset * PERIOD_PS;
+    seen_ps    = release_ps - 2 * PERIOD_PS;
     #1;
     check($sformatf("%s: START clears DONE and the results", label),
           done === 1'b0 && code === '0 && ovf === 1'b0 && udf === 1'b0);
@@ -226,17 +240,18 @@ module limos_logic_tb;
     start = disturb;  // a disturbed run holds START through the last reset clock
     range = !fast;
 
-    // RAMP, to DONE or a bound in clocks
+    // RESET HOLD AND RAMP, to DONE or a bound in clocks
     edges       = 0;
     range_slips = 0;
     finished    = 1'b0;
-    while (!finished && edges < full_scale + 8) begin
+    while (!finished && edges < expected_reset + full_scale + 8) begin
       @(posedge clk);
       #1;
       edges++;
       if (range_q !== fast) range_slips++;
       if (done === 1'b1) finished = 1'b1;
       @(negedge clk);
+      if (edges == late_clock) vsense_pull_v = late_pull;
       if (disturb) begin
         start = edges % 7 == 3;
         range = edges % 2 == 0 ? fast : !fast;
@@ -244,10 +259,13 @@ module limos_logic_tb;
     end
     start = 1'b0;
     range = fast;
-    check($sformatf("%s: DONE within %0d clocks", label, full_scale + 8), finished);
+    check($sformatf("%s: DONE within %0d clocks", label, expected_reset + full_scale + 8), finished);
     check($sformatf("%s: range_q held through the conversion", label), range_slips == 0);
 
     // EXPECTED, FROM THE COMPARATOR
+    cmp_before   = cmp_at(seen_ps);
+    check($sformatf("%s: comparator recorded at the clock that the last reset clock sees", label),
+          !$isunknown(cmp_before));
     expected_udf = cmp_before === 1'b1;
     expected_ovf = 1'b0;
     tie          = 1'b0;
@@ -258,7 +276,7 @@ module limos_logic_tb;
     end else begin
       rise_ps = -1;
       foreach (cmp_rises[index])
-        if (rise_ps < 0 && cmp_rises[index] > before_ps) rise_ps = cmp_rises[index];
+        if (rise_ps < 0 && cmp_rises[index] > seen_ps) rise_ps = cmp_rises[index];
       if (rise_ps >= 0) begin
         crossing_ps   = rise_ps - release_ps;
         crossing      = real'(crossing_ps) / real'(PERIOD_PS);
@@ -280,6 +298,9 @@ module limos_logic_tb;
     got.udf    = udf;
     got.temp   = int'(temp);
     got.clocks = -1;
+    got.reset  = udf === 1'b1 ? edges : -1;
+    if (ramp_falls.size() == 1)
+      got.reset = int'((ramp_falls[0] - start_ps) / PERIOD_PS);
     if (ramp_falls.size() == 1 && ramp_rises.size() == 1)
       got.clocks = int'((ramp_rises[0] - ramp_falls[0]) / PERIOD_PS);
 
@@ -288,13 +309,16 @@ module limos_logic_tb;
     check($sformatf("%s: OVF %b", label, expected_ovf), ovf === expected_ovf || (tie && code === 10'(full_scale)));
     check($sformatf("%s: UDF %b", label, expected_udf), udf === expected_udf);
     check($sformatf("%s: DONE high and the ramp in reset at the end", label), done === 1'b1 && rst_ramp === 1'b1);
+    check($sformatf("%s: %0d reset clocks from START, range %s", label, expected_reset,
+                    expected_reset > 1 ? "changed" : "kept"), got.reset == expected_reset);
     if (expected_udf) begin
-      check($sformatf("%s: underflow ends in the clock after START", label), edges == 1);
+      check($sformatf("%s: underflow ends in the last reset clock, %0d clocks after START", label, expected_reset),
+            edges == expected_reset);
       repeat (5) @(posedge clk);
       #1;
       check($sformatf("%s: ramp never released at underflow", label), ramp_falls.size() == 0 && rst_ramp === 1'b1);
     end else begin
-      check($sformatf("%s: ramp released once, on the clock after START", label),
+      check($sformatf("%s: ramp released once, %0d clocks after START", label, expected_reset),
             ramp_falls.size() == 1 && ramp_falls[0] == release_ps);
       check($sformatf("%s: DONE rises on the clock that resets the ramp", label),
             ramp_rises.size() == 1 && ramp_rises[0] == done_rise_ps);
@@ -311,8 +335,8 @@ module limos_logic_tb;
     check($sformatf("%s: TEMP %0d from the readout arithmetic", label, expected_temp), temp === 16'(expected_temp));
 
     $display({"conversion %s range %s fstrim %0d temp_c %.3f pull_v %.4f code %0d ovf %0d udf %0d temp %0d",
-              " clocks %0d crossing %.4f"}, label, fast ? "fast" : "fine", setting, temperature, pull, code, ovf,
-             udf, temp, got.clocks, crossing);
+              " reset %0d clocks %0d crossing %.4f"}, label, fast ? "fast" : "fine", setting, temperature, pull, code,
+             ovf, udf, temp, got.reset, got.clocks, crossing);
     conversions++;
     held       = got;
     held_valid = 1'b1;
@@ -520,7 +544,7 @@ module limos_logic_tb;
       accuracy($sformatf("fast_%0d", readback_c[index]), 1'b1, readback_c[index], scratch);
     end
 
-    // RANGE CHANGES: fine, fast, fine in a row
+    // RANGE CHANGES: fine, fast, fine in a row, then fine with the range kept
     convert("sequence_fine_1", 1'b0, setting, 45.0, 0.0, 1'b0, first);
     convert("sequence_fast", 1'b1, setting, 45.0, 0.0, 1'b0, scratch);
     accuracy("sequence_fast", 1'b1, 45.0, scratch);
@@ -529,19 +553,22 @@ module limos_logic_tb;
     accuracy("sequence_fine_2", 1'b0, 45.0, second);
     check("fine code unchanged by a fast conversion between", first.code == second.code && first.temp == second.temp);
     sweep_words("held_fine");
+    convert("sequence_fine_3", 1'b0, setting, 45.0, 0.0, 1'b0, scratch);
+    check($sformatf("a new range releases the ramp 32 clocks later than the same range (%0d and %0d reset clocks)",
+                    second.reset, scratch.reset), second.reset == 1 + HOLD && scratch.reset == 1);
+    check("first fine code after a fast one equal to the steady one",
+          second.code == scratch.code && second.temp == scratch.temp);
 
-    // START AND RANGE CHANGES DURING A CONVERSION ARE IGNORED
-    // Each disturbed conversion follows a conversion of the same range as its plain twin does, since
-    // the ramp's release step depends on whether the latched range moved at START
+    // START AND RANGE CHANGES DURING A CONVERSION ARE IGNORED, in the reset hold of a new range too
     convert("plain_fine_85", 1'b0, setting, 85.0, 0.0, 1'b0, plain_fine);
     convert("disturbed_fine_85", 1'b0, setting, 85.0, 0.0, 1'b1, scratch);
     check($sformatf("fine 85 C with START and RANGE toggled: code %0d as without", plain_fine.code),
           scratch.code == plain_fine.code && scratch.temp == plain_fine.temp && scratch.ovf == plain_fine.ovf);
-    convert("plain_fast_85", 1'b1, setting, 85.0, 0.0, 1'b0, plain_fast);
-    convert("between_fine_85", 1'b0, setting, 85.0, 0.0, 1'b0, scratch);
     convert("disturbed_fast_85", 1'b1, setting, 85.0, 0.0, 1'b1, scratch);
-    check($sformatf("fast 85 C with START and RANGE toggled: code %0d as without", plain_fast.code),
-          scratch.code == plain_fast.code && scratch.temp == plain_fast.temp && scratch.ovf == plain_fast.ovf);
+    convert("plain_fast_85", 1'b1, setting, 85.0, 0.0, 1'b0, plain_fast);
+    check($sformatf("fast 85 C with START and RANGE toggled in the reset hold: code %0d as without", plain_fast.code),
+          scratch.reset == 1 + HOLD && plain_fast.reset == 1
+          && scratch.code == plain_fast.code && scratch.temp == plain_fast.temp && scratch.ovf == plain_fast.ovf);
 
     // UNDERFLOW: VSENSE plus the comparator's offset pulled 50 mV below the pedestal at -20 C
     for (int index = 0; index < 2; index++) begin
@@ -554,7 +581,23 @@ module limos_logic_tb;
             scratch.code == 0 && scratch.udf === 1'b1 && scratch.ovf === 1'b0 && scratch.temp == TEMP_MIN
             && scratch.clocks == -1);
       if (index == 1) sweep_words("held_underflow");
+      check($sformatf("underflow %s after a range change in the last reset clock", index == 0 ? "fine" : "fast"),
+            scratch.reset == 1 + HOLD);
     end
+    convert("underflow_fast_kept", 1'b1, setting, -20.0, pull, 1'b0, scratch);
+    check("underflow fast with the range kept: CODE 0, UDF in the clock after START",
+          scratch.code == 0 && scratch.udf === 1'b1 && scratch.reset == 1 && scratch.clocks == -1);
+
+    // COMPARATOR MOVING IN THE RESET HOLD: the last reset clock alone decides the underflow. VSENSE pulled
+    // below the pedestal 20 clocks after a START that brings the fine range is an underflow; pulled at START
+    // and let go 10 clocks after it, a conversion
+    convert("underflow_in_hold", 1'b0, setting, -20.0, 0.0, 1'b0, scratch, pull, 20);
+    check("VSENSE pulled in the reset hold: UDF in the last reset clock",
+          scratch.code == 0 && scratch.udf === 1'b1 && scratch.reset == 1 + HOLD && scratch.clocks == -1);
+    convert("released_in_hold", 1'b1, setting, -20.0, pull, 1'b0, scratch, 0.0, 10);
+    convert("plain_fast_m20", 1'b1, setting, -20.0, 0.0, 1'b0, plain_fast);
+    check($sformatf("VSENSE let go in the reset hold: no UDF, code %0d as without", plain_fast.code),
+          scratch.udf === 1'b0 && scratch.reset == 1 + HOLD && scratch.code == plain_fast.code);
 
     // OVERFLOW: VSENSE pulled above the supply, out of the ramp's reach
     convert("overflow_fine", 1'b0, setting, 120.0, -vdda, 1'b0, scratch);

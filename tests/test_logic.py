@@ -15,7 +15,7 @@ FAULT = ROOT / "tests" / "faults" / "readout_rounding_sign.patch"
 ALL_FIGURES = logic.MODEL_BENCH.figures + logic.RESET_TEST.figures
 
 CONVERSION = re.compile(r"^conversion (\S+) range (fine|fast) fstrim (\d+) temp_c (\S+) pull_v (\S+) code (\d+)"
-                        r" ovf ([01]) udf ([01]) temp (-?\d+) clocks (-?\d+) crossing (\S+)$")
+                        r" ovf ([01]) udf ([01]) temp (-?\d+) reset (-?\d+) clocks (-?\d+) crossing (\S+)$")
 TRIM = re.compile(r"^trim (fine|fast) t1 (\d+) code1 (\d+) t2 (\d+) code2 (\d+) gain (\d+) offset (-?\d+)$")
 
 
