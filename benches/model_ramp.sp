@@ -1,5 +1,5 @@
 LIMOS model parameters: slope of the ramp at one range and full-scale setting
-.param range=1 previous=1 fstrim=0 ptap=0
+.param range=1 fstrim=0 ptap=0
 .include $ROOT/spice/limos_analog.spice
 .include $ROOT/benches/model_analog.spi
 

@@ -1,5 +1,5 @@
-LIMOS model parameters: step of the ramp at its release across temperature, after RANGE stayed or moved
-.param range=1 previous=1 fstrim=0 ptap=0
+LIMOS model parameters: step of the ramp at its release across temperature
+.param range=1 fstrim=0 ptap=0
 .include $ROOT/spice/limos_analog.spice
 .include $ROOT/benches/model_analog.spi
 

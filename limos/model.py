@@ -27,8 +27,7 @@ COMPARATOR_STEP_V = 0.1  # INN steps to this far below INP, then ramps
 SENSOR_AGREEMENT_V = 2e-3  # VSENSE in the comparator run against the DC sweep
 RAMP_SKIP_S = 0.5e-6  # after the release, before the slope fit
 RAMP_TOP_V = 1.1
-# release runs: (range, previous range) in the order of the model's release record
-RELEASE_ORDER = (("fine", "fine"), ("fast", "fast"), ("fine", "fast"), ("fast", "fine"))
+RELEASE_ORDER = ("fine", "fast")  # release runs, in the order of the model's release record
 CONVERSION = re.compile(r"^conversion (fine|fast) (\d+) (\S+) (\S+) code (\d+) ovf ([01]) udf ([01]) temp (-?\d+) clocks (\d+)$")
 
 
@@ -142,28 +141,27 @@ def ramp_line(path, vddd, name):
     if slope <= 0:
         raise ModelError(f"{name}: the ramp does not rise in {path.name} ({slope:.3g} V/s)")
     middle = float(np.mean(waves["vramp"][keep][[0, -1]]))
-    # the pedestal as the model takes it: BOT in reset before RANGE moves, since a move dips BOT
+    # the pedestal as the model takes it: BOT in reset, before the ramp current starts
     return Ramp("", 0, slope, intercept, middle, float(waves["bot"][0]))
 
 
-def analog_params(range_name, setting, previous, ptap):
-    return [("range", convert.RANGES[range_name]), ("previous", convert.RANGES[previous]), ("fstrim", setting),
-            ("ptap", ptap)]
+def analog_params(range_name, setting, ptap):
+    return [("range", convert.RANGES[range_name]), ("fstrim", setting), ("ptap", ptap)]
 
 
 def ramp_run(header, netlist, folder, range_name, setting, ptap, vddd, corner_temp):
     """The ramp's slope at the corner's temperature, RANGE held."""
     name = f"model_ramp_{range_name}_fs{setting}"
-    deck = block_deck(name, BENCHES / "model_ramp.sp", header, netlist, analog_params(range_name, setting, range_name, ptap))
+    deck = block_deck(name, BENCHES / "model_ramp.sp", header, netlist, analog_params(range_name, setting, ptap))
     where, _ = convert.simulate(name, deck, folder, temps=[corner_temp])
     ramp = ramp_line(where / "model_ramp.txt", vddd, name)
     return dataclasses.replace(ramp, range_name=range_name, setting=setting)
 
 
-def release_run(header, netlist, folder, range_name, setting, ptap, previous, vddd):
-    """The ramp's start above the pedestal at each release temperature, after RANGE stayed or moved."""
-    name = f"model_release_{range_name}_from_{previous}_fs{setting}"
-    deck = block_deck(name, BENCHES / "model_release.sp", header, netlist, analog_params(range_name, setting, previous, ptap))
+def release_run(header, netlist, folder, range_name, setting, ptap, vddd):
+    """The ramp's start above the pedestal at each release temperature."""
+    name = f"model_release_{range_name}_fs{setting}"
+    deck = block_deck(name, BENCHES / "model_release.sp", header, netlist, analog_params(range_name, setting, ptap))
     where, _ = convert.simulate(name, deck, folder, temps=RELEASE_C)
     steps = {}
     for temp in RELEASE_C:
@@ -326,8 +324,8 @@ def run_bench():
         other = 0 if setting >= 8 else 15
         ramps = [pool.submit(ramp_run, header, netlist, folder, range_name, value, ptap, vddd, corner_temp)
                  for range_name, value in (("fast", setting), ("fast", other))]
-        releases = {key: pool.submit(release_run, header, netlist, folder, *key[:1], setting, ptap, key[1], vddd)
-                    for key in RELEASE_ORDER}
+        releases = {range_name: pool.submit(release_run, header, netlist, folder, range_name, setting, ptap, vddd)
+                    for range_name in RELEASE_ORDER}
         checks = [pool.submit(convert.run, convert.Job(temp, "fast", None, setting, ptap), header, netlist, folder)
                   for temp in CHECK_C]
         parameters = sensor.result()
@@ -343,7 +341,7 @@ def run_bench():
 
     # TRIM POINTS AND THE FIVE CHECK TEMPERATURES
     jobs = [convert_job(range_name, setting, temp, vdda) for range_name in ("fine", "fast") for temp in bench.TRIM_C]
-    # each transistor conversion starts from power-up, so the range moves from fine at START
+    # each transistor conversion starts from power-up, so a fast START brings a new range and holds the reset
     for temp in CHECK_C:
         jobs += ["reset", convert_job("fast", setting, temp, vdda)]
     points = model_conversions(vvp, params_path, jobs, folder, "model_trim")
@@ -373,8 +371,8 @@ def run_bench():
     print(f"c_unit_pf = {parameters.c_unit * 1e12:.4f}")
     print(f"c_fast_pf = {capacitors['fast', setting] * 1e12:.4f}")
     for row in parameters.release:
-        for (range_name, previous), charge in zip(RELEASE_ORDER, row[1:]):
-            print(f"release_{range_name}_from_{previous}_mv_at_{bench.label(row[0])} = {charge / parameters.capacitor(setting) * 1e3:.3f}")
+        for range_name, charge in zip(RELEASE_ORDER, row[1:]):
+            print(f"release_{range_name}_mv_at_{bench.label(row[0])} = {charge / parameters.capacitor(setting) * 1e3:.3f}")
     print(f"g_fine_ppm_per_v = {parameters.g_fine * 1e6:.1f}")
     print(f"g_fast_ppm_per_v = {parameters.g_fast * 1e6:.1f}")
     print(f"dvsense_dvdda_mv_per_v = {parameters.dvsense_dvdda * 1e3:.4f}")

@@ -2,8 +2,7 @@
 `timescale 1ns / 1ps
 
 module limos_analog_model #(
-  parameter real STEP_NS = 5.0,   // ramp integration step; crossings are interpolated within it
-  parameter real MOVED_NS = 500.0  // a RANGE change this close before the release disturbs it
+  parameter real STEP_NS = 5.0  // ramp integration step; crossings are interpolated within it
 ) (
   input  logic       rst,       // ramp reset, 1.2 V side
   input  logic       range,     // 1 fast (four units), 0 fine (one unit)
@@ -30,11 +29,10 @@ module limos_analog_model #(
   real comparator_c   [ROWS];
   real comparator_td  [ROWS];
   real comparator_vos [ROWS];
-  // release over temperature: the step that the ramp's first 0.2 us add, as charge, per range,
-  // with RANGE held and with RANGE moved at START, one clock before
+  // release over temperature: the step that the ramp's first 0.2 us add, as charge, per range
   int  release_rows = 0;
   real release_c      [ROWS];
-  real release_charge [4][ROWS];  // fine held, fast held, fine moved, fast moved
+  real release_charge [2][ROWS];  // fine, fast
 
   real vdda_nominal   = 3.3;
   real hold_v         = 0.4;
@@ -56,7 +54,6 @@ module limos_analog_model #(
   real td_s;
   real vos;
   real q_release;
-  realtime range_moved_ns = -1.0e9;
   real vramp;
 
   // linear in temperature between rows, extended along the end segments
@@ -91,8 +88,6 @@ module limos_analog_model #(
     endcase
   endfunction
 
-  always @(range) range_moved_ns = $realtime;
-
   always @(temp_c, vdda, range, fstrim, vsense_pull_v, loaded) if (loaded) begin
     vsense    = lookup(temp_c, 0) + dvsense_dvdda * (vdda - vdda_nominal) - vsense_pull_v;
     vped      = lookup(temp_c, 1) + dvped_dvdda * (vdda - vdda_nominal);
@@ -117,7 +112,7 @@ module limos_analog_model #(
   end
 
   always @(negedge rst) if (loaded) begin
-    q_release = lookup(temp_c, 6 + range + 2 * ($realtime - range_moved_ns < MOVED_NS));
+    q_release = lookup(temp_c, 6 + range);
     vramp     = vped + q_release / c_ramp;
     released = 1'b1;
   end
@@ -152,7 +147,7 @@ module limos_analog_model #(
   //   supply VDDA_NOMINAL DVSENSE_DVDDA DVPED_DVDDA DI_DVDDA
   //   hold HOLD_V
   //   capacitor C_FIXED C_UNIT
-  //   release TEMP_C Q_FINE Q_FAST Q_FINE_MOVED Q_FAST_MOVED   (rising temperature)
+  //   release TEMP_C Q_FINE Q_FAST                (rising temperature)
   //   conductance G_FINE G_FAST
   //   sensor TEMP_C VSENSE VPED I_FINE I_FAST     (rising temperature)
   //   comparator TEMP_C TD_S VOS_V                (rising temperature)
@@ -188,12 +183,12 @@ module limos_analog_model #(
         c_fixed = values[0];
         c_unit  = values[1];
       end else if (key == "release") begin
-        expect_fields(path, line_number, count, 6);
+        expect_fields(path, line_number, count, 4);
         if (release_rows == ROWS) $fatal(1, "%s:%0d: more than %0d release rows", path, line_number, ROWS);
         if (release_rows > 0 && values[0] <= release_c[release_rows - 1])
           $fatal(1, "%s:%0d: release temperatures must rise", path, line_number);
         release_c[release_rows] = values[0];
-        for (int column = 0; column < 4; column++) release_charge[column][release_rows] = values[column + 1];
+        for (int column = 0; column < 2; column++) release_charge[column][release_rows] = values[column + 1];
         release_rows++;
       end else if (key == "conductance") begin
         expect_fields(path, line_number, count, 3);

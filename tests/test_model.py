@@ -18,7 +18,7 @@ def write_ramp(path, release=2.0005e-6, start=0.127, slope=0.07e6, pedestal=0.12
         rst = np.where((time > 3e-6) & (time < 3.5e-6), 1.2, rst)
     vramp = np.where(time < release, pedestal, start + slope * (time - release))
     bot = np.full_like(time, pedestal)
-    bot[time > 1.95e-6] -= 0.002  # a range move dips BOT
+    bot[time > 1.95e-6] -= 0.002  # BOT moves before the release
     rows = np.column_stack([time, rst, time, vramp, time, bot])
     np.savetxt(path, rows)
     return path
@@ -30,7 +30,7 @@ def test_ramp_line_known_slope_and_start(tmp_path):
     ramp = model.ramp_line(write_ramp(tmp_path / "ramp.txt"), 1.2, "test")
     assert ramp.slope == pytest.approx(0.07e6, rel=1e-6)
     assert ramp.start == pytest.approx(0.127, abs=2e-4)  # RST crosses 0.6 V within one 5 ns step
-    assert ramp.pedestal == pytest.approx(0.125, abs=1e-9)  # before the dip, not at the release
+    assert ramp.pedestal == pytest.approx(0.125, abs=1e-9)  # in reset at the start, not at the release
 
 
 def test_ramp_line_other_slope(tmp_path):
@@ -107,7 +107,7 @@ def flat_parameters(temps=(-20, 120), delay=10e-9):
     """VSENSE 0.5 V, VPED 0.1 V, 1 uA fine and 4 uA fast into 20 pF, no offset, no release step."""
     sensor = np.array([[temp, 0.5, 0.1, 1e-6, 4e-6] for temp in temps])
     parameters = model.Parameters(vdda=3.3, sensor=sensor, c_fixed=20e-12, c_unit=1e-12)
-    parameters.release = [(27, 0.0, 0.0, 0.0, 0.0)]
+    parameters.release = [(27, 0.0, 0.0)]
     parameters.comparator = [(27, delay, 0.0)]
     return parameters
 
@@ -145,3 +145,15 @@ def test_model_refuses_garbled_parameters(vvp, tmp_path):
         model.model_conversions(vvp, params, ["convert fine 0 27 3.3"], tmp_path, "garbled")
     with pytest.raises(model.ModelError):
         model.model_conversions(vvp, tmp_path / "none.txt", ["convert fine 0 27 3.3"], tmp_path, "missing")
+
+
+def test_model_refuses_a_release_row_of_another_width(vvp, tmp_path):
+    # a release row of fine, fast and the two charges after a range move, which the model no longer takes
+    params = tmp_path / "params.txt"
+    text = flat_parameters().text("test")
+    assert "release 27 0.000000e+00 0.000000e+00\n" in text
+    params.write_text(text.replace("release 27 0.000000e+00 0.000000e+00", "release 27 0 0 0 0"))
+    with pytest.raises(model.ModelError):
+        model.model_conversions(vvp, params, ["convert fine 0 27 3.3"], tmp_path, "wide")
+    log = (tmp_path / "wide.log").read_text()
+    assert "params.txt:" in log and "6 fields, expected 4" in log
