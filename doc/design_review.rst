@@ -164,9 +164,9 @@ with the pedestal taps and the headroom rows.
    * - R4-5
      - RANGE is latched one clock before the release and BOT dips 2 mV: the first fine conversion after fast ones reads up to 0.4 C differently.
      - medium
-     - The control holds the reset 32 more clocks when START brings a new range.
-     - logic bench case; one transistor run of a fine conversion after fast ones
-     - open: belongs to the logic's next change; the datasheet keeps the caveat
+     - limos_ctrl holds the reset 32 more clocks when START brings a new range; the model's release runs lose their moved-range case; the datasheet drops the caveat.
+     - control testbench and logic bench, the reset clocks from START of every conversion (33 after a new range, 1 with the range kept) and the first fine code after a fast one against a steady one; benches/range_change.sp (fast, fine, fine on transistors), run by hand
+     - logic_bench 0 failures of 2241 checks (signoff sim of the logic bench at aa29be7); range_change at typ, 120 C: fine codes 818 and 818, BOT 62 uV apart before the two releases (signoff sim at aa29be7)
    * - R4-6
      - The ramp bench reached its operating point only through ngspice's transient fallback in 12 of its runs.
      - medium

@@ -468,8 +468,14 @@ each found by comparing the model's crossing time with the conversion's (schemat
    the release. The model's fast crossings then lie within 2.1 ns (0.04 LSB) of the transistors' at the
    five temperatures, so a code differs only where a crossing falls within a few ns of a clock edge.
 
-After a range change the first conversion's ramp starts up to 1.7 mV away from a steady one's at 120 C
-(0.4 C in the fine range at typ). The datasheet says so.
+After a range change the first conversion's ramp started up to 1.7 mV away from a steady one's at 120 C
+(0.4 C in the fine range at typ), and the datasheet told users to discard it (R4-5). Cause: the steering
+switches move at START, one clock before the release, and the pedestal has no time to settle. Fix:
+limos_ctrl holds the reset 32 clocks more when START brings a new range. The model's release runs then
+need no moved-range case, and benches/range_change.sp (fast, fine, fine on transistors) gave the same fine
+code twice, 818 at typ and 120 C, BOT 62 uV apart before the two releases (signoff sim of range_change at
+aa29be7). A fast conversion after power-up holds the extra clocks too, since the logic wakes in the fine
+range, so the conversion and underflow decks run 1.6 us longer in the fast range.
 
 ## Planted fault for the model
 

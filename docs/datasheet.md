@@ -68,11 +68,13 @@ clock, and the counter runs until the synchronised comparator output is high. CO
 clocks, DONE rises and RST rises again. A new START is taken after 32 reset clocks (1.6 us). A
 conversion that ends with OVF lasts exactly 1024 (fine) or 256 (fast) clocks.
 
-The range's steering switches move when START latches a new range, one clock before the release, and
-the move dips the pedestal by about 2 mV. The first conversion after a range change therefore starts its
-ramp up to 1.7 mV away from a steady one's, about 0.4 C in the fine range (120 C, typical corner: the
-model bench's release runs in the CI run of commit 27b6e06, before the pedestal taps). Where that matters, the first conversion
-after a range change is discarded.
+When START brings a range other than the last one, the range's steering switches move and dip the
+pedestal by about 2 mV; RST then stays high 32 clocks more (1.6 us) before the release, so that the ramp
+starts from a settled pedestal. The first conversion after a range change gives the steady code: on
+transistors at the typical corner and 120 C, a fine conversion after a fast one gave 818, as did the next
+fine conversion, with BOT before the two releases 62 uV apart (`signoff sim signoff/limos.toml
+range_change --corner typ --at temp=120`, benches/range_change.sp, at commit aa29be7 with the present
+comparator). A START that keeps the range is released after one clock, as before.
 
 ## Electrical characteristics
 
