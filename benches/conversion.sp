@@ -51,5 +51,20 @@ let ivdda_ua = -1e6 * ivdda_avg
 * end of the run, and the operating point is the level that it settles back to
 let vsense_mv = 1000 * v(xana.vsense)[0]
 print code ovf udf cmp_at_release ivdda_ua vsense_mv
+* VSENSE'S MOVE BEFORE THE CROSSING (R4-7): over the microsecond before VRAMP first passes VSENSE
+* after the release, VSENSE's largest departure from its value at the start of that microsecond.
+* Without a crossing (overflow, underflow) there is no such microsecond and no figure.
+let ramp_over = v(xana.vramp) - v(xana.vsense)
+meas tran ramp_over_max max ramp_over from=release_s
+if ramp_over_max > 0
+  meas tran vcross_s when ramp_over=0 rise=1 from=release_s
+  let move_from_s = vcross_s - 1u
+  meas tran move_from_v find v(xana.vsense) at=move_from_s
+  let vsense_dev = v(xana.vsense) - move_from_v
+  meas tran vsense_dev_max max vsense_dev from=move_from_s to=vcross_s
+  meas tran vsense_dev_min min vsense_dev from=move_from_s to=vcross_s
+  let vsense_move_mv = 1000 * max(abs(vsense_dev_max), abs(vsense_dev_min))
+  print vsense_move_mv
+end
 .endc
 .end
