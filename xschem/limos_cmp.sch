@@ -4,132 +4,162 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 0 -360 0 0 {name=p1 lab=VDDA}
-C {iopin.sym} 0 -330 0 0 {name=p2 lab=VSS}
-C {ipin.sym} 0 -300 0 0 {name=p3 lab=INP}
-C {ipin.sym} 0 -270 0 0 {name=p4 lab=INN}
-C {ipin.sym} 0 -240 0 0 {name=p5 lab=VBP}
-C {ipin.sym} 0 -210 0 0 {name=p6 lab=VBPC}
-C {opin.sym} 0 -180 0 0 {name=p7 lab=OUT}
-T {OUT is high while INP > INN and falls when INN rises past INP. OUT swings from 0 to the clamp level (1.7-2.1 V), not to VDDA.} 200 -360 0 0 0.2 0.2 {}
-T {With VBP within 0.4 V of VDDA (no bias current) the detector pulls OUT to VSS, so the down-shifted CMP reads high.} 200 -330 0 0 0.2 0.2 {}
-
-T {TAIL} 0 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=10u w=96u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {iopin.sym} 0 -480 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} 0 -450 0 0 {name=p2 lab=VSS}
+C {ipin.sym} 0 -420 0 0 {name=p3 lab=INP}
+C {ipin.sym} 0 -390 0 0 {name=p4 lab=INN}
+C {ipin.sym} 0 -360 0 0 {name=p5 lab=VBP}
+C {ipin.sym} 0 -330 0 0 {name=p6 lab=VBPC}
+C {opin.sym} 0 -300 0 0 {name=p7 lab=OUT}
+T {OUT is high while INP > INN and falls when INN rises past INP. OUT swings from VSS to VDDA; limos_dnshift takes it to the 1.2 V logic.} 200 -480 0 0 0.2 0.2 {}
+T {Current, in mirror units from VBP/VBPC (0.41 uA at typ, 27 C): while INN is below INP, two followers and the 4-unit tail, 6 units or 2.5 uA. Stages 2 and 3 draw current only after the crossing, where a fast conversion ends.} 200 -450 0 0 0.2 0.2 {}
+T {Kick (R4-7): INP sees only the gate of a follower whose source, drain and well stay still until the crossing; no stage-1 node or moving tail touches it.} 200 -420 0 0 0.2 0.2 {}
+T {With VBP within 0.4 V of VDDA (no bias current) the detector pulls OUT to VSS, so the down-shifted CMP reads high.} 200 -390 0 0 0.2 0.2 {}
+T {INPUT FOLLOWERS} 0 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=10u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDA}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBP}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=tail_mid}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=fp_mid}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
-T {16 mirror units in one device: 8.8 uA tail} 100 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 160 0 0 {name=M2 l=2u w=96u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 130 0 1 {name=l5 lab=tail_mid}
+T {one mirror unit, as in the core and the reference: the INP follower's current} 100 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 160 0 0 {name=M2 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 130 0 1 {name=l5 lab=fp_mid}
 C {lab_pin.sym} -20 160 0 0 {name=l6 lab=VBPC}
-C {lab_pin.sym} 20 190 0 1 {name=l7 lab=tail}
+C {lab_pin.sym} 20 190 0 1 {name=l7 lab=INPF}
 C {lab_pin.sym} 20 160 0 1 {name=l8 lab=VDDA}
-T {16 cascode units: tail current does not follow VDDA} 100 140 0 0 0.2 0.2 {}
-
-T {INPUT PAIR AND MIRROR} 0 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=M3 l=1u w=11u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l9 lab=tail}
-C {lab_pin.sym} -20 400 0 0 {name=l10 lab=INN}
-C {lab_pin.sym} 20 430 0 1 {name=l11 lab=mirror}
-C {lab_pin.sym} 20 400 0 1 {name=l12 lab=VDDA}
-T {n-well on VDDA: body effect adds 0.3-0.5 V of VSG, which keeps the pair saturated down to 0.15 V input against the 1.2 V mirror diode} 100 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 560 0 0 {name=M4 l=1u w=11u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 530 0 1 {name=l13 lab=tail}
-C {lab_pin.sym} -20 560 0 0 {name=l14 lab=INP}
-C {lab_pin.sym} 20 590 0 1 {name=l15 lab=stage1}
-C {lab_pin.sym} 20 560 0 1 {name=l16 lab=VDDA}
-T {its Cgd couples the stage1 swing into INP, the high-impedance sensor node: kickback there (0.8-1.9 mV through 1 MOhm) sets a third of the delay, so W stays at 11 um} 100 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 720 0 0 {name=M5 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 690 0 1 {name=l17 lab=mirror}
-C {lab_pin.sym} -20 720 0 0 {name=l18 lab=mirror}
-C {lab_pin.sym} 20 750 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 20 720 0 1 {name=l20 lab=VSS}
-T {strong inversion and 16 um2: mirror mismatch adds about 0.8 mV sigma at the input, the pair 1.6 mV} 100 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 880 0 0 {name=M6 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 850 0 1 {name=l21 lab=stage1}
-C {lab_pin.sym} -20 880 0 0 {name=l22 lab=mirror}
-C {lab_pin.sym} 20 910 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 20 880 0 1 {name=l24 lab=VSS}
-
-T {STAGE 2} 800 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=M7 l=10u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l25 lab=VDDA}
-C {lab_pin.sym} 780 0 0 0 {name=l26 lab=VBP}
-C {lab_pin.sym} 820 30 0 1 {name=l27 lab=load_mid}
-C {lab_pin.sym} 820 0 0 1 {name=l28 lab=VDDA}
-T {8 mirror units: 4.4 uA load} 900 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 160 0 0 {name=M8 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 130 0 1 {name=l29 lab=load_mid}
-C {lab_pin.sym} 780 160 0 0 {name=l30 lab=VBPC}
-C {lab_pin.sym} 820 190 0 1 {name=l31 lab=OUT}
-C {lab_pin.sym} 820 160 0 1 {name=l32 lab=VDDA}
-T {small cascode: hides the 48 um load drain from OUT} 900 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 320 0 0 {name=M9 l=3u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 290 0 1 {name=l33 lab=OUT}
-C {lab_pin.sym} 780 320 0 0 {name=l34 lab=stage1}
-C {lab_pin.sym} 820 350 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 820 320 0 1 {name=l36 lab=VSS}
-T {same W/L and current as the mirror diode at balance: trips at its VGS, so no systematic offset and none of its drift} 900 300 0 0 0.2 0.2 {}
-
-T {OUTPUT AND STAGE 1 CLAMPS} 800 460 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 560 0 0 {name=M10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 530 0 1 {name=l37 lab=OUT}
-C {lab_pin.sym} 780 560 0 0 {name=l38 lab=OUT}
-C {lab_pin.sym} 820 590 0 1 {name=l39 lab=clamp_mid}
-C {lab_pin.sym} 820 560 0 1 {name=l40 lab=VSS}
-T {two diodes hold OUT at 1.7-2.1 V: less swing on the Miller capacitance of M9, still above VDDD} 900 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 720 0 0 {name=M11 l=3u w=1.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 690 0 1 {name=l41 lab=clamp_mid}
-C {lab_pin.sym} 780 720 0 0 {name=l42 lab=clamp_mid}
-C {lab_pin.sym} 820 750 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 820 720 0 1 {name=l44 lab=VSS}
-T {1.5x the W/L of M9: stage1 rests about 0.1 V below the trip of M9} 900 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 880 0 0 {name=M12 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 850 0 1 {name=l45 lab=VDDA}
-C {lab_pin.sym} 780 880 0 0 {name=l46 lab=OUT}
-C {lab_pin.sym} 820 910 0 1 {name=l47 lab=stage1}
-C {lab_pin.sym} 820 880 0 1 {name=l48 lab=VSS}
-T {follower from OUT, 2x M10 for 2x its current: holds stage1 one VGS below OUT while OUT is high, so stage1 swings 0.1-0.2 V, not 1 V, before the trip. Off once OUT falls; no current at the static trip point.} 900 860 0 0 0.2 0.2 {}
-
-T {BIAS-OFF DETECTOR} 1600 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=M13 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {the unit's cascode: the current does not follow VDDA or the input level} 100 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 320 0 0 {name=M3 l=10u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 290 0 1 {name=l9 lab=VDDA}
+C {lab_pin.sym} -20 320 0 0 {name=l10 lab=VBP}
+C {lab_pin.sym} 20 350 0 1 {name=l11 lab=fn_mid}
+C {lab_pin.sym} 20 320 0 1 {name=l12 lab=VDDA}
+T {the same unit for the INN follower} 100 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 480 0 0 {name=M4 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 450 0 1 {name=l13 lab=fn_mid}
+C {lab_pin.sym} -20 480 0 0 {name=l14 lab=VBPC}
+C {lab_pin.sym} 20 510 0 1 {name=l15 lab=INNF}
+C {lab_pin.sym} 20 480 0 1 {name=l16 lab=VDDA}
+T {its cascode} 100 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 640 0 0 {name=M5 l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 610 0 1 {name=l17 lab=INPF}
+C {lab_pin.sym} -20 640 0 0 {name=l18 lab=INP}
+C {lab_pin.sym} 20 670 0 1 {name=l19 lab=VBN}
+C {lab_pin.sym} 20 640 0 1 {name=l20 lab=VDDA}
+T {follower on INP: lifts VSENSE (0 to 1.1 V) one VSG for the NMOS pair. Its source, drain (VBN) and well (VDDA) stay still while VRAMP rises, so INP takes no kick. Two 5u/2u fingers, interdigitated with M6: their VSG mismatch is most of the offset} 100 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=M6 l=2u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l21 lab=INNF}
+C {lab_pin.sym} -20 800 0 0 {name=l22 lab=INN}
+C {lab_pin.sym} 20 830 0 1 {name=l23 lab=VBN}
+C {lab_pin.sym} 20 800 0 1 {name=l24 lab=VDDA}
+T {matched to M5: the two shifts cancel in process, supply and temperature} 100 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 960 0 0 {name=M7 l=4u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l25 lab=VBN}
+C {lab_pin.sym} -20 960 0 0 {name=l26 lab=VBN}
+C {lab_pin.sym} 20 990 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 20 960 0 1 {name=l28 lab=VSS}
+T {both followers' currents into one diode, so the NMOS bias costs no current of its own. Two NMOS units of 2u/4u: VBN 0.73-0.80 V leaves M5 0.6 V of VSD with INP at 0 V (underflow)} 100 940 0 0 0.2 0.2 {}
+T {NMOS PAIR, TAIL AND MIRROR} 800 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M8 l=4u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l29 lab=tail}
+C {lab_pin.sym} 780 0 0 0 {name=l30 lab=VBN}
+C {lab_pin.sym} 820 30 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 820 0 0 1 {name=l32 lab=VSS}
+T {4 NMOS units from the 2-unit diode: 1.6 uA tail. The tail's gm sets the delay (115-123 ns at the fast slope, typ, -20 to 120 C)} 900 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 160 0 0 {name=M9 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 130 0 1 {name=l33 lab=mirror}
+C {lab_pin.sym} 780 160 0 0 {name=l34 lab=INPF}
+C {lab_pin.sym} 820 190 0 1 {name=l35 lab=tail}
+C {lab_pin.sym} 820 160 0 1 {name=l36 lab=VSS}
+T {INP side. An NMOS pair: while INN is below INP this side carries the tail, which sits one VGS below INPF and does not move with the ramp; its drain is the mirror diode. Weak inversion for gm; two 4u/1u fingers, interdigitated with M10} 900 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 320 0 0 {name=M10 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 290 0 1 {name=l37 lab=stage1}
+C {lab_pin.sym} 780 320 0 0 {name=l38 lab=INNF}
+C {lab_pin.sym} 820 350 0 1 {name=l39 lab=tail}
+C {lab_pin.sym} 820 320 0 1 {name=l40 lab=VSS}
+T {INN side: drives stage1, which swings; only VRAMP's follower sees that} 900 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 480 0 0 {name=M11 l=3u w=3u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 450 0 1 {name=l41 lab=VDDA}
+C {lab_pin.sym} 780 480 0 0 {name=l42 lab=mirror}
+C {lab_pin.sym} 820 510 0 1 {name=l43 lab=mirror}
+C {lab_pin.sym} 820 480 0 1 {name=l44 lab=VDDA}
+T {mirror diode, two 1.5u/3u fingers: 2 units at balance} 900 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 640 0 0 {name=M12 l=3u w=3u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 610 0 1 {name=l45 lab=VDDA}
+C {lab_pin.sym} 780 640 0 0 {name=l46 lab=mirror}
+C {lab_pin.sym} 820 670 0 1 {name=l47 lab=stage1}
+C {lab_pin.sym} 820 640 0 1 {name=l48 lab=VDDA}
+T {matched to M11. While INN is below INP it holds stage1 at VDDA and carries nothing: stage 1 draws the tail and no more} 900 620 0 0 0.2 0.2 {}
+T {STAGES 2 AND 3} 1600 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=M13 l=3u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l49 lab=VDDA}
-C {lab_pin.sym} 1580 0 0 0 {name=l50 lab=VBP}
-C {lab_pin.sym} 1620 30 0 1 {name=l51 lab=bias_sense}
+C {lab_pin.sym} 1580 0 0 0 {name=l50 lab=stage1}
+C {lab_pin.sym} 1620 30 0 1 {name=l51 lab=stage2}
 C {lab_pin.sym} 1620 0 0 1 {name=l52 lab=VDDA}
-T {short and wide: at the unit VSG it can carry 100x the pull-down, so bias_sense sits at VDDA} 1700 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 160 0 0 {name=M14 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 130 0 1 {name=l53 lab=bias_sense}
-C {lab_pin.sym} 1580 160 0 0 {name=l54 lab=VBP}
-C {lab_pin.sym} 1620 190 0 1 {name=l55 lab=sense_1}
+T {one finger of M11: half its W/L for half its current at balance (M14, one unit), so it trips where stage1 equals the diode's level: no systematic offset, and none of its drift. Off before the crossing} 1700 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 160 0 0 {name=M14 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 130 0 1 {name=l53 lab=stage2}
+C {lab_pin.sym} 1580 160 0 0 {name=l54 lab=VBN}
+C {lab_pin.sym} 1620 190 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1620 160 0 1 {name=l56 lab=VSS}
-T {gate on VBP over two diodes: 0.02-100 nA while biased, strong once VBP reaches VDDA} 1700 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 320 0 0 {name=M15 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 290 0 1 {name=l57 lab=sense_1}
-C {lab_pin.sym} 1580 320 0 0 {name=l58 lab=sense_1}
-C {lab_pin.sym} 1620 350 0 1 {name=l59 lab=sense_2}
-C {lab_pin.sym} 1620 320 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 480 0 0 {name=M16 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 450 0 1 {name=l61 lab=sense_2}
-C {lab_pin.sym} 1580 480 0 0 {name=l62 lab=sense_2}
-C {lab_pin.sym} 1620 510 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 1620 480 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 640 0 0 {name=M17 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 610 0 1 {name=l65 lab=VDDA}
-C {lab_pin.sym} 1580 640 0 0 {name=l66 lab=bias_sense}
-C {lab_pin.sym} 1620 670 0 1 {name=l67 lab=bias_off}
-C {lab_pin.sym} 1620 640 0 1 {name=l68 lab=VDDA}
-T {inverter: bias_off high only without bias. Long M18: without bias, bias_sense still sits at 0.5-0.8 V} 1700 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 800 0 0 {name=M18 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 770 0 1 {name=l69 lab=bias_off}
-C {lab_pin.sym} 1580 800 0 0 {name=l70 lab=bias_sense}
-C {lab_pin.sym} 1620 830 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 1620 800 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 960 0 0 {name=M19 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 930 0 1 {name=l73 lab=OUT}
-C {lab_pin.sym} 1580 960 0 0 {name=l74 lab=bias_off}
-C {lab_pin.sym} 1620 990 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 1620 960 0 1 {name=l76 lab=VSS}
-T {keeper: OUT at VSS without bias} 1700 940 0 0 0.2 0.2 {}
+T {one NMOS unit: holds stage2 at VSS while stage1 sits at VDDA, with no current then; M13 overrides it at the crossing, so stage2 swings rail to rail} 1700 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 320 0 0 {name=M15 l=10u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 290 0 1 {name=l57 lab=VDDA}
+C {lab_pin.sym} 1580 320 0 0 {name=l58 lab=VBP}
+C {lab_pin.sym} 1620 350 0 1 {name=l59 lab=load_mid}
+C {lab_pin.sym} 1620 320 0 1 {name=l60 lab=VDDA}
+T {one mirror unit: holds OUT at VDDA while stage2 is low, with no current then} 1700 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 480 0 0 {name=M16 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 450 0 1 {name=l61 lab=load_mid}
+C {lab_pin.sym} 1580 480 0 0 {name=l62 lab=VBPC}
+C {lab_pin.sym} 1620 510 0 1 {name=l63 lab=OUT}
+C {lab_pin.sym} 1620 480 0 1 {name=l64 lab=VDDA}
+T {its cascode} 1700 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 640 0 0 {name=M17 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 610 0 1 {name=l65 lab=OUT}
+C {lab_pin.sym} 1580 640 0 0 {name=l66 lab=stage2}
+C {lab_pin.sym} 1620 670 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 1620 640 0 1 {name=l68 lab=VSS}
+T {driven rail to rail by stage2: pulls OUT through the down-shifter's threshold within nanoseconds against one unit} 1700 620 0 0 0.2 0.2 {}
+T {BIAS-OFF DETECTOR} 2400 -100 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=M18 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=l69 lab=VDDA}
+C {lab_pin.sym} 2380 0 0 0 {name=l70 lab=VBP}
+C {lab_pin.sym} 2420 30 0 1 {name=l71 lab=bias_sense}
+C {lab_pin.sym} 2420 0 0 1 {name=l72 lab=VDDA}
+T {short and wide: at the unit VSG it can carry 100x the pull-down, so bias_sense sits at VDDA} 2500 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 160 0 0 {name=M19 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 130 0 1 {name=l73 lab=bias_sense}
+C {lab_pin.sym} 2380 160 0 0 {name=l74 lab=VBP}
+C {lab_pin.sym} 2420 190 0 1 {name=l75 lab=sense_1}
+C {lab_pin.sym} 2420 160 0 1 {name=l76 lab=VSS}
+T {gate on VBP over two diodes: 0.02-100 nA while biased, strong once VBP reaches VDDA} 2500 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 320 0 0 {name=M20 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 290 0 1 {name=l77 lab=sense_1}
+C {lab_pin.sym} 2380 320 0 0 {name=l78 lab=sense_1}
+C {lab_pin.sym} 2420 350 0 1 {name=l79 lab=sense_2}
+C {lab_pin.sym} 2420 320 0 1 {name=l80 lab=VSS}
+T {diode} 2500 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 480 0 0 {name=M21 l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 450 0 1 {name=l81 lab=sense_2}
+C {lab_pin.sym} 2380 480 0 0 {name=l82 lab=sense_2}
+C {lab_pin.sym} 2420 510 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 2420 480 0 1 {name=l84 lab=VSS}
+T {diode} 2500 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 640 0 0 {name=M22 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 610 0 1 {name=l85 lab=VDDA}
+C {lab_pin.sym} 2380 640 0 0 {name=l86 lab=bias_sense}
+C {lab_pin.sym} 2420 670 0 1 {name=l87 lab=bias_off}
+C {lab_pin.sym} 2420 640 0 1 {name=l88 lab=VDDA}
+T {inverter: bias_off high only without bias. Long M23: without bias, bias_sense still sits at 0.5-0.8 V} 2500 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 800 0 0 {name=M23 l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 770 0 1 {name=l89 lab=bias_off}
+C {lab_pin.sym} 2380 800 0 0 {name=l90 lab=bias_sense}
+C {lab_pin.sym} 2420 830 0 1 {name=l91 lab=VSS}
+C {lab_pin.sym} 2420 800 0 1 {name=l92 lab=VSS}
+T {the inverter's pull-down} 2500 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 960 0 0 {name=M24 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 930 0 1 {name=l93 lab=OUT}
+C {lab_pin.sym} 2380 960 0 0 {name=l94 lab=bias_off}
+C {lab_pin.sym} 2420 990 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 2420 960 0 1 {name=l96 lab=VSS}
+T {keeper: OUT at VSS without bias (M15 is then off, and M17 is on)} 2500 940 0 0 0.2 0.2 {}
