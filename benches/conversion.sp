@@ -54,6 +54,10 @@ print code ovf udf cmp_at_release ivdda_ua vsense_mv
 * VSENSE'S MOVE BEFORE THE CROSSING (R4-7): over the microsecond before VRAMP first passes VSENSE
 * after the release, VSENSE's largest departure from its value at the start of that microsecond.
 * Without a crossing (overflow, underflow) there is no such microsecond and no figure.
+* Where VRAMP crosses within a microsecond of the release (slow and ss_bcs at -20 C) the window
+* holds the core's own release transient (VSENSE dips 5 to 7 mV for about 50 ns as RST falls and
+* VRAMP kicks below the pedestal; as much with the comparator's INP on an ideal buffer), so there
+* the figure is the core's and not the comparator's kick.
 let ramp_over = v(xana.vramp) - v(xana.vsense)
 meas tran ramp_over_max max ramp_over from=release_s
 if ramp_over_max > 0

@@ -8,8 +8,8 @@ vref vref_src 0 1.2
 rref vref_src vref 1k
 
 * REFERENCE LOOP AND CORE, RAMP IN RESET
-* INP is the sensor itself: its output resistance, near 1 MOhm, takes the input pair's kickback
-* as the ramp passes, which an ideal source would hide
+* INP is the sensor itself, near 1 MOhm: whatever the comparator's input follower draws from it or
+* kicks into it as the ramp passes moves VSENSE there, which an ideal source would hide
 xota vdda 0 vref fb vbp vtop vbn limos_ota
 xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink limos_bias
 xcore vdda 0 vtop vbp vbpc vbn_sink vdda 0 vdda 0 0 0 0 vdda vdda inp vramp limos_core

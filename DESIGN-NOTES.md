@@ -365,6 +365,27 @@ Single-block runs of limos_cmp against a 1 MOhm, 0.5 pF source on INP and a MIM 
   below about 0.4 V, so CMP reads high and the logic reports UDF. A first detector gated straight by VBP
   drew 0.6 to 2.3 uA while biased; it is now gated over two diodes.
 
+## Comparator at a quarter of its current, without kick (R4-7, energy goal)
+
+The energy goal (11.8 uA of analog current in a fast conversion at typ, 0.5 nJ) left the comparator
+about 3.5 uA; it drew 16.4 uA while INN was below INP and 9.9 uA above (hand run, the comparator on its
+own supply), and the whole analog 22.0 uA (signoff sim of the current bench at typ on 9db0837). Two
+causes: a 16-unit tail and 8-unit stage 2, and the follower that clamped stage 1 from OUT, which fed
+stage 1 the NMOS mirror's copy of the tail current, so the tail was paid twice until the crossing.
+The same run gave vsense_move_mv 0.31 mV, and VSENSE had already risen 2 mV from the release on: the PMOS
+pair's tail followed VRAMP until the crossing (the INN device carried it), and the INP device's
+gate-source capacitance carried that slope into the 1 MOhm sensor node, on top of stage 1's swing
+through its Cgd. Fix, a new topology on the same ports: a PMOS source follower on each input (one
+mirror unit each, their drains into one NMOS diode that biases the tail and stage 2's sink), an NMOS
+pair whose INP side carries the whole tail until the crossing, so the tail stands still and that side's
+drain is the mirror diode, and stages 2 and 3 that draw current only after the crossing. INP now sees
+only a follower's gate whose source, drain and well stay still. A first cut with a 2-unit tail was
+slow, 188 to 195 ns at the fast slope (hand runs, -20 to 120 C): stage 1 falls about 0.95 V from VDDA
+to the stage-2 trip on a 30 fF node. Fix: a 4-unit tail and a stage-2 device of half the diode's W/L
+and area, 115 to 123 ns. Signoff sim at typ on aea5803: ivdda_ua 10.06 (0.425 nJ), vsense_move_mv 0.015
+(0.0095 at slow, 120 C, FSTRIM 7, against 0.425 mV with the old comparator), comparator delay 113 to
+121 ns and offset 0.95 to 1.45 mV from -20 to 120 C (model bench).
+
 ## Up-shifter contention
 
 At ss, -20 C, VDDA 3.6 V and VDDD 1.08 V the first latch load (0.5u/0.5u) left only 1.2 times margin
