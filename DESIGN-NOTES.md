@@ -376,15 +376,29 @@ The same run gave vsense_move_mv 0.31 mV, and VSENSE had already risen 2 mV from
 pair's tail followed VRAMP until the crossing (the INN device carried it), and the INP device's
 gate-source capacitance carried that slope into the 1 MOhm sensor node, on top of stage 1's swing
 through its Cgd. Fix, a new topology on the same ports: a PMOS source follower on each input (one
-mirror unit each, their drains into one NMOS diode that biases the tail and stage 2's sink), an NMOS
-pair whose INP side carries the whole tail until the crossing, so the tail stands still and that side's
-drain is the mirror diode, and stages 2 and 3 that draw current only after the crossing. INP now sees
-only a follower's gate whose source, drain and well stay still. A first cut with a 2-unit tail was
-slow, 188 to 195 ns at the fast slope (hand runs, -20 to 120 C): stage 1 falls about 0.95 V from VDDA
-to the stage-2 trip on a 30 fF node. Fix: a 4-unit tail and a stage-2 device of half the diode's W/L
-and area, 115 to 123 ns. Signoff sim at typ on aea5803: ivdda_ua 10.06 (0.425 nJ), vsense_move_mv 0.015
-(0.0095 at slow, 120 C, FSTRIM 7, against 0.425 mV with the old comparator), comparator delay 113 to
-121 ns and offset 0.95 to 1.45 mV from -20 to 120 C (model bench).
+mirror unit each), an NMOS pair whose INP side carries the whole tail until the crossing, so the tail
+stands still and that side's drain is the mirror diode, and stages 2 and 3 that draw current only after
+the crossing. INP sees only a follower's gate whose source, drain and well stay still.
+
+- A first cut with a 2-unit tail was slow, 188 to 195 ns at the fast slope (hand runs, -20 to 120 C):
+  stage 1 falls about 0.95 V from VDDA to the stage-2 trip on a 30 fF node. Fix: a 4-unit tail and a
+  stage-2 device of half the diode's W/L and area, 115 to 123 ns.
+- With the followers' wells on VDDA, the INP follower's gate coupled VDDA into VSENSE at -15 dB (hand AC
+  run with the comparator's supply and bias moved together; the old comparator -20 dB), enough alone to
+  fail sensor_supply_rejection once the reference is mended. Fix: each follower in its own n-well on its
+  source, -35 to -37 dB at the five corners.
+- Without the body effect the followers sit 0.3 V lower, and with their drains on a shared NMOS bias
+  diode the INP follower kept 0.07 V of VSD with VSENSE pulled to 0 V (underflow), 0.22 V at the coldest
+  VSENSE. Fix: the followers drain to VSS and VBN comes from one more mirror unit (7 units in all).
+
+Signoff sim at typ on 688e9dd: ivdda_ua 10.45 (0.441 nJ), vsense_move_mv 0.017 (0.0096 at fast and
+0.012 at ff_wcs; the old comparator 0.31 to 0.43 mV in that deck and hand copies of it), comparator delay 112.5
+to 116.2 ns and offset 1.19 to 1.73 mV from -20 to 120 C (model bench). At slow and ss_bcs VRAMP crosses
+within a microsecond of the release, and vsense_move_mv (6.0 and 8.4 mV) holds the core's release
+transient, 5.3 and 7.5 mV with the comparator's INP on an ideal buffer. The core also leaves VSENSE
+0.28 mV above its operating point after the release (typ, 85 C, FSTRIM 6, same with the buffer), which
+the model's sensor table does not hold: the model's fast crossing comes about 4 ns early, and at 85 C,
+where the crossing is 5.5 ns after a clock edge, the model reads 1 LSB low (model_vs_transistors 1).
 
 ## Up-shifter contention
 
