@@ -15,6 +15,8 @@ T {OUT is high while INP > INN and falls when INN rises past INP. OUT swings fro
 T {Current, in mirror units from VBP/VBPC (0.41 uA at typ, 27 C): while INN is below INP, two followers, the VBN branch and the 4-unit tail, 7 units or 2.9 uA. Stages 2 and 3 draw current only after the crossing, where a fast conversion ends.} 200 -450 0 0 0.2 0.2 {}
 T {Kick (R4-7): INP sees only the gate of a follower whose source, drain and well stay still until the crossing; no stage-1 node or moving tail touches it.} 200 -420 0 0 0.2 0.2 {}
 T {With VBP within 0.4 V of VDDA (no bias current) the detector pulls OUT to VSS, so the down-shifted CMP reads high.} 200 -390 0 0 0.2 0.2 {}
+T {Layout: PMOS unit 6u/10u with its cascode 6u/2u, four pairs (M1/M2, M3/M4, M7/M8, M17/M18), in line with dummies as in the core. NMOS unit 4u/2u, six fingers (M9 1, M10 4, M16 1), in line with dummies.} 200 -360 0 0 0.2 0.2 {}
+T {M5 and M6: 2 x 5u/2u each, interdigitated, each in its own n-well tied to its source. M11 and M12: 2 x 4u/1u each, interdigitated. PMOS mirror finger 1.5u/3u, five (M13 2, M14 2, M15 1), in line.} 200 -330 0 0 0.2 0.2 {}
 T {INPUT FOLLOWERS} 0 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=10u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDA}
