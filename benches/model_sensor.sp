@@ -8,8 +8,8 @@ vref vref_src 0 1.2
 rref vref_src vref 1k
 
 * REFERENCE LOOP AND CORE
-xota vdda 0 vref fb vbp vtop vbn limos_ota
-xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink limos_bias
+xota vdda 0 vref fb vbp vtop vbn vbnc limos_ota
+xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink vbnc limos_bias
 xcore vdda 0 vtop vbp vbpc vbn_sink rst_hv range_hv range_hvb 0 0 0 0 pt0_hvb pt1_hvb vsense vramp limos_core
 .nodeset v(vbp)={vdd-0.9} v(vbpc)={vdd-1.5} v(vtop)=1.98 v(fb)=1.2 v(vbn)=0.65 v(vbn_sink)=0.56
 

@@ -5,8 +5,8 @@ vddd vddd 0 {vddd}
 vref vref_src 0 1.2
 rref vref_src vref 1k
 * LOOP, BROKEN BETWEEN THE STRING TAP AND THE OTA INPUT
-xota vdda 0 vref fb_in vbp vtop vbn limos_ota
-xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink limos_bias
+xota vdda 0 vref fb_in vbp vtop vbn vbnc limos_ota
+xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink vbnc limos_bias
 lbreak fb fb_in 1G
 cbreak fb_in inject 1
 vinject inject 0 dc 0 ac 1

@@ -7,8 +7,8 @@ rref vref_src vref 1k
 
 * REFERENCE LOOP, CORE IN THE FINE RANGE WITH ITS RAMP IN RESET, COMPARATOR ON THE SENSOR
 * This is the state before every crossing: INP = VSENSE above INN = VRAMP at the pedestal
-xota vdda 0 vref fb vbp vtop vbn limos_ota
-xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink limos_bias
+xota vdda 0 vref fb vbp vtop vbn vbnc limos_ota
+xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink vbnc limos_bias
 xcore vdda 0 vtop vbp vbpc vbn_sink vdda 0 vdda 0 0 0 0 vdda vdda vsense vramp limos_core
 xcmp vdda 0 vsense vramp vbp vbpc cmp_hv limos_cmp
 xdn vddd 0 cmp_hv cmp limos_dnshift

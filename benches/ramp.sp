@@ -8,8 +8,8 @@ vref vref_src 0 1.2
 rref vref_src vref 1k
 
 * REFERENCE LOOP AND CORE
-xota vdda 0 vref fb vbp vtop vbn limos_ota
-xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink limos_bias
+xota vdda 0 vref fb vbp vtop vbn vbnc limos_ota
+xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink vbnc limos_bias
 xcore vdda 0 vtop vbp vbpc vbn_sink rst_hv range_hv range_hvb fs_hv fs_hv fs_hv fs_hv vdda vdda vsense vramp limos_core
 
 * operating-point guess for the self-biased loop, which also has a zero-current solution

@@ -8,8 +8,8 @@ vref vref_src 0 1.2
 rref vref_src vref 1k
 
 * REFERENCE LOOP, CORE AND COMPARATOR
-xota vdda 0 vref fb vbp vtop vbn limos_ota
-xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink limos_bias
+xota vdda 0 vref fb vbp vtop vbn vbnc limos_ota
+xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink vbnc limos_bias
 xcore vdda 0 vtop vbp vbpc vbn_sink rst_hv range_hv range_hvb fs_hv fs_hv fs_hv fs_hv vdda vdda vsense vramp limos_core
 xcmp vdda 0 vsense vramp vbp vbpc cmp_hv limos_cmp
 xdn vddd 0 cmp_hv cmp limos_dnshift

@@ -4,8 +4,8 @@ vdda vdda 0 {vdd}
 vref vref_src 0 1.2
 rref vref_src vref 1k
 * DEVICE UNDER TEST
-xota vdda 0 vref fb vbp vtop vbn limos_ota
-xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink limos_bias
+xota vdda 0 vref fb vbp vtop vbn vbnc limos_ota
+xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink vbnc limos_bias
 * the core's VTOP feeds the stack alone, so this probe reads the stack current
 vstack vtop vtop_core 0
 xcore vdda 0 vtop_core vbp vbpc vbn_sink rst_hv range_hv range_hvb 0 0 0 0 vdda vdda vsense vramp limos_core

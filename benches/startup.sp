@@ -7,8 +7,8 @@ vddd vddd 0 {vddd}
 vref vref_src 0 1.2
 rref vref_src vref 1k
 * DEVICE UNDER TEST, LOADED BY THE CORE IN THE FINE RANGE AND THE COMPARATOR
-xota vdda 0 vref fb vbp vtop vbn limos_ota
-xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink limos_bias
+xota vdda 0 vref fb vbp vtop vbn vbnc limos_ota
+xbias vdda 0 vbp vbpc fb vtop vbn vbn_sink vbnc limos_bias
 xcore vdda 0 vtop vbp vbpc vbn_sink 0 0 vdda 0 0 0 0 vdda vdda vsense vramp limos_core
 vramp vramp 0 0.5
 xcmp vdda 0 vsense vramp vbp vbpc cmp_hv limos_cmp
@@ -24,7 +24,7 @@ ccmp cmp 0 10f
 * ZERO-CURRENT STATE: mirror gates at the supply, NMOS bias at VSS (DR8); held while the
 * initial operating point is found, so that every inner node starts consistent with it
 .ic v(vbp)={vdd*(1-mode)} v(vbpc)={vdd*(1-mode)} v(xota.nd)={vdd*(1-mode)} v(vbn)=0 v(vbn_sink)=0
-+ v(vtop)=0 v(fb)=0 v(xota.tail)=0 v(xota.cz)=0 v(xbias.s)={vdd*(1-mode)} v(vsense)=0
++ v(vtop)=0 v(fb)=0 v(xota.tail)=0 v(xota.cz)=0 v(vbnc)=0 v(xbias.s)={vdd*(1-mode)} v(vsense)=0
 + v(xbias.pass)={vdd*(1-mode)} v(xbias.sinku)={vdd*(1-mode)} v(xbias.ra)=0 v(xbias.rb)=0
 + v(xcore.u1)={vdd*(1-mode)} v(xcore.u2)={vdd*(1-mode)} v(xcore.u3)={vdd*(1-mode)} v(xcore.u4)={vdd*(1-mode)}
 + v(xcore.k1)=0 v(xcore.k2)=0 v(xcore.k3)=0 v(xcore.k4)=0 v(xcore.n1)=0 v(xcore.n2)=0

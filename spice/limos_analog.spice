@@ -1,8 +1,8 @@
 * LIMOS analog top: reference, core, comparator and level shifters
 .subckt limos_analog VDDA VDDD VSS VREF RST RANGE FSTRIM0 FSTRIM1 FSTRIM2 FSTRIM3 PTAP0 PTAP1 CMP
 * REFERENCE LOOP
-xota VDDA VSS VREF FB VBP VTOP VBN limos_ota
-xbias VDDA VSS VBP VBPC FB VTOP VBN VBN_SINK limos_bias
+xota VDDA VSS VREF FB VBP VTOP VBN VBNC limos_ota
+xbias VDDA VSS VBP VBPC FB VTOP VBN VBN_SINK VBNC limos_bias
 * SENSOR AND RAMP
 xcore VDDA VSS VTOP VBP VBPC VBN_SINK RST_HV RANGE_HV RANGE_HVB FS0_HV FS1_HV FS2_HV FS3_HV PT0_HVB PT1_HVB VSENSE VRAMP limos_core
 * COMPARATOR, DR2: INP = VSENSE, INN = VRAMP

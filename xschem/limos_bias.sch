@@ -15,6 +15,7 @@ C {opin.sym} 0 -160 0 0 {name=p5 lab=FB}
 C {iopin.sym} 0 -140 0 0 {name=p6 lab=VTOP}
 C {opin.sym} 0 -120 0 0 {name=p7 lab=VBN}
 C {opin.sym} 0 -100 0 0 {name=p8 lab=VBN_SINK}
+C {opin.sym} 0 -80 0 0 {name=p9 lab=VBNC}
 T {PASS DEVICE, OTA STAGE 2} 200 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 80 0 0 {name=M1 l=10u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 50 0 1 {name=l1 lab=VDDA}
@@ -49,9 +50,19 @@ T {OTA TAIL BIAS VBN} 200 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 520 0 0 {name=M3 l=10u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 490 0 1 {name=l17 lab=VDDA}
 C {lab_pin.sym} 180 520 0 0 {name=l18 lab=VBP}
-C {lab_pin.sym} 220 550 0 1 {name=l19 lab=VBN}
+C {lab_pin.sym} 220 550 0 1 {name=l19 lab=VBNC}
 C {lab_pin.sym} 220 520 0 1 {name=l20 lab=VDDA}
 T {unit without cascode: this branch must conduct while VBPC is still at VDDA, or start-up locks} 260 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 610 0 0 {name=M9 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 580 0 1 {name=l57 lab=VBNC}
+C {lab_pin.sym} 180 610 0 0 {name=l58 lab=VBNC}
+C {lab_pin.sym} 220 640 0 1 {name=l59 lab=VBN}
+C {lab_pin.sym} 220 610 0 1 {name=l60 lab=VSS}
+T {OTA cascode bias VBNC, stacked on the VBN diode in the same unit current: no current of its own. W/L 1/40, strong inversion: VBNC about 1.8 (fast) to 2.1 V (slow)} 260 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 610 0 0 {name=C1 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 580 0 1 {name=l61 lab=VBNC}
+C {lab_pin.sym} 600 640 0 1 {name=l62 lab=VSS}
+T {0.3 pF: M3's drain couples VDDA into VBNC (about 1 MOhm); undecoupled, VBNC carries it through the cascodes and Cc onto VTOP (-22 instead of -26 dB)} 660 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 700 0 0 {name=M4 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 670 0 1 {name=l21 lab=VBN}
 C {lab_pin.sym} 180 700 0 0 {name=l22 lab=VBN}
@@ -86,7 +97,7 @@ C {lab_pin.sym} 820 1000 0 1 {name=l40 lab=VDDA}
 T {cascode} 860 990 0 0 0.2 0.2 {}
 T {one unit current into the sink's diode, which sits beside the sink in limos_core} 860 1170 0 0 0.2 0.2 {}
 T {START-UP} 1400 -40 0 0 0.3 0.3 {}
-T {With no current VBN is low, S is high and M12 pulls VBP down; once VBN rises M11 pulls S to VSS.} 1400 -10 0 0 0.2 0.2 {}
+T {With no current FB is at VSS, S is high: M12 pulls VBP down, M13 brings VBPC down with it (the pass cascode conducts as soon as the pass does, so VTOP never falls below VSS), and M14 lifts VBNC, which gives the OTA its tail and cascodes before the pass conducts. Once VTOP passes about 1 V, FB turns M11 on and S falls to VSS.} 1400 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 120 0 0 {name=M10 l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 90 0 1 {name=l45 lab=VDDA}
 C {lab_pin.sym} 1380 120 0 0 {name=l46 lab=VSS}
@@ -95,13 +106,25 @@ C {lab_pin.sym} 1420 120 0 1 {name=l48 lab=VDDA}
 T {weak pull-up, tens of nA} 1460 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 320 0 0 {name=M11 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 290 0 1 {name=l49 lab=S}
-C {lab_pin.sym} 1380 320 0 0 {name=l50 lab=VBN}
+C {lab_pin.sym} 1380 320 0 0 {name=l50 lab=FB}
 C {lab_pin.sym} 1420 350 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1420 320 0 1 {name=l52 lab=VSS}
-T {wide: holds S near VSS at -20 C, when VBN is lowest} 1460 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 520 0 0 {name=M12 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {detects the string's current at FB, not VBN: VBN now rises only after VBNC has charged, too late to stop M12 before VBP overshoots. Wide: FB at 1.2 V holds S near VSS at every corner} 1460 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 520 0 0 {name=M12 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 490 0 1 {name=l53 lab=VBP}
 C {lab_pin.sym} 1380 520 0 0 {name=l54 lab=S}
 C {lab_pin.sym} 1420 550 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1420 520 0 1 {name=l56 lab=VSS}
-T {start-up device, weak so that the OTA overrides it} 1460 510 0 0 0.2 0.2 {}
+T {start-up device, a few uA: brings VBP to the pass's threshold in about 1 us; longer is slower, shorter overshoots} 1460 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 720 0 0 {name=M13 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 690 0 1 {name=l63 lab=VBPC}
+C {lab_pin.sym} 1380 720 0 0 {name=l64 lab=S}
+C {lab_pin.sym} 1420 750 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 1420 720 0 1 {name=l66 lab=VSS}
+T {brings VBPC down with VBP (R4-1): its 350 um2 of cascode gates fall at least as fast as VBP, ahead of the pass's threshold} 1460 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 920 0 0 {name=M14 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 890 0 1 {name=l67 lab=VDDA}
+C {lab_pin.sym} 1380 920 0 0 {name=l68 lab=S}
+C {lab_pin.sym} 1420 950 0 1 {name=l69 lab=VBNC}
+C {lab_pin.sym} 1420 920 0 1 {name=l70 lab=VSS}
+T {follower from S: lifts VBNC, and through M9 the VBN diode, while S is high; off (VGS below -1.8 V) once S falls} 1460 910 0 0 0.2 0.2 {}
