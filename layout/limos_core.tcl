@@ -365,8 +365,8 @@ L PB2 m2 $xpb2 [expr {$Y_TAP + 0.45}]
 # ---------------------------------------------------------------- RAMP MIRROR AND STEERING
 R nwell $NW_X1 1.8 $NW_X2 [expr {$Y_SW + 1.8}]
 HTIE nsd nsc 2.4 [expr {$NW_X1 + 0.3}] [expr {$NW_X2 - 0.3}]
-# VDDA Metal2 rail over the well tie, on to the isolation rings of the stack
-HW m2 2.4 [expr {$NW_X1 + 0.3}] [expr {$X_B2 + $ISO_L / 2.0}] 0.6
+# VDDA Metal2 rail over the well tie, on to the VDDA pin beside the stack
+HW m2 2.4 [expr {$NW_X1 + 0.3}] [expr {$X_M1 - 4.47 + 0.3}] 0.6
 for {set x [expr {$NW_X1 + 1.0}]} {$x < $NW_X2 - 0.5} {set x [expr {$x + 5.7}]} { SQ via1 $x 2.4 0.3 }
 L VDDA m2 [expr {$NW_X1 + 0.8}] 2.4
 # HALVES: each PCell two fingers on one source stripe (VDDA, down to the rail); each drain up to its
@@ -508,7 +508,8 @@ L VTOP m1 [expr {$x - $rx + 0.3}] $y
 set yb [expr {$y - $ry - 0.25}]
 STK $x $yb 1 3
 PIN VTOP m3 $x 0 $yb
-# XM2 and XM3, each in an isolbox: nBuLay, NWell ring on VDDA, p+ ring on its source
+# XM2 and XM3, each in an isolbox: nBuLay, NWell ring on VTOP (quiet: VDDA on the ring coupled into
+# N2 and VSENSE through the ring-to-p-well junction), p+ ring on its source
 proc ISOLBOX {x y l w} {
     set x1 [expr {$x - $l / 2.0}]; set x2 [expr {$x + $l / 2.0}]
     set y1 [expr {$y - $w / 2.0}]; set y2 [expr {$y + $w / 2.0}]
@@ -521,9 +522,8 @@ proc ISOLBOX {x y l w} {
     set px [expr {1.53 + 0.6}]
     set py [expr {5.0 + 0.6}]
     RINGTIE psd psc [expr {$x - $px - 0.5}] [expr {$y - $py - 0.5}] [expr {$x + $px + 0.5}] [expr {$y + $py + 0.5}]
-    # ring to the VDDA rail
-    VW m1 $x 2.4 [expr {$y1 + 0.6}] 0.3
-    SQ via1 $x 2.4 0.3
+    # ring to VTOP: a via stack on the ring's lower side, onto the VTOP Metal3 line below the stack
+    STK $x [expr {$y1 + 0.25}] 1 3
 }
 foreach {name bx} [list XM2 $X_B1 XM3 $X_B2] {
     MOS $name sg13_hv_nmos $bx $y 10 1 2
@@ -534,6 +534,8 @@ foreach {name bx} [list XM2 $X_B1 XM3 $X_B2] {
     }
     GATEBAR $bx $y
 }
+# VTOP Metal3 line from XM1's VTOP pin to both isolation rings
+HW m3 [expr {$y - $ISO_W / 2.0 + 0.25}] $X_M1 [expr {$X_B2 + 0.3}] 0.4
 # N1: XM1 gate bar to XM2 gate bar
 set yg [expr {$y + 5.29}]
 SQ via1 $X_M1 $yg 0.3

@@ -44,12 +44,12 @@ C {lab_pin.sym} 220 500 0 1 {name=l12 lab=VSENSE}
 T {W/L 20, body on source in isolbox B2} 260 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 700 300 0 0 {name=B1 model=isolbox l=8.6u w=15.6u spiceprefix=X}
 C {lab_pin.sym} 700 240 0 1 {name=l13 lab=N2}
-C {lab_pin.sym} 700 300 0 1 {name=l14 lab=VDDA}
+C {lab_pin.sym} 700 300 0 1 {name=l14 lab=VTOP}
 C {lab_pin.sym} 700 360 0 1 {name=l15 lab=VSS}
-T {isolation n-well on VDDA: on VTOP it is pulled below VSS through the Miller network at start-up} 760 290 0 0 0.2 0.2 {}
+T {isolation n-wells on VTOP, a quiet node: on VDDA their junction to the p-well coupled VDDA into N2 and VSENSE (1.7 instead of 16.5 dB of rejection). VTOP stays above -10 mV at start-up at every corner (the isolbox model is for reverse bias only)} 760 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/isolbox.sym} 700 500 0 0 {name=B2 model=isolbox l=8.6u w=15.6u spiceprefix=X}
 C {lab_pin.sym} 700 440 0 1 {name=l16 lab=VSENSE}
-C {lab_pin.sym} 700 500 0 1 {name=l17 lab=VDDA}
+C {lab_pin.sym} 700 500 0 1 {name=l17 lab=VTOP}
 C {lab_pin.sym} 700 560 0 1 {name=l18 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 700 0 0 {name=M4 l=8u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 670 0 1 {name=l19 lab=VSENSE}
