@@ -62,7 +62,7 @@ T {OTA cascode bias VBNC, stacked on the VBN diode in the same unit current: no 
 C {sg13g2_pr/cap_cmim.sym} 600 610 0 0 {name=C1 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 580 0 1 {name=l61 lab=VBNC}
 C {lab_pin.sym} 600 640 0 1 {name=l62 lab=VSS}
-T {0.3 pF: M3's drain couples VDDA into VBNC (about 1 MOhm); undecoupled, VBNC carries it through the cascodes and Cc onto VTOP (-22 instead of -26 dB)} 660 600 0 0 0.2 0.2 {}
+T {0.3 pF: M3's drain couples VDDA into VBNC (about 1 MOhm); undecoupled, VBNC carries it through the cascodes and Cc onto VTOP (VSENSE/VDDA -23 instead of -27 dB with the comparator's well off VDDA)} 660 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 700 0 0 {name=M4 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 670 0 1 {name=l21 lab=VBN}
 C {lab_pin.sym} 180 700 0 0 {name=l22 lab=VBN}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 1420 490 0 1 {name=l53 lab=VBP}
 C {lab_pin.sym} 1380 520 0 0 {name=l54 lab=S}
 C {lab_pin.sym} 1420 550 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1420 520 0 1 {name=l56 lab=VSS}
-T {start-up device, a few uA: brings VBP to the pass's threshold in about 1 us; longer is slower, shorter overshoots} 1460 510 0 0 0.2 0.2 {}
+T {start-up device, a few uA at S = VDDA: VBP reaches the pass's threshold in about 1 us; 10u to 80u settle alike within 2 us} 1460 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 720 0 0 {name=M13 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 690 0 1 {name=l63 lab=VBPC}
 C {lab_pin.sym} 1380 720 0 0 {name=l64 lab=S}

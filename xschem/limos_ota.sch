@@ -46,7 +46,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=VDDA}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=ND}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=ND}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDDA}
-T {the unit's W/L (0.6) at half the tail current: ND sits at VBP, the unit's VSG. L=5u, not 10u: a quarter of the gate area on ND moves the mirror's pole-zero pair up and adds 5 deg of phase margin} 860 -10 0 0 0.2 0.2 {}
+T {the unit's W/L (0.6) at half the tail current: ND sits at VBP, the unit's VSG. L=5u, not 10u: a quarter of the gate area on ND moves the mirror's pole-zero pair up and adds 7 deg of phase margin} 860 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 200 0 0 {name=M4 l=5u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l13 lab=VDDA}
 C {lab_pin.sym} 780 200 0 0 {name=l14 lab=ND}
@@ -67,8 +67,8 @@ T {Cc 2.4 pF: the VTOP pole splits from VBP through the cascode; phase margin 60
 C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=R1 w=0.5e-6 l=192e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 170 0 1 {name=l23 lab=CZ}
 C {lab_pin.sym} 1400 230 0 1 {name=l24 lab=XO}
-T {about 100 kOhm in series with Cc, near 1/gm of the cascode: its zero (660 kHz) adds about 4 deg} 1460 190 0 0 0.2 0.2 {}
+T {about 100 kOhm in series with Cc, near 1/gm of the cascode: its zero (660 kHz) adds 2 to 6 deg} 1460 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 400 0 0 {name=C2 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 370 0 1 {name=l33 lab=VTOP}
 C {lab_pin.sym} 1400 430 0 1 {name=l34 lab=VSS}
-T {0.6 pF on VTOP: holds VTOP against the junction and overlap capacitance to VDDA above crossover, where XO no longer is a low impedance (VTOP/VDDA about -26 dB at 1-10 MHz); 1.35 pF would take 10 deg of phase margin for 1 dB} 1460 390 0 0 0.2 0.2 {}
+T {0.6 pF on VTOP: holds VTOP against the junction and overlap capacitance to VDDA above crossover, where XO no longer is a low impedance (VTOP/VDDA about -26 dB at 1-10 MHz); 1.35 pF took 16 deg of phase margin for 0.9 dB of VSENSE rejection} 1460 390 0 0 0.2 0.2 {}
