@@ -110,12 +110,12 @@ C {lab_pin.sym} 1380 320 0 0 {name=l50 lab=FB}
 C {lab_pin.sym} 1420 350 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1420 320 0 1 {name=l52 lab=VSS}
 T {detects the string's current at FB, not VBN: VBN now rises only after VBNC has charged, too late to stop M12 before VBP overshoots. Wide: FB at 1.2 V holds S near VSS at every corner} 1460 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 520 0 0 {name=M12 l=20u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 520 0 0 {name=M12 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 490 0 1 {name=l53 lab=VBP}
 C {lab_pin.sym} 1380 520 0 0 {name=l54 lab=S}
 C {lab_pin.sym} 1420 550 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1420 520 0 1 {name=l56 lab=VSS}
-T {start-up device, a few uA at S = VDDA: VBP reaches the pass's threshold in about 1 us; 10u to 80u settle alike within 2 us} 1460 510 0 0 0.2 0.2 {}
+T {start-up device, about 2 uA at S = VDDA: VBP reaches the pass's threshold in about 1.5 us. Longer settles alike within 2 us but overshoots less: VTOP peaks at 2.8 V (slow) with 40u, 3.1 V (ss_bcs) with 20u} 1460 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 720 0 0 {name=M13 l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 690 0 1 {name=l63 lab=VBPC}
 C {lab_pin.sym} 1380 720 0 0 {name=l64 lab=S}
