@@ -87,30 +87,33 @@ datasheet:
 plots: all
 	$(PYTHON) scripts/plots.py --corner $(CORNER)
 
-# Drawn core: Magic draws it, the GDS gets the layers that Magic leaves out, and Magic's extraction of the
-# flattened GDS plus the traced isolboxes is the netlist that the benches simulate
+# Drawn blocks: Magic draws each in its own folder, the GDS gets the layers that Magic leaves out; Magic's
+# extraction of the flattened core plus its traced isolboxes is the netlist that the benches simulate (the
+# comparator has no isolbox: signoff extracts it)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_OUT := build/layout
+DRAWN := limos_core
 
-layout: $(LAYOUT_OUT)/limos_core.gds $(LAYOUT_OUT)/limos_core.spice
+layout: $(DRAWN:%=$(LAYOUT_OUT)/%.gds) $(LAYOUT_OUT)/limos_core.spice
 
-$(LAYOUT_OUT)/limos_core.gds: layout/limos_core.tcl layout/gds_fixup.py
-	rm -rf $(LAYOUT_OUT) && mkdir -p $(LAYOUT_OUT)
-	cd $(LAYOUT_OUT) && $(MAGIC) $(CURDIR)/layout/limos_core.tcl > magic.log 2>&1 || true
-	@grep -q '^LIMOS_CORE_DONE' $(LAYOUT_OUT)/magic.log || { grep -i -m5 'error' $(LAYOUT_OUT)/magic.log >&2; echo "Magic did not finish the layout; see $(LAYOUT_OUT)/magic.log" >&2; exit 1; }
-	$(PYTHON) layout/gds_fixup.py $(LAYOUT_OUT)/limos_core_magic.gds $@ limos_core
+# CELL_DONE in Magic's log marks a finished script (limos_core.tcl prints LIMOS_CORE_DONE)
+$(LAYOUT_OUT)/%.gds: layout/%.tcl layout/magic_helpers.tcl layout/gds_fixup.py
+	rm -rf $(LAYOUT_OUT)/$* && mkdir -p $(LAYOUT_OUT)/$*
+	cd $(LAYOUT_OUT)/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl > magic.log 2>&1 || true
+	@grep -q "^$$(echo $* | tr a-z A-Z)_DONE" $(LAYOUT_OUT)/$*/magic.log || { grep -i -m5 'error' $(LAYOUT_OUT)/$*/magic.log >&2; echo "Magic did not finish the layout; see $(LAYOUT_OUT)/$*/magic.log" >&2; exit 1; }
+	$(PYTHON) layout/gds_fixup.py $(LAYOUT_OUT)/$*/$*_magic.gds $@ $*
 
 $(LAYOUT_OUT)/limos_core.spice: $(LAYOUT_OUT)/limos_core.gds layout/limos_core_extract.tcl layout/netlist.py build/xschem/limos_core.spice
-	$(PYTHON) layout/netlist.py flat $< $(LAYOUT_OUT)/limos_core_flat.gds limos_core
-	cd $(LAYOUT_OUT) && $(MAGIC) $(CURDIR)/layout/limos_core_extract.tcl > extract.log 2>&1 || true
-	@grep -q '^LIMOS_CORE_EXTRACTED' $(LAYOUT_OUT)/extract.log || { echo "Magic did not extract the core; see $(LAYOUT_OUT)/extract.log" >&2; exit 1; }
-	$(PYTHON) layout/netlist.py write $< $(LAYOUT_OUT)/limos_core_magic.spice build/xschem/limos_core.spice $@ limos_core
+	$(PYTHON) layout/netlist.py flat $< $(LAYOUT_OUT)/limos_core/limos_core_flat.gds limos_core
+	cd $(LAYOUT_OUT)/limos_core && $(MAGIC) $(CURDIR)/layout/limos_core_extract.tcl > extract.log 2>&1 || true
+	@grep -q '^LIMOS_CORE_EXTRACTED' $(LAYOUT_OUT)/limos_core/extract.log || { echo "Magic did not extract the core; see $(LAYOUT_OUT)/limos_core/extract.log" >&2; exit 1; }
+	$(PYTHON) layout/netlist.py write $< $(LAYOUT_OUT)/limos_core/limos_core_magic.spice build/xschem/limos_core.spice $@ limos_core
 
 # one whole conversion with the extracted core, which signoff/limos.toml simulates in place of its schematic
 pex: all
 	$(PYTHON) -m limos.cli sim --corner $(CORNER) --temp $(TEMP) --range $(RANGE) --fstrim $(FSTRIM) --ptap $(PTAP)
 
-# picture of the drawn core for the datasheet
+# pictures of the drawn blocks for the datasheet
 layout-png: layout
 	$(PYTHON) scripts/layout_png.py $(LAYOUT_OUT)/limos_core.gds limos_core docs/limos_core_layout.png

@@ -1,4 +1,4 @@
-# Run by make layout in build/layout on the flattened GDS (netlist.py flat), as signoff reads a layout:
+# Run by make layout in build/layout/limos_core on the flattened GDS (netlist.py flat), as signoff reads a layout:
 # Magic's devices and wiring capacitance to substrate and between nets.
 drc off
 crashbackups stop
