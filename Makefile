@@ -93,7 +93,7 @@ plots: all
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LAYOUT_OUT := build/layout
-DRAWN := limos_core
+DRAWN := limos_core limos_cmp
 
 layout: $(DRAWN:%=$(LAYOUT_OUT)/%.gds) $(LAYOUT_OUT)/limos_core.spice
 
@@ -103,6 +103,9 @@ $(LAYOUT_OUT)/%.gds: layout/%.tcl layout/magic_helpers.tcl layout/gds_fixup.py
 	cd $(LAYOUT_OUT)/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl > magic.log 2>&1 || true
 	@grep -q "^$$(echo $* | tr a-z A-Z)_DONE" $(LAYOUT_OUT)/$*/magic.log || { grep -i -m5 'error' $(LAYOUT_OUT)/$*/magic.log >&2; echo "Magic did not finish the layout; see $(LAYOUT_OUT)/$*/magic.log" >&2; exit 1; }
 	$(PYTHON) layout/gds_fixup.py $(LAYOUT_OUT)/$*/$*_magic.gds $@ $*
+
+# the comparator's devices, sizes and nets come from its schematic's netlist
+$(LAYOUT_OUT)/limos_cmp.gds: build/xschem/limos_cmp.spice
 
 $(LAYOUT_OUT)/limos_core.spice: $(LAYOUT_OUT)/limos_core.gds layout/limos_core_extract.tcl layout/netlist.py build/xschem/limos_core.spice
 	$(PYTHON) layout/netlist.py flat $< $(LAYOUT_OUT)/limos_core/limos_core_flat.gds limos_core
@@ -117,3 +120,4 @@ pex: all
 # pictures of the drawn blocks for the datasheet
 layout-png: layout
 	$(PYTHON) scripts/layout_png.py $(LAYOUT_OUT)/limos_core.gds limos_core docs/limos_core_layout.png
+	$(PYTHON) scripts/layout_png.py $(LAYOUT_OUT)/limos_cmp.gds limos_cmp docs/limos_cmp_layout.png 1200

@@ -1,0 +1,463 @@
+# limos_cmp: the comparator drawn alone. The devices, their sizes and their nets are read from the
+# schematic's netlist (build/xschem/limos_cmp.spice); this script says only where each finger goes.
+#
+# FLOOR PLAN: sections stacked bottom to top, each on one body net: n (p-substrate, body VSS) or p (an
+# NWell on its body net, with an n+ ring). A substrate ring on VSS runs round the block and across it
+# between sections. A section is a list of rows, a row a list of PCells placed left to right about x = 0;
+# a PCell holds one finger or two that share its middle (source) stripe, each named by its device, or D
+# for a dummy (drain, gate and source on the PCell's source net: shorted, off).
+#
+# METAL USE: M1 devices and rings; M2 risers (stripes up from each row, gates down from each finger's
+# bottom pad), the VSS spine over the ring's left side and the VDDA spine on the right; M3 tracks in the
+# channels between rows, each net's own; M4 one column a net on the right, joining its tracks (ports:
+# the block's full height, labelled).
+drc off
+snap internal
+crashbackups stop
+
+source [file join [file dirname [file normalize [info script]]] magic_helpers.tcl]
+set ROOT [file dirname [file dirname [file normalize [info script]]]]
+set NETLIST [file join $ROOT build xschem limos_cmp.spice]
+set TOP limos_cmp
+set PORTS {VDDA VSS INP INN VBP VBPC OUT}
+
+# ---------------------------------------------------------------- PLAN
+# Input pair: A B B A about the row's centre (common centroid), a dummy at each end. Mirror: D M5 M6 D.
+# Tail and stage-2 load units (6u/10u, as the bias cell's) interleaved two rows of 8 + 4, a dummy at each
+# end; their 16 cascode units in one row.
+set SECTIONS {
+    {n VSS {
+        {{M14} {M15} {M16} {M18} {M19}}
+        {{D M5} {M6 D}}
+        {{M11} {M10} {M9} {M12}}
+    }}
+    {p VDDA {
+        {{D M3} {M4 M4} {M3 D} {M8} {M13} {M17}}
+        {{D M2} {M2 M2} {M2 M2} {M2 M2} {M2 M2} {M2 M2} {M2 M2} {M2 M2} {M2 D}}
+        {{D M1} {M7 M1} {M1 M7} {M1 M1} {M7 M1} {M1 M7} {M1 D}}
+        {{D M1} {M7 M1} {M1 M7} {M1 M1} {M7 M1} {M1 M7} {M1 D}}
+    }}
+}
+set LMAX 20.0        ;# longest finger drawn (the kit's LVS merges no MOS in series: a longer device
+                     ;# must be series devices in the schematic too)
+set GAP 1.0          ;# Activ gap between PCells of a row
+set TP 0.7           ;# M3 track pitch in a channel
+set CP 0.8           ;# M4 column pitch
+set EDGE 0.5         ;# channel margin above and below a row's extent
+
+# ---------------------------------------------------------------- SCHEMATIC
+proc fail {message} {
+    puts "LIMOS_CMP_ERROR $message"
+    quit -noprompt
+}
+proc um {value} {
+    # SPICE number with an optional u or n suffix, in um
+    if {[regexp {^([-0-9.eE+]+)u$} $value -> v]} { return $v }
+    if {[regexp {^([-0-9.eE+]+)n$} $value -> v]} { return [expr {$v / 1000.0}] }
+    if {[string is double -strict $value]} { return [expr {$value * 1e6}] }
+    fail "cannot read the size $value"
+}
+if {![file readable $NETLIST]} { fail "$NETLIST is missing: make netlists first" }
+set fh [open $NETLIST]
+set text [read $fh]
+close $fh
+foreach line [split [string map [list "\n+" " "] $text] "\n"] {
+    set words [regexp -all -inline {\S+} $line]
+    if {[llength $words] < 6 || ![string match {XM*} [lindex $words 0]]} continue
+    lassign $words name d g s b model
+    set name [string range $name 1 end]
+    set p [dict create m 1 ng 1]
+    foreach word [lrange $words 6 end] {
+        if {[regexp {^(\w+)=(.+)$} $word -> k v]} { dict set p $k $v }
+    }
+    if {[dict get $p m] != 1} { fail "$name has m=[dict get $p m]: draw each copy as its own device" }
+    switch -- $model {
+        sg13_hv_nmos { set kind n }
+        sg13_hv_pmos { set kind p }
+        default { fail "$name is a $model, which this script does not draw" }
+    }
+    set DEVS($name) [list $kind $d $g $s $b [um [dict get $p w]] [um [dict get $p l]]]
+}
+if {![array size DEVS]} { fail "$NETLIST holds no transistor" }
+
+# every device placed, and its fingers of one size
+foreach section $SECTIONS {
+    lassign $section kind body rows
+    foreach row $rows {
+        foreach cell $row {
+            foreach f $cell {
+                if {$f eq "D"} continue
+                if {![info exists DEVS($f)]} { fail "the plan places $f, which the schematic does not have" }
+                if {[lindex $DEVS($f) 0] ne $kind} { fail "$f is not a $kind device but sits in a $kind section" }
+                if {[lindex $DEVS($f) 4] ne $body} { fail "$f has its body on [lindex $DEVS($f) 4], its section on $body" }
+                incr COUNT($f)
+            }
+        }
+    }
+}
+foreach name [array names DEVS] {
+    if {![info exists COUNT($name)]} { fail "the schematic's $name is not placed" }
+    lassign $DEVS($name) kind d g s b w l
+    if {$l > $LMAX} { fail "$name is $l um long, more than one finger of $LMAX um: split it into series devices in the schematic" }
+    set fw [expr {double($w) / $COUNT($name)}]
+    if {abs($fw * 100 - round($fw * 100)) > 1e-6 || $fw < 0.3} { fail "$name: a finger of $fw um is under 0.3 um or off the 10 nm grid" }
+    set FW($name) $fw
+}
+
+# ---------------------------------------------------------------- HELPERS
+# Nets of a finger: {drain gate source}; a dummy's all on the PCell's source net
+proc FNETS {f src} {
+    if {$f eq "D"} { return [list $src $src $src] }
+    lassign $::DEVS($f) kind d g s
+    return [list $d $g $s]
+}
+# Size of a PCell {w l nf source}, all its fingers alike
+proc CELLSIZE {cell} {
+    set sizes {}
+    set srcs {}
+    foreach f $cell {
+        if {$f eq "D"} continue
+        lappend sizes [list $::FW($f) [lindex $::DEVS($f) 6]]
+        lappend srcs [lindex $::DEVS($f) 3]
+    }
+    if {![llength $sizes]} { fail "PCell {$cell} holds only dummies" }
+    if {[llength [lsort -unique $sizes]] > 1} { fail "PCell {$cell} mixes finger sizes [lsort -unique $sizes]" }
+    if {[llength [lsort -unique $srcs]] > 1} { fail "PCell {$cell} shares one source stripe between [lsort -unique $srcs]" }
+    lassign [lindex $sizes 0] w l
+    return [list $w $l [llength $cell] [lindex $srcs 0]]
+}
+proc ACTIVW {l nf} { return [expr {$nf * ($l + 0.38) + 0.3}] }
+
+# ---------------------------------------------------------------- ROWS: sizes and places
+# every row's PCells and its height: the tallest finger, the stripe vias above, the gate vias below
+set ROWLIST {}
+set H 0.0            ;# half width of the widest row
+foreach section $SECTIONS {
+    lassign $section kind body rows
+    foreach row $rows {
+        set width [expr {-$GAP}]
+        set wmax 0.0
+        foreach cell $row {
+            lassign [CELLSIZE $cell] w l nf
+            set width [expr {$width + [ACTIVW $l $nf] + $GAP}]
+            set wmax [expr {max($wmax, $w)}]
+        }
+        set H [expr {max($H, $width / 2.0 + 0.7)}]
+        lappend ROWLIST [list $kind $body $row $width $wmax]
+    }
+}
+# Rings: n+ ring of a well 1.2 beyond the rows, its NWell 0.5 beyond the ring, the substrate ring 1.25 beyond
+set XN [expr {$H + 1.2}]
+set XW [expr {$XN + 0.75}]
+set XP [expr {$XW + 1.25}]
+set XCOL0 [expr {$XP + 1.2}]
+
+# Terminals of each row: stripes rise to the channel above, gates drop to the channel below
+# TERM(c,s) / TERM(c,g): {net x y} of channel c's stripe (from the row below) and gate (row above) sides
+set ROWY {}
+set r 0
+foreach rowdef $ROWLIST {
+    lassign $rowdef kind body row width wmax
+    set x [expr {-$width / 2.0}]
+    set k 0
+    foreach cell $row {
+        lassign [CELLSIZE $cell] w l nf src
+        set aw [ACTIVW $l $nf]
+        set xc [expr {$x + $aw / 2.0}]
+        lappend PLACE($r) [list R${r}C$k $kind $xc $w $l $nf $cell $src]
+        set x [expr {$x + $aw + $GAP}]
+        incr k
+    }
+    incr r
+}
+set NROWS $r
+
+# ---------------------------------------------------------------- VERTICAL STACK
+# channel c lies below row c (c = 0..NROWS): stripe tracks of row c-1, ring band, gate tracks of row c
+proc NETSOF {r side} {
+    set nets {}
+    if {$r < 0 || $r >= $::NROWS} { return {} }
+    foreach p $::PLACE($r) {
+        lassign $p nm kind xc w l nf cell src
+        foreach f $cell {
+            lassign [FNETS $f $src] d g s
+            if {$side eq "s"} { lappend nets $d $s } else { lappend nets $g }
+        }
+    }
+    return [lsort -unique $nets]
+}
+proc SECTION {r} { if {$r < 0 || $r >= $::NROWS} { return {} } ; return [lrange [lindex $::ROWLIST $r] 0 1] }
+
+set y 0.0
+# bottom edge of the block: the substrate ring
+for {set c 0} {$c <= $NROWS} {incr c} {
+    set below [SECTION [expr {$c - 1}]]
+    set above [SECTION $c]
+    # stripe tracks of the row below
+    set snets [NETSOF [expr {$c - 1}] s]
+    set y [expr {$y + $EDGE}]
+    foreach net $snets {
+        set y [expr {$y + $TP / 2.0}]
+        lappend TRACKS($c,s) [list $net $y]
+        set y [expr {$y + $TP / 2.0}]
+    }
+    # a tie strip across the block between two rows of one section: every device within 20 um of a tie
+    # (LU.a, LU.b)
+    if {$below eq $above} {
+        set y [expr {$y + 0.55}]
+        set BAND($c) [list [list tie $y [lindex $above 0] [lindex $above 1]]]
+        set y [expr {$y + 0.55}]
+    }
+    # ring band where the section changes (and at both ends)
+    if {$below ne $above} {
+        set band {}
+        if {[lindex $below 0] eq "p"} {
+            set y [expr {$y + 0.6}]
+            lappend band [list nring_top $y [lindex $below 1]]
+            set y [expr {$y + 0.75}]
+            lappend band [list nwell_top $y]
+            set y [expr {$y + 1.0}]
+        }
+        set y [expr {$y + 0.55}]
+        lappend band [list pstrip $y]
+        set y [expr {$y + 0.55}]
+        if {[lindex $above 0] eq "p"} {
+            set y [expr {$y + 1.0}]
+            lappend band [list nwell_bot $y]
+            set y [expr {$y + 0.75}]
+            lappend band [list nring_bot $y [lindex $above 1]]
+            set y [expr {$y + 0.6}]
+        }
+        set BAND($c) $band
+    }
+    # gate tracks of the row above
+    set gnets [NETSOF $c g]
+    foreach net $gnets {
+        set y [expr {$y + $TP / 2.0}]
+        lappend TRACKS($c,g) [list $net $y]
+        set y [expr {$y + $TP / 2.0}]
+    }
+    set y [expr {$y + $EDGE}]
+    if {$c == $NROWS} break
+    # the row: gate vias 0.74 below its tallest finger's Activ, poly 0.37 above, stripe vias to 0.25 above
+    set wmax [lindex $ROWLIST $c 4]
+    set yr [expr {$y + $wmax / 2.0 + 0.74}]
+    lappend ROWY $yr
+    set y [expr {$yr + $wmax / 2.0 + 0.4}]
+}
+set YTOP $y
+
+# ---------------------------------------------------------------- DRAW
+load $TOP -silent
+box values 0 0 0 0
+
+# DEVICES AND THEIR RISERS: RISER(c,s|g,net) lists x of the M2 risers that land on that track
+for {set r 0} {$r < $NROWS} {incr r} {
+    set yr [lindex $ROWY $r]
+    foreach p $PLACE($r) {
+        lassign $p nm kind xc w l nf cell src
+        # gate contacts at the bottom only: the generator's box is then symmetric about the Activ for a
+        # PMOS (its NWell), and 0.095 um low for an NMOS (its thick-oxide layer)
+        set dy [expr {$kind eq "n" ? -0.095 : 0.0}]
+        DEV $nm [expr {$kind eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}] $xc [expr {$yr + $dy}] w $w l $l nf $nf \
+            viasrc 0 viadrn 0 viagate 0 topc 0 botc 1
+        # stripes: k even drains, k odd sources
+        for {set k 0} {$k <= $nf} {incr k} {
+            set sx [SDX $xc $l $nf $k]
+            if {$k % 2} {
+                set net [lindex [FNETS [lindex $cell [expr {$k - 1}]] $src] 2]
+            } else {
+                set f [lindex $cell [expr {min($k, $nf - 1)}]]
+                set net [lindex [FNETS $f $src] 0]
+            }
+            if {$w >= 0.8} {
+                set vy [expr {$yr + $w / 2.0 - 0.25}]
+            } else {
+                # a narrow stripe: its via above the Activ, where no gate pad is drawn
+                set vy [expr {$yr + $w / 2.0 + 0.10}]
+                R m1 [expr {$sx - 0.13}] $yr [expr {$sx + 0.13}] $vy
+            }
+            SQ via1 $sx $vy 0.3
+            lappend RISER([expr {$r + 1}],s,$net) [list $sx $vy]
+        }
+        # gates: the bottom pad drawn out 0.6, a via at its end
+        for {set k 0} {$k < $nf} {incr k} {
+            set net [lindex [FNETS [lindex $cell $k] $src] 1]
+            set fx [FGX $xc $l $nf $k]
+            set hw [expr {max($l / 2.0 - 0.02, 0.15)}]
+            set inner [expr {$yr - $w / 2.0 - 0.14}]
+            R m1 [expr {$fx - $hw}] $inner [expr {$fx + $hw}] [expr {$inner - 0.60}]
+            set vy [expr {$inner - 0.45}]
+            SQ via1 $fx $vy 0.3
+            lappend RISER($r,g,$net) [list $fx $vy]
+        }
+    }
+}
+
+# TRACKS: each riser up or down to its net's track; TRACKY(net) every y of that net's tracks
+set NETS {}
+foreach key [array names TRACKS] {
+    lassign [split $key ,] c side
+    foreach t $TRACKS($key) {
+        lassign $t net yt
+        set xs {}
+        foreach rz $RISER($c,$side,$net) {
+            lassign $rz rx ry
+            VW m2 $rx [expr {min($ry, $yt) - 0.15}] [expr {max($ry, $yt) + 0.15}]
+            SQ via2 $rx $yt 0.3
+            lappend xs $rx
+        }
+        lappend TRACKX($net) [list $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $xs]
+        lappend NETS $net
+    }
+}
+set NETS [lsort -unique $NETS]
+
+# COLUMNS: VSS on the substrate ring's left side (M2), VDDA right of the ring (M2); every other net with
+# more than one track, or a port, an M4 column as near the middle of its risers as the columns already
+# placed allow (0.8 apart where their spans meet), so that its tracks stay short. A port's column runs on
+# to the block's bottom edge, where it is labelled.
+set cols {}
+foreach net $NETS {
+    if {$net in {VSS VDDA}} continue
+    if {[llength $TRACKX($net)] > 1 || $net in $PORTS} { lappend cols $net }
+}
+set placed {}
+foreach net $cols {
+    set ys {}
+    set xs {}
+    foreach t $TRACKX($net) {
+        lappend ys [lindex $t 0]
+        lappend xs {*}[lindex $t 3]
+    }
+    set ylo [expr {$net in $PORTS ? 0.0 : [tcl::mathfunc::min {*}$ys] - 0.15}]
+    set yhi [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    set xs [lsort -real $xs]
+    set want [lindex $xs [expr {[llength $xs] / 2}]]
+    for {set k 0} {$k < 2000} {incr k} {
+        set x [expr {$want + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.2}]
+        set ok 1
+        foreach px $placed {
+            lassign $px ox olo ohi
+            if {$ylo < $ohi + 0.5 && $yhi > $olo - 0.5 && abs($x - $ox) < $CP} { set ok 0; break }
+        }
+        # clear of its own stripe and gate vias, and inside the substrate ring
+        foreach rx $xs { if {abs($x - $rx) < 0.5} { set ok 0; break } }
+        if {abs($x) > $XP - 1.0} { set ok 0 }
+        if {$ok} break
+    }
+    if {!$ok} { fail "no room for the column of $net" }
+    set COLX($net) $x
+    set COLSPAN($net) [list $ylo $yhi]
+    lappend placed [list $x $ylo $yhi]
+}
+set COLX(VSS) [expr {-$XP}]
+set COLX(VDDA) [expr {$XP + 1.2}]
+
+foreach net $NETS {
+    foreach t $TRACKX($net) {
+        lassign $t yt xa xb
+        if {[info exists COLX($net)]} {
+            set xa [expr {min($xa, $COLX($net))}]
+            set xb [expr {max($xb, $COLX($net))}]
+            if {$net in {VSS VDDA}} {
+                SQ via2 $COLX($net) $yt 0.3
+            } else {
+                SQ via3 $COLX($net) $yt 0.3
+            }
+        }
+        # at least 1.8 long, for its label
+        HW m3 $yt [expr {$xa - 0.15}] [expr {max($xb + 0.15, $xa + 1.8)}]
+        lappend TRACKDRAWN($net) [list $yt $xa [expr {max($xb, $xa + 1.65)}]]
+    }
+    if {[info exists COLX($net)] && $net ni {VSS VDDA}} {
+        set ys {}
+        foreach t $TRACKX($net) { lappend ys [lindex $t 0] }
+        lassign $COLSPAN($net) ylo yhi
+        VW m4 $COLX($net) $ylo $yhi
+        if {$net in $PORTS} { L $net m4 $COLX($net) 0.3 }
+    }
+    # every net named on its first track, clear of its vias
+    lassign [lindex $TRACKDRAWN($net) 0] yt xa xb
+    set xs [lindex $TRACKX($net) 0 3]
+    if {[info exists COLX($net)]} { lappend xs $COLX($net) }
+    set xl $xa
+    while {$xl < $xb && [llength [lmap rx $xs {expr {abs($rx - $xl) < 0.4 ? 1 : [continue]}}]]} { set xl [expr {$xl + 0.1}] }
+    if {$xl >= $xb} { fail "no room on its track for the label of $net" }
+    L $net m3 $xl $yt
+}
+
+# ---------------------------------------------------------------- RINGS
+# A strip across the block from ring side to ring side at +-x, its contacts clear of the sides' own
+proc STRIP {diff cont y x} {
+    R $diff [expr {-$x}] [expr {$y - 0.25}] $x [expr {$y + 0.25}]
+    R m1 [expr {-$x}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+    HTIE $diff $cont $y [expr {-$x + 0.6}] [expr {$x - 0.6}]
+}
+# substrate ring on VSS round the block, its strips across it between sections; each p section an NWell
+# with an n+ ring, linked at its right side to its body net
+RINGTIE psd psc [expr {-$XP - 0.25}] 0.0 [expr {$XP + 0.25}] $YTOP
+set nbot {}
+foreach c [lsort -integer [array names BAND]] {
+    foreach item $BAND($c) {
+        lassign $item what yb net
+        switch -- $what {
+            pstrip {
+                if {$c > 0 && $c < $NROWS} { STRIP psd psc $yb $XP }
+            }
+            tie {
+                if {$net eq "n"} {
+                    STRIP psd psc $yb $XP
+                } else {
+                    STRIP nsd nsc $yb $XN
+                }
+            }
+            nring_bot { set nbot [list $yb $net] }
+            nwell_bot { set wbot $yb }
+            nwell_top {
+                R nwell [expr {-$XW}] $wbot $XW $yb
+            }
+            nring_top {
+                lassign $nbot y1 body
+                RINGTIE nsd nsc [expr {-$XN - 0.25}] [expr {$y1 - 0.25}] [expr {$XN + 0.25}] [expr {$yb + 0.25}]
+                # link from the ring's bottom right corner
+                set ly $y1
+                if {$body eq "VDDA"} {
+                    STK $XN $ly 1 2
+                    HW m2 $ly $XN $COLX(VDDA)
+                } else {
+                    STK $XN $ly 1 3
+                    HW m3 $ly $XN $COLX($body)
+                    SQ via3 $COLX($body) $ly 0.3
+                }
+                lappend BODYY($body) $ly
+            }
+        }
+    }
+}
+# the substrate ring's ends reach the top and bottom; the last section's well closes in the last band
+# VSS spine over the ring's left side, via1 every 2 um
+VW m2 $COLX(VSS) 0.0 $YTOP 0.5
+for {set yv 1.0} {$yv < $YTOP - 0.5} {set yv [expr {$yv + 2.0}]} { SQ via1 $COLX(VSS) $yv 0.3 }
+# labels between the spines' vias
+proc SPINELABEL {net} {
+    set ys {}
+    foreach t $::TRACKX($net) { lappend ys [lindex $t 0] }
+    set yl 2.0
+    while {[llength [lmap v $ys {expr {abs($v - $yl) < 0.45 ? 1 : [continue]}}]]} { set yl [expr {$yl + 2.0}] }
+    L $net m2 $::COLX($net) $yl
+}
+SPINELABEL VSS
+# VDDA spine on the right
+VW m2 $COLX(VDDA) 0.0 $YTOP 0.5
+SPINELABEL VDDA
+
+# ---------------------------------------------------------------- WRITE
+select top cell
+puts "LIMOS_CMP_BBOX [box values]"
+foreach cell [cellname list children $TOP] { load $cell; save $cell }
+load $TOP
+save $TOP
+gds write ${TOP}_magic.gds
+puts "LIMOS_CMP_DONE"
+quit -noprompt
