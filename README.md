@@ -128,7 +128,7 @@ make test                                  # pytest, then signoff run on every c
 | `make sweep RANGE=fast` | at every corner: FSTRIM and PTAP, then eight temperatures trimmed at 25 and 100 C; prints the settings and the error after trim |
 | `make trim T1=25 T2=100 RANGE=fast CORNER=typ` | the trim procedure below; writes FSTRIM, PTAP, GAIN and OFFSET to build/trim/words_CORNER.txt |
 | `make crossing PROCESS=ff PASSIVES=wcs` | the trimmed sweep with transistors and passives of any two corners, by hand |
-| `make layout`, `make layout-png` | draws limos_core in Magic, fixes up and extracts its GDS in build/layout/; the picture in docs/ |
+| `make layout`, `make layout-png` | draws limos_core and limos_cmp in Magic, fixes up their GDS and extracts the core in build/layout/; the pictures in docs/ |
 | `make model RANGE=fine CORNER=typ` | the real-number model at a corner: block runs for its parameters, FSTRIM on transistors, then -20 to 120 C in 1 C steps; prints the error after trim at each temperature |
 | `make flow` | the logic through the stock OpenROAD flow at 20 MHz; prints router violations and the worst setup and hold slack at the slow and fast corners with a 5% derate |
 | `make datasheet` | the datasheet's curves and its table of characteristics, from the last `make signoff` run |
@@ -182,7 +182,7 @@ decks that carry them. The project has no script of its own for them.
 |---|---|
 | xschem/ | leaf cells: limos_ota, limos_bias, limos_core, limos_cmp, limos_dnshift, limos_upshift |
 | spice/ | limos_analog, the leaves wired |
-| layout/ | the Magic script of limos_core, its GDS fix-up and its extraction |
+| layout/ | the Magic scripts of limos_core and limos_cmp, their shared helpers, the GDS fix-up and the core's extraction |
 | rtl/ | limos_ctrl, limos_readout, their top limos_logic, and the d_cosim wrapper; rtl/tb holds the Icarus testbenches |
 | model/ | the real-number model of the analog part and its testbenches with the logic |
 | flow/ | the OpenROAD flow's configuration, constraints and script |
