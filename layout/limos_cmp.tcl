@@ -4,8 +4,9 @@
 # FLOOR PLAN: sections stacked bottom to top, each on one body net: n (p-substrate, body VSS) or p (an
 # NWell on its body net, with an n+ ring). A substrate ring on VSS runs round the block and across it
 # between sections. A section is a list of rows, a row a list of PCells placed left to right about x = 0;
-# a PCell holds one finger or two that share its middle (source) stripe, each named by its device, or D
-# for a dummy (drain, gate and source on the PCell's source net: shorted, off).
+# a PCell holds fingers of one size side by side, each named by its device, or D for a dummy (D/NAME: a
+# dummy the size of NAME's fingers). Neighbouring fingers share a stripe, so they must share a net there;
+# a dummy's stripes and gate take the net beside it, a source wherever the plan allows (shorted, off).
 #
 # METAL USE: M1 devices and rings; M2 risers (stripes up from each row, gates down from each finger's
 # bottom pad), the VSS spine over the ring's left side and the VDDA spine on the right; M3 tracks in the
@@ -29,7 +30,7 @@ set SECTIONS {
     {n VSS {
         {{M14} {M15} {M16} {M18} {M19}}
         {{D M5} {M6 D}}
-        {{M11} {M10} {M9} {M12}}
+        {{M11} {M10} {D M9} {D/M9} {M12}}
     }}
     {p VDDA {
         {{D M3} {M4 M4} {M3 D} {M8} {M13} {M17}}
@@ -87,10 +88,11 @@ foreach section $SECTIONS {
         foreach cell $row {
             foreach f $cell {
                 if {$f eq "D"} continue
+                if {[string match D/* $f]} { set f [string range $f 2 end]; set dummy 1 } else { set dummy 0 }
                 if {![info exists DEVS($f)]} { fail "the plan places $f, which the schematic does not have" }
                 if {[lindex $DEVS($f) 0] ne $kind} { fail "$f is not a $kind device but sits in a $kind section" }
                 if {[lindex $DEVS($f) 4] ne $body} { fail "$f has its body on [lindex $DEVS($f) 4], its section on $body" }
-                incr COUNT($f)
+                if {!$dummy} { incr COUNT($f) }
             }
         }
     }
@@ -105,26 +107,74 @@ foreach name [array names DEVS] {
 }
 
 # ---------------------------------------------------------------- HELPERS
-# Nets of a finger: {drain gate source}; a dummy's all on the PCell's source net
-proc FNETS {f src} {
-    if {$f eq "D"} { return [list $src $src $src] }
-    lassign $::DEVS($f) kind d g s
-    return [list $d $g $s]
+# Size of a PCell {w l nf}, all its fingers alike; a dummy D/NAME is the size of NAME's fingers
+proc FSIZE {f} {
+    if {[string match D/* $f]} { set f [string range $f 2 end] }
+    return [list $::FW($f) [lindex $::DEVS($f) 6]]
 }
-# Size of a PCell {w l nf source}, all its fingers alike
 proc CELLSIZE {cell} {
     set sizes {}
-    set srcs {}
-    foreach f $cell {
-        if {$f eq "D"} continue
-        lappend sizes [list $::FW($f) [lindex $::DEVS($f) 6]]
-        lappend srcs [lindex $::DEVS($f) 3]
-    }
-    if {![llength $sizes]} { fail "PCell {$cell} holds only dummies" }
+    foreach f $cell { if {$f ne "D"} { lappend sizes [FSIZE $f] } }
+    if {![llength $sizes]} { fail "PCell {$cell} holds only dummies of no size: write one as D/NAME" }
     if {[llength [lsort -unique $sizes]] > 1} { fail "PCell {$cell} mixes finger sizes [lsort -unique $sizes]" }
-    if {[llength [lsort -unique $srcs]] > 1} { fail "PCell {$cell} shares one source stripe between [lsort -unique $srcs]" }
     lassign [lindex $sizes 0] w l
-    return [list $w $l [llength $cell] [lindex $srcs 0]]
+    return [list $w $l [llength $cell]]
+}
+proc ISDUMMY {f} { return [expr {$f eq "D" || [string match D/* $f]}] }
+# Nets of a PCell's stripes (nf + 1) and gates (nf). A device's finger turns so that the stripe it shares
+# with the next finger is a terminal of both (the source where both have it: d s d s ...), and the stripe
+# it shares with a dummy is its source. A dummy takes the net of the stripe beside it on both its stripes
+# and its gate too (shorted, so LVS drops it; off, VGS = 0); D/NAME alone takes NAME's source.
+proc CELLNETS {cell body} {
+    set nf [llength $cell]
+    set st [lrepeat [expr {$nf + 1}] {}]
+    for {set i 0} {$i < $nf} {incr i} {
+        set f [lindex $cell $i]
+        if {[ISDUMMY $f]} continue
+        lassign $::DEVS($f) kind d g s
+        set left [lindex $st $i]
+        set next [lindex $cell [expr {$i + 1}]]
+        if {$left ne ""} {
+            if {$left eq $d} { set o {d s} } elseif {$left eq $s} { set o {s d} } else {
+                fail "PCell {$cell}: $f has no terminal on $left, the stripe it shares with its left neighbour"
+            }
+        } elseif {$next ne "" && ![ISDUMMY $next]} {
+            lassign $::DEVS($next) k2 d2 g2 s2
+            if {$s in [list $d2 $s2]} { set o {d s} } elseif {$d in [list $d2 $s2]} { set o {s d} } else {
+                fail "PCell {$cell}: $f and $next share no net for their common stripe"
+            }
+        } elseif {$next ne ""} {
+            set o {d s}
+        } elseif {$i > 0} {
+            set o {s d}
+        } else {
+            set o {d s}
+        }
+        lset st $i [set [lindex $o 0]]
+        lset st [expr {$i + 1}] [set [lindex $o 1]]
+    }
+    # dummies: from their neighbours, both ways until nothing changes
+    for {set pass 0} {$pass < $nf + 1} {incr pass} {
+        for {set i 0} {$i < $nf} {incr i} {
+            if {![ISDUMMY [lindex $cell $i]]} continue
+            set a [lindex $st $i]
+            set b [lindex $st [expr {$i + 1}]]
+            if {$a ne "" && $b eq ""} { lset st [expr {$i + 1}] $a }
+            if {$b ne "" && $a eq ""} { lset st $i $b }
+            if {$a ne "" && $b ne "" && $a ne $b} { fail "PCell {$cell}: dummy $i lies between $a and $b, not shorted" }
+        }
+    }
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        set f [lindex $cell $i]
+        if {[string match D/* $f]} {
+            set src [lindex $::DEVS([string range $f 2 end]) 3]
+            if {[lindex $st $i] eq ""} { lset st $i $src; lset st [expr {$i + 1}] $src }
+        }
+        lappend gates [expr {[ISDUMMY $f] ? [lindex $st $i] : [lindex $::DEVS($f) 2]}]
+    }
+    if {"" in $st} { fail "PCell {$cell}: a stripe has no net" }
+    return [list $st $gates]
 }
 proc ACTIVW {l nf} { return [expr {$nf * ($l + 0.38) + 0.3}] }
 
@@ -161,10 +211,11 @@ foreach rowdef $ROWLIST {
     set x [expr {-$width / 2.0}]
     set k 0
     foreach cell $row {
-        lassign [CELLSIZE $cell] w l nf src
+        lassign [CELLSIZE $cell] w l nf
         set aw [ACTIVW $l $nf]
         set xc [expr {$x + $aw / 2.0}]
-        lappend PLACE($r) [list R${r}C$k $kind $xc $w $l $nf $cell $src]
+        lassign [CELLNETS $cell $body] stripes gates
+        lappend PLACE($r) [list R${r}C$k $kind $xc $w $l $nf $stripes $gates]
         set x [expr {$x + $aw + $GAP}]
         incr k
     }
@@ -178,11 +229,8 @@ proc NETSOF {r side} {
     set nets {}
     if {$r < 0 || $r >= $::NROWS} { return {} }
     foreach p $::PLACE($r) {
-        lassign $p nm kind xc w l nf cell src
-        foreach f $cell {
-            lassign [FNETS $f $src] d g s
-            if {$side eq "s"} { lappend nets $d $s } else { lappend nets $g }
-        }
+        lassign $p nm kind xc w l nf stripes gates
+        lappend nets {*}[expr {$side eq "s" ? $stripes : $gates}]
     }
     return [lsort -unique $nets]
 }
@@ -255,21 +303,16 @@ box values 0 0 0 0
 for {set r 0} {$r < $NROWS} {incr r} {
     set yr [lindex $ROWY $r]
     foreach p $PLACE($r) {
-        lassign $p nm kind xc w l nf cell src
+        lassign $p nm kind xc w l nf stripes gates
         # gate contacts at the bottom only: the generator's box is then symmetric about the Activ for a
         # PMOS (its NWell), and 0.095 um low for an NMOS (its thick-oxide layer)
         set dy [expr {$kind eq "n" ? -0.095 : 0.0}]
         DEV $nm [expr {$kind eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}] $xc [expr {$yr + $dy}] w $w l $l nf $nf \
             viasrc 0 viadrn 0 viagate 0 topc 0 botc 1
-        # stripes: k even drains, k odd sources
+        # stripes
         for {set k 0} {$k <= $nf} {incr k} {
             set sx [SDX $xc $l $nf $k]
-            if {$k % 2} {
-                set net [lindex [FNETS [lindex $cell [expr {$k - 1}]] $src] 2]
-            } else {
-                set f [lindex $cell [expr {min($k, $nf - 1)}]]
-                set net [lindex [FNETS $f $src] 0]
-            }
+            set net [lindex $stripes $k]
             if {$w >= 0.8} {
                 set vy [expr {$yr + $w / 2.0 - 0.25}]
             } else {
@@ -282,7 +325,7 @@ for {set r 0} {$r < $NROWS} {incr r} {
         }
         # gates: the bottom pad drawn out 0.6, a via at its end
         for {set k 0} {$k < $nf} {incr k} {
-            set net [lindex [FNETS [lindex $cell $k] $src] 1]
+            set net [lindex $gates $k]
             set fx [FGX $xc $l $nf $k]
             set hw [expr {max($l / 2.0 - 0.02, 0.15)}]
             set inner [expr {$yr - $w / 2.0 - 0.14}]
