@@ -120,4 +120,4 @@ pex: all
 # pictures of the drawn blocks for the datasheet
 layout-png: layout
 	$(PYTHON) scripts/layout_png.py $(LAYOUT_OUT)/limos_core.gds limos_core docs/limos_core_layout.png
-	$(PYTHON) scripts/layout_png.py $(LAYOUT_OUT)/limos_cmp.gds limos_cmp docs/limos_cmp_layout.png 1200
+	$(PYTHON) scripts/layout_png.py $(LAYOUT_OUT)/limos_cmp.gds limos_cmp docs/limos_cmp_layout.png 700

@@ -46,6 +46,12 @@ meas tran cmp_rise_s when v(cmp)=vhalf rise=1 from=$&tstart
 * INN passes INP's resting level slope t after the release; the delay runs from there to CMP at VDDD/2
 let tcross = tstart + (inp_v - vped) / slope
 let delay_ns = (cmp_rise_s - tcross) * 1e9
-print delay_ns out_before inp_v
+* INP's largest move from its resting level in the microsecond before the crossing: the kick that the
+* comparator and its wiring put on the sensor (design target 0.2 mV)
+let tfrom = tcross - 1e-6
+meas tran inp_hi max v(inp) from=$&tfrom to=$&tcross
+meas tran inp_lo min v(inp) from=$&tfrom to=$&tcross
+let inp_move_mv = 1000 * max(abs(inp_hi - inp_v), abs(inp_lo - inp_v))
+print delay_ns inp_move_mv out_before inp_v
 .endc
 .end

@@ -23,20 +23,23 @@ set TOP limos_cmp
 set PORTS {VDDA VSS INP INN VBP VBPC OUT}
 
 # ---------------------------------------------------------------- PLAN
-# Input pair: A B B A about the row's centre (common centroid), a dummy at each end. Mirror: D M5 M6 D.
-# Tail and stage-2 load units (6u/10u, as the bias cell's) interleaved two rows of 8 + 4, a dummy at each
-# end; their 16 cascode units in one row.
+# Matched groups common-centroid (A B B A), their dummies in PCells of their own on the section's body, so
+# that no dummy loads a signal node: the NMOS pair (M9 INP side, M10 INN side), the followers (M5, M6),
+# the PMOS mirror (M11 diode, M12). NMOS units (2u/4u) in line: M8 M8 M7 M7 M8 M8 (tail about its diode),
+# the sink M14 beside them. PMOS units (6u/10u) in line, the INP and INN followers' (M1, M3) about stage
+# 3's (M15), and their cascodes (M2, M4 about M16) likewise. Rows bottom to top; stage1's devices (M10,
+# M12, M13) in the two rows that face each other across the wells' edge.
 set SECTIONS {
     {n VSS {
-        {{M14} {M15} {M16} {M18} {M19}}
-        {{D M5} {M6 D}}
-        {{M11} {M10} {D M9} {D/M9} {M12}}
+        {{M19} {M20} {M21} {M23} {M24}}
+        {{D M8 M8 M7 M7 M8 M8 D} {D M14}}
+        {{M17} {D/M9} {M9 M10 M10 M9} {D/M9}}
     }}
     {p VDDA {
-        {{D M3} {M4 M4} {M3 D} {M8} {M13} {M17}}
-        {{D M2} {M2 M2} {M2 M2} {M2 M2} {M2 M2} {M2 M2} {M2 M2} {M2 M2} {M2 D}}
-        {{D M1} {M7 M1} {M1 M7} {M1 M1} {M7 M1} {M1 M7} {M1 D}}
-        {{D M1} {M7 M1} {M1 M7} {M1 M1} {M7 M1} {M1 M7} {M1 D}}
+        {{M18} {M22} {^ D/M11} {^ M11 M12 M12 M11} {^ D/M11} {D M13}}
+        {{D/M5} {M5 M6 M6 M5} {D/M5}}
+        {{D/M2} {M2} {M16} {M4} {D/M4}}
+        {{D M1} {M15 M3} {D/M1}}
     }}
 }
 set LMAX 20.0        ;# longest finger drawn (the kit's LVS merges no MOS in series: a longer device
@@ -45,6 +48,13 @@ set GAP 1.0          ;# Activ gap between PCells of a row
 set TP 0.7           ;# M3 track pitch in a channel
 set CP 0.8           ;# M4 column pitch
 set EDGE 0.5         ;# channel margin above and below a row's extent
+# INP is the sensor's output (near 1 MOhm): every fF from a node that moves before the crossing shifts it
+# (1.3 fF from stage1 moved it 0.47 mV). Its tracks lie outermost in their channel with a supply track
+# beside them, its column at least QUIET from any other, and its port column runs up to the top edge,
+# away from stage 1 and 2 below it.
+set QUIET_NETS {INP}
+set QUIET 3.0
+set UP_PORTS {INP}
 
 # ---------------------------------------------------------------- SCHEMATIC
 proc fail {message} {
@@ -87,7 +97,7 @@ foreach section $SECTIONS {
     foreach row $rows {
         foreach cell $row {
             foreach f $cell {
-                if {$f eq "D"} continue
+                if {$f in {D ^}} continue
                 if {[string match D/* $f]} { set f [string range $f 2 end]; set dummy 1 } else { set dummy 0 }
                 if {![info exists DEVS($f)]} { fail "the plan places $f, which the schematic does not have" }
                 if {[lindex $DEVS($f) 0] ne $kind} { fail "$f is not a $kind device but sits in a $kind section" }
@@ -112,7 +122,11 @@ proc FSIZE {f} {
     if {[string match D/* $f]} { set f [string range $f 2 end] }
     return [list $::FW($f) [lindex $::DEVS($f) 6]]
 }
+# A PCell written {^ ...} is turned over: gate pads on top, its gates rising and its stripes dropping
+proc FLIPPED {cell} { return [expr {[lindex $cell 0] eq "^"}] }
+proc FINGERS {cell} { return [expr {[FLIPPED $cell] ? [lrange $cell 1 end] : $cell}] }
 proc CELLSIZE {cell} {
+    set cell [FINGERS $cell]
     set sizes {}
     foreach f $cell { if {$f ne "D"} { lappend sizes [FSIZE $f] } }
     if {![llength $sizes]} { fail "PCell {$cell} holds only dummies of no size: write one as D/NAME" }
@@ -121,59 +135,63 @@ proc CELLSIZE {cell} {
     return [list $w $l [llength $cell]]
 }
 proc ISDUMMY {f} { return [expr {$f eq "D" || [string match D/* $f]}] }
-# Nets of a PCell's stripes (nf + 1) and gates (nf). A device's finger turns so that the stripe it shares
-# with the next finger is a terminal of both (the source where both have it: d s d s ...), and the stripe
-# it shares with a dummy is its source. A dummy takes the net of the stripe beside it on both its stripes
-# and its gate too (shorted, so LVS drops it; off, VGS = 0); D/NAME alone takes NAME's source.
-proc CELLNETS {cell body} {
+# Nets of a PCell's stripes (nf + 1) and gates (nf). Neighbouring fingers share a stripe, which must be a
+# terminal of both: each device's finger is turned to make it so (ORIENT searches the turns, a dummy's
+# side taking a source first, else drain left: d s d s ...). A dummy takes the net of the stripe beside
+# it on both stripes and its gate (shorted, so LVS drops it; off, VGS = 0); a PCell of dummies alone,
+# written D/NAME for NAME's finger size, sits on the section's body.
+proc ORIENT {cell i st} {
     set nf [llength $cell]
-    set st [lrepeat [expr {$nf + 1}] {}]
-    for {set i 0} {$i < $nf} {incr i} {
-        set f [lindex $cell $i]
-        if {[ISDUMMY $f]} continue
-        lassign $::DEVS($f) kind d g s
-        set left [lindex $st $i]
-        set next [lindex $cell [expr {$i + 1}]]
-        if {$left ne ""} {
-            if {$left eq $d} { set o {d s} } elseif {$left eq $s} { set o {s d} } else {
-                fail "PCell {$cell}: $f has no terminal on $left, the stripe it shares with its left neighbour"
-            }
-        } elseif {$next ne "" && ![ISDUMMY $next]} {
-            lassign $::DEVS($next) k2 d2 g2 s2
-            if {$s in [list $d2 $s2]} { set o {d s} } elseif {$d in [list $d2 $s2]} { set o {s d} } else {
-                fail "PCell {$cell}: $f and $next share no net for their common stripe"
-            }
-        } elseif {$next ne ""} {
-            set o {d s}
-        } elseif {$i > 0} {
-            set o {s d}
-        } else {
-            set o {d s}
+    if {$i == $nf} { return $st }
+    set f [lindex $cell $i]
+    set left [lindex $st $i]
+    if {[ISDUMMY $f]} {
+        # a dummy passes its left net on (or leaves both open until a device fills them)
+        if {$left ne ""} { lset st [expr {$i + 1}] $left }
+        set found [ORIENT $cell [expr {$i + 1}] $st]
+        if {$found eq "" } { return "" }
+        # an open left side takes what the right side became
+        if {$left eq ""} {
+            set right [lindex $found [expr {$i + 1}]]
+            for {set j $i} {$j >= 0 && [lindex $found $j] eq ""} {incr j -1} { lset found $j $right }
         }
-        lset st $i [set [lindex $o 0]]
-        lset st [expr {$i + 1}] [set [lindex $o 1]]
+        return $found
     }
-    # dummies: from their neighbours, both ways until nothing changes
-    for {set pass 0} {$pass < $nf + 1} {incr pass} {
-        for {set i 0} {$i < $nf} {incr i} {
-            if {![ISDUMMY [lindex $cell $i]]} continue
-            set a [lindex $st $i]
-            set b [lindex $st [expr {$i + 1}]]
-            if {$a ne "" && $b eq ""} { lset st [expr {$i + 1}] $a }
-            if {$b ne "" && $a eq ""} { lset st $i $b }
-            if {$a ne "" && $b ne "" && $a ne $b} { fail "PCell {$cell}: dummy $i lies between $a and $b, not shorted" }
-        }
+    lassign $::DEVS($f) kind d g s
+    set prev [expr {$i > 0 ? [lindex $cell [expr {$i - 1}]] : ""}]
+    set next [lindex $cell [expr {$i + 1}]]
+    if {$prev ne "" && [ISDUMMY $prev]} {
+        set tries [list [list $s $d] [list $d $s]]
+    } elseif {$next ne "" && [ISDUMMY $next]} {
+        set tries [list [list $d $s] [list $s $d]]
+    } else {
+        set tries [list [list $d $s] [list $s $d]]
+    }
+    foreach o $tries {
+        lassign $o a b
+        if {$left ne "" && $left ne $a} continue
+        set try $st
+        lset try $i $a
+        lset try [expr {$i + 1}] $b
+        set found [ORIENT $cell [expr {$i + 1}] $try]
+        if {$found ne ""} { return $found }
+    }
+    return ""
+}
+proc CELLNETS {cell body} {
+    set cell [FINGERS $cell]
+    set nf [llength $cell]
+    set st [ORIENT $cell 0 [lrepeat [expr {$nf + 1}] {}]]
+    if {$st eq ""} { fail "PCell {$cell}: no turn of its fingers lets every pair of neighbours share a net" }
+    if {"" in $st} {
+        # dummies alone
+        set st [lrepeat [expr {$nf + 1}] $body]
     }
     set gates {}
     for {set i 0} {$i < $nf} {incr i} {
         set f [lindex $cell $i]
-        if {[string match D/* $f]} {
-            set src [lindex $::DEVS([string range $f 2 end]) 3]
-            if {[lindex $st $i] eq ""} { lset st $i $src; lset st [expr {$i + 1}] $src }
-        }
         lappend gates [expr {[ISDUMMY $f] ? [lindex $st $i] : [lindex $::DEVS($f) 2]}]
     }
-    if {"" in $st} { fail "PCell {$cell}: a stripe has no net" }
     return [list $st $gates]
 }
 proc ACTIVW {l nf} { return [expr {$nf * ($l + 0.38) + 0.3}] }
@@ -187,13 +205,17 @@ foreach section $SECTIONS {
     foreach row $rows {
         set width [expr {-$GAP}]
         set wmax 0.0
+        # room below and above the Activ: 0.74 on a gate side (pad and via), 0.4 on a stripe side (poly)
+        set below 0.4
+        set above 0.4
         foreach cell $row {
             lassign [CELLSIZE $cell] w l nf
             set width [expr {$width + [ACTIVW $l $nf] + $GAP}]
             set wmax [expr {max($wmax, $w)}]
+            if {[FLIPPED $cell]} { set above 0.74 } else { set below 0.74 }
         }
         set H [expr {max($H, $width / 2.0 + 0.7)}]
-        lappend ROWLIST [list $kind $body $row $width $wmax]
+        lappend ROWLIST [list $kind $body $row $width $wmax $below $above]
     }
 }
 # Rings: n+ ring of a well 1.2 beyond the rows, its NWell 0.5 beyond the ring, the substrate ring 1.25 beyond
@@ -215,7 +237,7 @@ foreach rowdef $ROWLIST {
         set aw [ACTIVW $l $nf]
         set xc [expr {$x + $aw / 2.0}]
         lassign [CELLNETS $cell $body] stripes gates
-        lappend PLACE($r) [list R${r}C$k $kind $xc $w $l $nf $stripes $gates]
+        lappend PLACE($r) [list R${r}C$k $kind $xc $w $l $nf $stripes $gates [FLIPPED $cell]]
         set x [expr {$x + $aw + $GAP}]
         incr k
     }
@@ -228,11 +250,25 @@ set NROWS $r
 proc NETSOF {r side} {
     set nets {}
     if {$r < 0 || $r >= $::NROWS} { return {} }
+    # side s: what rises from the row's top (stripes, or a turned PCell's gates); g: what drops from its bottom
     foreach p $::PLACE($r) {
-        lassign $p nm kind xc w l nf stripes gates
-        lappend nets {*}[expr {$side eq "s" ? $stripes : $gates}]
+        lassign $p nm kind xc w l nf stripes gates flip
+        lappend nets {*}[expr {($side eq "s") != $flip ? $stripes : $gates}]
     }
     return [lsort -unique $nets]
+}
+# Order of a channel part's tracks: a quiet net outermost (the bottom of a low part, the top of a high
+# part), a supply next to it
+proc TRACKORDER {nets side} {
+    set quiet {}
+    set supply {}
+    set rest {}
+    foreach net $nets {
+        if {$net in $::QUIET_NETS} { lappend quiet $net } elseif {$net in {VDDA VSS}} { lappend supply $net } else { lappend rest $net }
+    }
+    if {![llength $quiet]} { return $nets }
+    set order [concat $quiet $supply $rest]
+    return [expr {$side eq "low" ? $order : [lreverse $order]}]
 }
 proc SECTION {r} { if {$r < 0 || $r >= $::NROWS} { return {} } ; return [lrange [lindex $::ROWLIST $r] 0 1] }
 
@@ -242,7 +278,7 @@ for {set c 0} {$c <= $NROWS} {incr c} {
     set below [SECTION [expr {$c - 1}]]
     set above [SECTION $c]
     # stripe tracks of the row below
-    set snets [NETSOF [expr {$c - 1}] s]
+    set snets [TRACKORDER [NETSOF [expr {$c - 1}] s] low]
     set y [expr {$y + $EDGE}]
     foreach net $snets {
         set y [expr {$y + $TP / 2.0}]
@@ -279,7 +315,7 @@ for {set c 0} {$c <= $NROWS} {incr c} {
         set BAND($c) $band
     }
     # gate tracks of the row above
-    set gnets [NETSOF $c g]
+    set gnets [TRACKORDER [NETSOF $c g] high]
     foreach net $gnets {
         set y [expr {$y + $TP / 2.0}]
         lappend TRACKS($c,g) [list $net $y]
@@ -288,10 +324,10 @@ for {set c 0} {$c <= $NROWS} {incr c} {
     set y [expr {$y + $EDGE}]
     if {$c == $NROWS} break
     # the row: gate vias 0.74 below its tallest finger's Activ, poly 0.37 above, stripe vias to 0.25 above
-    set wmax [lindex $ROWLIST $c 4]
-    set yr [expr {$y + $wmax / 2.0 + 0.74}]
+    lassign [lrange [lindex $ROWLIST $c] 4 6] wmax below above
+    set yr [expr {$y + $wmax / 2.0 + $below}]
     lappend ROWY $yr
-    set y [expr {$yr + $wmax / 2.0 + 0.4}]
+    set y [expr {$yr + $wmax / 2.0 + $above}]
 }
 set YTOP $y
 
@@ -303,36 +339,42 @@ box values 0 0 0 0
 for {set r 0} {$r < $NROWS} {incr r} {
     set yr [lindex $ROWY $r]
     foreach p $PLACE($r) {
-        lassign $p nm kind xc w l nf stripes gates
-        # gate contacts at the bottom only: the generator's box is then symmetric about the Activ for a
-        # PMOS (its NWell), and 0.095 um low for an NMOS (its thick-oxide layer)
-        set dy [expr {$kind eq "n" ? -0.095 : 0.0}]
+        lassign $p nm kind xc w l nf stripes gates flip
+        # gate contacts on one side only (the bottom, or the top of a turned PCell): the generator's box is
+        # then symmetric about the Activ for a PMOS (its NWell), and 0.095 um off for an NMOS (its
+        # thick-oxide layer), low for contacts below
+        set sg [expr {$flip ? -1 : 1}]   ;# +1: stripes rise, gates drop
+        set dy [expr {$kind eq "n" ? -0.095 * $sg : 0.0}]
         DEV $nm [expr {$kind eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}] $xc [expr {$yr + $dy}] w $w l $l nf $nf \
-            viasrc 0 viadrn 0 viagate 0 topc 0 botc 1
+            viasrc 0 viadrn 0 viagate 0 topc [expr {$flip ? 1 : 0}] botc [expr {$flip ? 0 : 1}]
+        set up [expr {$flip ? $r : $r + 1}]
+        set upside [expr {$flip ? "g" : "s"}]
+        set down [expr {$flip ? $r + 1 : $r}]
+        set downside [expr {$flip ? "s" : "g"}]
         # stripes
         for {set k 0} {$k <= $nf} {incr k} {
             set sx [SDX $xc $l $nf $k]
             set net [lindex $stripes $k]
             if {$w >= 0.8} {
-                set vy [expr {$yr + $w / 2.0 - 0.25}]
+                set vy [expr {$yr + $sg * ($w / 2.0 - 0.25)}]
             } else {
-                # a narrow stripe: its via above the Activ, where no gate pad is drawn
-                set vy [expr {$yr + $w / 2.0 + 0.10}]
+                # a narrow stripe: its via beyond the Activ, on the side with no gate pad
+                set vy [expr {$yr + $sg * ($w / 2.0 + 0.10)}]
                 R m1 [expr {$sx - 0.13}] $yr [expr {$sx + 0.13}] $vy
             }
             SQ via1 $sx $vy 0.3
-            lappend RISER([expr {$r + 1}],s,$net) [list $sx $vy]
+            lappend RISER($up,$upside,$net) [list $sx $vy]
         }
-        # gates: the bottom pad drawn out 0.6, a via at its end
+        # gates: the pad drawn out 0.6, a via at its end
         for {set k 0} {$k < $nf} {incr k} {
             set net [lindex $gates $k]
             set fx [FGX $xc $l $nf $k]
             set hw [expr {max($l / 2.0 - 0.02, 0.15)}]
-            set inner [expr {$yr - $w / 2.0 - 0.14}]
-            R m1 [expr {$fx - $hw}] $inner [expr {$fx + $hw}] [expr {$inner - 0.60}]
-            set vy [expr {$inner - 0.45}]
+            set inner [expr {$yr - $sg * ($w / 2.0 + 0.14)}]
+            R m1 [expr {$fx - $hw}] $inner [expr {$fx + $hw}] [expr {$inner - $sg * 0.60}]
+            set vy [expr {$inner - $sg * 0.45}]
             SQ via1 $fx $vy 0.3
-            lappend RISER($r,g,$net) [list $fx $vy]
+            lappend RISER($down,$downside,$net) [list $fx $vy]
         }
     }
 }
@@ -366,6 +408,7 @@ foreach net $NETS {
     if {[llength $TRACKX($net)] > 1 || $net in $PORTS} { lappend cols $net }
 }
 set placed {}
+set cols [concat [lmap n $cols {expr {$n in $QUIET_NETS ? $n : [continue]}}] [lmap n $cols {expr {$n in $QUIET_NETS ? [continue] : $n}}]]
 foreach net $cols {
     set ys {}
     set xs {}
@@ -373,16 +416,17 @@ foreach net $cols {
         lappend ys [lindex $t 0]
         lappend xs {*}[lindex $t 3]
     }
-    set ylo [expr {$net in $PORTS ? 0.0 : [tcl::mathfunc::min {*}$ys] - 0.15}]
-    set yhi [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    set ylo [expr {$net in $PORTS && $net ni $UP_PORTS ? 0.0 : [tcl::mathfunc::min {*}$ys] - 0.15}]
+    set yhi [expr {$net in $UP_PORTS ? $YTOP : [tcl::mathfunc::max {*}$ys] + 0.15}]
     set xs [lsort -real $xs]
     set want [lindex $xs [expr {[llength $xs] / 2}]]
     for {set k 0} {$k < 2000} {incr k} {
         set x [expr {$want + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.2}]
         set ok 1
         foreach px $placed {
-            lassign $px ox olo ohi
-            if {$ylo < $ohi + 0.5 && $yhi > $olo - 0.5 && abs($x - $ox) < $CP} { set ok 0; break }
+            lassign $px ox olo ohi onet
+            set apart [expr {$net in $QUIET_NETS || $onet in $QUIET_NETS ? $QUIET : $CP}]
+            if {$ylo < $ohi + 0.5 && $yhi > $olo - 0.5 && abs($x - $ox) < $apart} { set ok 0; break }
         }
         # clear of its own stripe and gate vias, and inside the substrate ring
         foreach rx $xs { if {abs($x - $rx) < 0.5} { set ok 0; break } }
@@ -392,7 +436,7 @@ foreach net $cols {
     if {!$ok} { fail "no room for the column of $net" }
     set COLX($net) $x
     set COLSPAN($net) [list $ylo $yhi]
-    lappend placed [list $x $ylo $yhi]
+    lappend placed [list $x $ylo $yhi $net]
 }
 set COLX(VSS) [expr {-$XP}]
 set COLX(VDDA) [expr {$XP + 1.2}]
@@ -418,7 +462,7 @@ foreach net $NETS {
         foreach t $TRACKX($net) { lappend ys [lindex $t 0] }
         lassign $COLSPAN($net) ylo yhi
         VW m4 $COLX($net) $ylo $yhi
-        if {$net in $PORTS} { L $net m4 $COLX($net) 0.3 }
+        if {$net in $PORTS} { L $net m4 $COLX($net) [expr {$net in $UP_PORTS ? $YTOP - 0.3 : 0.3}] }
     }
     # every net named on its first track, clear of its vias
     lassign [lindex $TRACKDRAWN($net) 0] yt xa xb
