@@ -33,10 +33,10 @@ set SECTIONS {
     {n VSS {
         {{M19} {M20} {M21} {M23} {M24}}
         {{D M8 M8 M7 M7 M8 M8 D} {D M14}}
-        {{M17} {D/M9} {M9 M10 M10 M9} {D/M9}}
+        {{D/M9} {M9 M10 M10 M9} {D/M9} {M17}}
     }}
     {p VDDA {
-        {{M18} {M22} {^ D/M11} {^ M11 M12 M12 M11} {^ D/M11} {D M13}}
+        {{M18} {M22} {D/M11} {M11 M12 M12 M11} {D/M11} {D M13}}
         {{D/M5} {M5 M6 M6 M5} {D/M5}}
         {{D/M2} {M2} {M16} {M4} {D/M4}}
         {{D M1} {M15 M3} {D/M1}}
@@ -245,15 +245,58 @@ foreach rowdef $ROWLIST {
 }
 set NROWS $r
 
+# STRIPE DIRECTIONS: a stripe rises (+1) to the channel above its row or drops (-1) to the one below: to
+# a channel where its net's gates land, else towards the rows that hold the rest of its net (rising where
+# they lie both ways). It drops only where it can pass the gate vias (l >= 0.7) and has room for its
+# via inside the Activ (w >= 0.8); a turned PCell the other way round.
+for {set r 0} {$r < $NROWS} {incr r} {
+    foreach p $PLACE($r) {
+        lassign $p nm kind xc w l nf stripes gates flip
+        foreach g $gates { set GCH($g,[expr {$flip ? $r + 1 : $r}]) 1 }
+        foreach n [concat $stripes $gates] { set INROW($n,$r) 1 }
+    }
+}
+for {set r 0} {$r < $NROWS} {incr r} {
+    set placed {}
+    foreach p $PLACE($r) {
+        lassign $p nm kind xc w l nf stripes gates flip
+        set dirs {}
+        set home [expr {$flip ? -1 : 1}]
+        set free [expr {$l >= 0.7 && $w >= 0.8}]
+        foreach n $stripes {
+            set below 0
+            set above 0
+            for {set q 0} {$q < $NROWS} {incr q} {
+                if {$q < $r && [info exists INROW($n,$q)]} { set below 1 }
+                if {$q > $r && [info exists INROW($n,$q)]} { set above 1 }
+            }
+            if {[info exists GCH($n,[expr {$r + 1}])]} {
+                set dir 1
+            } elseif {[info exists GCH($n,$r)]} {
+                set dir -1
+            } elseif {$below && !$above} {
+                set dir -1
+            } else {
+                set dir 1
+            }
+            if {!$free} { set dir $home }
+            lappend dirs $dir
+        }
+        lappend placed [concat $p [list $dirs]]
+    }
+    set PLACE($r) $placed
+}
+
 # ---------------------------------------------------------------- VERTICAL STACK
 # channel c lies below row c (c = 0..NROWS): stripe tracks of row c-1, ring band, gate tracks of row c
 proc NETSOF {r side} {
     set nets {}
     if {$r < 0 || $r >= $::NROWS} { return {} }
-    # side s: what rises from the row's top (stripes, or a turned PCell's gates); g: what drops from its bottom
+    # side s: what rises from the row's top; g: what drops from its bottom
     foreach p $::PLACE($r) {
-        lassign $p nm kind xc w l nf stripes gates flip
-        lappend nets {*}[expr {($side eq "s") != $flip ? $stripes : $gates}]
+        lassign $p nm kind xc w l nf stripes gates flip dirs
+        foreach n $stripes dir $dirs { if {($dir > 0) == ($side eq "s")} { lappend nets $n } }
+        if {($side eq "s") == $flip} { lappend nets {*}$gates }
     }
     return [lsort -unique $nets]
 }
@@ -339,7 +382,7 @@ box values 0 0 0 0
 for {set r 0} {$r < $NROWS} {incr r} {
     set yr [lindex $ROWY $r]
     foreach p $PLACE($r) {
-        lassign $p nm kind xc w l nf stripes gates flip
+        lassign $p nm kind xc w l nf stripes gates flip dirs
         # gate contacts on one side only (the bottom, or the top of a turned PCell): the generator's box is
         # then symmetric about the Activ for a PMOS (its NWell), and 0.095 um off for an NMOS (its
         # thick-oxide layer), low for contacts below
@@ -347,23 +390,26 @@ for {set r 0} {$r < $NROWS} {incr r} {
         set dy [expr {$kind eq "n" ? -0.095 * $sg : 0.0}]
         DEV $nm [expr {$kind eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}] $xc [expr {$yr + $dy}] w $w l $l nf $nf \
             viasrc 0 viadrn 0 viagate 0 topc [expr {$flip ? 1 : 0}] botc [expr {$flip ? 0 : 1}]
-        set up [expr {$flip ? $r : $r + 1}]
-        set upside [expr {$flip ? "g" : "s"}]
         set down [expr {$flip ? $r + 1 : $r}]
         set downside [expr {$flip ? "s" : "g"}]
-        # stripes
+        # stripes, each to the channel of its direction
         for {set k 0} {$k <= $nf} {incr k} {
             set sx [SDX $xc $l $nf $k]
             set net [lindex $stripes $k]
+            set dir [lindex $dirs $k]
             if {$w >= 0.8} {
-                set vy [expr {$yr + $sg * ($w / 2.0 - 0.25)}]
+                set vy [expr {$yr + $dir * ($w / 2.0 - 0.25)}]
             } else {
                 # a narrow stripe: its via beyond the Activ, on the side with no gate pad
-                set vy [expr {$yr + $sg * ($w / 2.0 + 0.10)}]
+                set vy [expr {$yr + $dir * ($w / 2.0 + 0.10)}]
                 R m1 [expr {$sx - 0.13}] $yr [expr {$sx + 0.13}] $vy
             }
             SQ via1 $sx $vy 0.3
-            lappend RISER($up,$upside,$net) [list $sx $vy]
+            if {$dir > 0} {
+                lappend RISER([expr {$r + 1}],s,$net) [list $sx $vy]
+            } else {
+                lappend RISER($r,g,$net) [list $sx $vy]
+            }
         }
         # gates: the pad drawn out 0.6, a via at its end
         for {set k 0} {$k < $nf} {incr k} {
@@ -472,6 +518,12 @@ foreach net $NETS {
     while {$xl < $xb && [llength [lmap rx $xs {expr {abs($rx - $xl) < 0.4 ? 1 : [continue]}}]]} { set xl [expr {$xl + 0.1}] }
     if {$xl >= $xb} { fail "no room on its track for the label of $net" }
     L $net m3 $xl $yt
+}
+
+# the routing, for the log
+foreach net $NETS {
+    set col [expr {[info exists COLSPAN($net)] ? "column x $COLX($net) y [join $COLSPAN($net) ..]" : "no column"}]
+    puts "LIMOS_CMP_NET $net: [llength $TRACKDRAWN($net)] tracks [lmap t $TRACKDRAWN($net) {format %.2f:%.2f..%.2f {*}$t}], $col"
 }
 
 # ---------------------------------------------------------------- RINGS
