@@ -5,13 +5,15 @@
 # NWell on its body net, with an n+ ring). A substrate ring on VSS runs round the block and across it
 # between sections. A section is a list of rows, a row a list of PCells placed left to right about x = 0;
 # a PCell holds fingers of one size side by side, each named by its device, or D for a dummy (D/NAME: a
-# dummy the size of NAME's fingers). Neighbouring fingers share a stripe, so they must share a net there;
-# a dummy's stripes and gate take the net beside it, a source wherever the plan allows (shorted, off).
+# dummy the size of NAME's fingers, alone on the section's body). Neighbouring fingers share a stripe, so
+# they must share a net there (series devices of the schematic share their inner node); a dummy's stripes
+# and gate take the net beside it, a source wherever the plan allows (shorted, off). {^ ...} turns a PCell
+# over (gate pads on top).
 #
-# METAL USE: M1 devices and rings; M2 risers (stripes up from each row, gates down from each finger's
-# bottom pad), the VSS spine over the ring's left side and the VDDA spine on the right; M3 tracks in the
-# channels between rows, each net's own; M4 one column a net on the right, joining its tracks (ports:
-# the block's full height, labelled).
+# METAL USE: M1 devices, rings and strips; M2 risers, each gate's from its pad, each stripe's up or down to
+# the channel nearer the rest of its net, the VSS spine over the ring's left side and the VDDA spine right
+# of the ring; M3 tracks in the channels between rows, one a net in each part of a channel; M4 a column a
+# net near its risers, joining its tracks (a port's on to the block's edge, labelled there).
 drc off
 snap internal
 crashbackups stop
@@ -28,7 +30,8 @@ set PORTS {VDDA VSS INP INN VBP VBPC OUT}
 # the PMOS mirror (M11 diode, M12). NMOS units (2u/4u) in line: M8 M8 M7 M7 M8 M8 (tail about its diode),
 # the sink M14 beside them. PMOS units (6u/10u) in line, the INP and INN followers' (M1, M3) about stage
 # 3's (M15), and their cascodes (M2, M4 about M16) likewise. Rows bottom to top; stage1's devices (M10,
-# M12, M13) in the two rows that face each other across the wells' edge.
+# M12, M13) in the two rows that face each other across the wells' edge, stage 2's (M13, M14, M17) at the
+# right of theirs: each fF on stage1 costs about 4 ns of delay at the fast slope.
 set SECTIONS {
     {n VSS {
         {{M19} {M20} {M21} {M23} {M24}}
@@ -42,8 +45,8 @@ set SECTIONS {
         {{D M1} {M15 M3} {D/M1}}
     }}
 }
-set LMAX 20.0        ;# longest finger drawn (the kit's LVS merges no MOS in series: a longer device
-                     ;# must be series devices in the schematic too)
+set LMAX 20.0        ;# longest finger drawn; a longer device must be series devices in the schematic
+                     ;# (drawn as series fingers in one PCell), since signoff's LVS merges no MOS in series
 set GAP 1.0          ;# Activ gap between PCells of a row
 set TP 0.7           ;# M3 track pitch in a channel
 set CP 0.8           ;# M4 column pitch
@@ -222,10 +225,8 @@ foreach section $SECTIONS {
 set XN [expr {$H + 1.2}]
 set XW [expr {$XN + 0.75}]
 set XP [expr {$XW + 1.25}]
-set XCOL0 [expr {$XP + 1.2}]
 
-# Terminals of each row: stripes rise to the channel above, gates drop to the channel below
-# TERM(c,s) / TERM(c,g): {net x y} of channel c's stripe (from the row below) and gate (row above) sides
+# PLACES: PLACE(r) lists row r's PCells {name kind x w l nf stripe-nets gate-nets turned}
 set ROWY {}
 set r 0
 foreach rowdef $ROWLIST {
@@ -288,7 +289,8 @@ for {set r 0} {$r < $NROWS} {incr r} {
 }
 
 # ---------------------------------------------------------------- VERTICAL STACK
-# channel c lies below row c (c = 0..NROWS): stripe tracks of row c-1, ring band, gate tracks of row c
+# channel c lies below row c (c = 0..NROWS): its low part takes what rises from row c-1 (side s), then a
+# tie strip or the ring band, then its high part what drops from row c (side g)
 proc NETSOF {r side} {
     set nets {}
     if {$r < 0 || $r >= $::NROWS} { return {} }
