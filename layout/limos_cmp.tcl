@@ -45,8 +45,10 @@ set SECTIONS {
         {{D M1} {M15 M3} {D/M1}}
     }}
 }
-set LMAX 20.0        ;# longest finger drawn; a longer device must be series devices in the schematic
-                     ;# (drawn as series fingers in one PCell), since signoff's LVS merges no MOS in series
+set LMAX 10.0        ;# longest finger: the kit's KLayout PCells' maxL for sg13_hv devices; a longer
+                     ;# device must be series devices in the schematic (drawn as series fingers in one
+                     ;# PCell), since signoff's LVS merges no MOS in series
+set WMAX 10.0        ;# widest finger, the same PCells' maxW
 set GAP 1.0          ;# Activ gap between PCells of a row
 set TP 0.7           ;# M3 track pitch in a channel
 set CP 0.8           ;# M4 column pitch
@@ -116,6 +118,7 @@ foreach name [array names DEVS] {
     if {$l > $LMAX} { fail "$name is $l um long, more than one finger of $LMAX um: split it into series devices in the schematic" }
     set fw [expr {double($w) / $COUNT($name)}]
     if {abs($fw * 100 - round($fw * 100)) > 1e-6 || $fw < 0.3} { fail "$name: a finger of $fw um is under 0.3 um or off the 10 nm grid" }
+    if {$fw > $WMAX} { fail "$name: a finger of $fw um is wider than $WMAX um: give it more fingers in the plan" }
     set FW($name) $fw
 }
 
