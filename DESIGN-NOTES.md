@@ -277,6 +277,30 @@ Layout failures met while drawing limos_core in Magic, each with its fix:
 
 The core is 422 x 63.4 um (26,757 um2) with 1,007 fF of extracted wiring, every device under the MIM array.
 
+## Drawing the comparator
+
+layout/limos_cmp.tcl reads limos_cmp's devices, sizes and nets from its netlist and places fingers by a
+plan of rows; tracks, columns, rings and strips follow from it. Failures met, each with its fix:
+
+- Fingers of 11u/2 were drawn 5 um wide (Tcl's integer division): LVS read W=10 for 11. Sizes are
+  divided as reals.
+- LU.a: P+ in the well lay more than 20 um from a tie in a 153 um row of units (first design). A tie strip
+  runs across each section between every two rows.
+- Cnt.b: a strip's contact row ran into the ring side's. Its contacts stop 0.6 um short of the sides.
+- Dummies with their gate on the body and their stripes on a signal net were not dropped by LVS; only
+  fully shorted ones are. A dummy's gate sits on its own stripe's net (VGS = 0), a source where possible.
+- The first routing took every column to the block's right edge: the extracted delay was 158 to 179 ns
+  against 56 to 63 ns on the schematic (first design), most of it stage1's 70 fF of wiring. Columns now
+  sit at the middle of their risers, and the rows keep stage 1 and 2 together.
+- On the settled design, INP moved 0.47 to 0.52 mV in the microsecond before the crossing (0.003 mV on
+  the schematic): 1.3 fF from stage1, whose column ran beside INP's. INP's tracks now lie outermost in
+  their channels beside a supply track, its column 3 um from any other and out through the top: 0.013 to
+  0.049 mV. Stage1's coupling had been positive feedback; the delay rose by 10 to 14 ns.
+- Each stripe rises or drops to the channel where its net's gates land, which keeps stage1, the mirror and
+  stage2 in the channel between the wells. Extracted delay at the fast slope: 121 to 143 ns over typ,
+  slow and fast (schematic 108 to 113 ns at typ); conversion at typ: code 76 against 75 with the schematic
+  comparator (`signoff sim signoff/limos.toml conversion --corner typ`).
+
 ## Start-up locked with the cascodes off
 
 The first VBN branch had a cascode. From the zero-current state VBPC sits at VDDA, every cascode is off,

@@ -98,6 +98,13 @@ caught by DRC. LVS is pending as a tool row: signoff 1.6c's LVS reader has no is
 start within 40 us at every corner), and Rb's rhigh section drawn as rppd (error_fine_model, 9.1 to
 10.4 C at the five corners). So is the logic fault, the readout's rounding sign (logic_bench).
 
+The drawn comparator (`signoff/limos_cmp.toml`) is 64 x 93 um (5,960 um2) with 178 fF of extracted
+wiring, zero DRC errors and an LVS match. Alone, biased by kit devices, with INP behind 1 MOhm and
+0.5 pF and INN ramping at the fast range's 90 mV/us, it switches 121 to 143 ns after the crossing at
+typ, slow and fast (row at most 200 ns, the comparator's budget), and INP moves at most 0.049 mV in the
+microsecond before (signoff run of signoff/limos_cmp.toml on commit 71e3059). Every bench of
+`signoff/limos.toml` simulates its extraction.
+
 One whole conversion on this machine, one ngspice thread, typical corner, 27 C, FSTRIM 7, extracted core,
 timed with `/usr/bin/time make sim CORNER=typ TEMP=27 RANGE=...` on a built tree of commit 5018a4c (whose
 conversion deck and circuit are those of 4c6c6f0) with
@@ -109,6 +116,7 @@ a 42,130 um2 core at 40% utilisation; most of it is the readout's 11 by 17 bit p
 
 ![Error after trim](docs/error_after_trim.png)
 ![Drawn core](docs/limos_core_layout.png)
+![Drawn comparator](docs/limos_cmp_layout.png)
 ![Ramp release](docs/release.png)
 
 ## Use
