@@ -25,24 +25,33 @@ set TOP limos_cmp
 set PORTS {VDDA VSS INP INN VBP VBPC OUT}
 
 # ---------------------------------------------------------------- PLAN
-# Matched groups common-centroid (A B B A), their dummies in PCells of their own on the section's body, so
-# that no dummy loads a signal node: the NMOS pair (M9 INP side, M10 INN side), the followers (M5, M6),
-# the PMOS mirror (M11 diode, M12). NMOS units (2u/4u) in line: M8 M8 M7 M7 M8 M8 (tail about its diode),
-# the sink M14 beside them. PMOS units (6u/10u) in line, the INP and INN followers' (M1, M3) about stage
-# 3's (M15), and their cascodes (M2, M4 about M16) likewise. Rows bottom to top; stage1's devices (M10,
-# M12, M13) in the two rows that face each other across the wells' edge, stage 2's (M13, M14, M17) at the
-# right of theirs: each fF on stage1 costs about 4 ns of delay at the fast slope.
+# The NMOS pair (M11 INP side, M12 INN side) and the PMOS mirror (M13 diode, M14) common-centroid
+# (A B B A), their dummies in PCells of their own on the section's body, so that no dummy loads a signal
+# node. The followers (M5 on INP, M6 on INN) sit each in its own well on its source, so they cannot be
+# interdigitated: one above the other, alike, a dummy at each end. NMOS units (4u/2u) in line: M10 M10 M9
+# M10 M10 (tail about its diode), the sink M16 at the end. PMOS units (6u/10u) in line, the INP and INN
+# followers' (M1, M3) about VBN's and stage 3's (M7, M17), their cascodes (M2, M4 about M8, M18)
+# likewise. Rows bottom to top; stage1's devices (M12, M14, M15) in the two rows that face each other
+# across the wells' edge, stage 2's (M15, M16, M19) at the right of theirs: each fF on stage1 costs about
+# 4 ns of delay at the fast slope.
 set SECTIONS {
     {n VSS {
-        {{M19} {M20} {M21} {M23} {M24}}
-        {{D M8 M8 M7 M7 M8 M8 D} {D M14}}
-        {{D/M9} {M9 M10 M10 M9} {D/M9} {M17}}
+        {{M21} {M22} {M23} {M25} {M26}}
+        {{D M10 M10 M9} {M10 M10 M16} {D/M16}}
+        {{D/M11} {M11 M12 M12 M11} {D/M11} {M19}}
     }}
     {p VDDA {
-        {{M18} {M22} {D/M11} {M11 M12 M12 M11} {D/M11} {D M13}}
-        {{D/M5} {M5 M6 M6 M5} {D/M5}}
-        {{D/M2} {M2} {M16} {M4} {D/M4}}
-        {{D M1} {M15 M3} {D/M1}}
+        {{M20} {M24} {D/M13} {M13 M14 M14 M13} {D/M13} {D M15}}
+    }}
+    {p INNF {
+        {{D M6 M6 D}}
+    }}
+    {p VDDA {
+        {{D/M2} {M2} {M8} {M18} {M4} {D/M4}}
+        {{D M1} {M7 M17} {M3 D}}
+    }}
+    {p INPF {
+        {{D M5 M5 D}}
     }}
 }
 set LMAX 10.0        ;# longest finger: the kit's KLayout PCells' maxL for sg13_hv devices; a longer
