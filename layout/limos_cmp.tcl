@@ -28,7 +28,8 @@ set PORTS {VDDA VSS INP INN VBP VBPC OUT}
 # The NMOS pair (M11 INP side, M12 INN side) and the PMOS mirror (M13 diode, M14) common-centroid
 # (A B B A), their dummies in PCells of their own on the section's body, so that no dummy loads a signal
 # node. The followers (M5 on INP, M6 on INN) sit each in its own well on its source, so they cannot be
-# interdigitated: one above the other, alike, a dummy at each end. NMOS units (4u/2u) in line: M10 M10 M9
+# interdigitated: one above the other at the top, alike, a dummy at each end, M5 last so that INP's column
+# leaves through the top edge past nothing that moves. NMOS units (4u/2u) in line: M10 M10 M9
 # M10 M10 (tail about its diode), the sink M16 at the end. PMOS units (6u/10u) in line, the INP and INN
 # followers' (M1, M3) about VBN's and stage 3's (M7, M17), their cascodes (M2, M4 about M8, M18)
 # likewise. Rows bottom to top; stage1's devices (M12, M14, M15) in the two rows that face each other
@@ -42,13 +43,11 @@ set SECTIONS {
     }}
     {p VDDA {
         {{M20} {M24} {D/M13} {M13 M14 M14 M13} {D/M13} {D M15}}
+        {{D/M2} {M2} {M8} {M18} {M4} {D/M4}}
+        {{D M1} {M7 M17} {M3 D}}
     }}
     {p INNF {
         {{D M6 M6 D}}
-    }}
-    {p VDDA {
-        {{D/M2} {M2} {M8} {M18} {M4} {D/M4}}
-        {{D M1} {M7 M17} {M3 D}}
     }}
     {p INPF {
         {{D M5 M5 D}}
