@@ -99,7 +99,7 @@ layout: $(DRAWN:%=$(LAYOUT_OUT)/%.gds) $(LAYOUT_OUT)/limos_core.spice
 
 # CELL_DONE in Magic's log marks a finished script (limos_core.tcl prints LIMOS_CORE_DONE)
 $(LAYOUT_OUT)/%.gds: layout/%.tcl layout/magic_helpers.tcl layout/gds_fixup.py
-	rm -rf $(LAYOUT_OUT)/$* && mkdir -p $(LAYOUT_OUT)/$*
+	rm -rf $@ $(LAYOUT_OUT)/$* && mkdir -p $(LAYOUT_OUT)/$*
 	cd $(LAYOUT_OUT)/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl > magic.log 2>&1 || true
 	@grep -q "^$$(echo $* | tr a-z A-Z)_DONE" $(LAYOUT_OUT)/$*/magic.log || { grep -i -m5 'error' $(LAYOUT_OUT)/$*/magic.log >&2; echo "Magic did not finish the layout; see $(LAYOUT_OUT)/$*/magic.log" >&2; exit 1; }
 	$(PYTHON) layout/gds_fixup.py $(LAYOUT_OUT)/$*/$*_magic.gds $@ $*

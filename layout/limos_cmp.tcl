@@ -1,8 +1,8 @@
 # limos_cmp: the comparator drawn alone. The devices, their sizes and their nets are read from the
 # schematic's netlist (build/xschem/limos_cmp.spice); this script says only where each finger goes.
 #
-# FLOOR PLAN: sections stacked bottom to top, each on one body net: n (p-substrate, body VSS) or p (an
-# NWell on its body net, with an n+ ring). A substrate ring on VSS runs round the block and across it
+# FLOOR PLAN: sections stacked bottom to top, each on one body net: n (p-substrate, body VSS), p (an
+# NWell on its body net, with an n+ ring) or w (p-substrate, each PMOS PCell in an NWell of its own). A substrate ring on VSS runs round the block and across it
 # between sections. A section is a list of rows, a row a list of PCells placed left to right about x = 0;
 # a PCell holds fingers of one size side by side, each named by its device, or D for a dummy (D/NAME: a
 # dummy the size of NAME's fingers, alone on the section's body). Neighbouring fingers share a stripe, so
@@ -28,8 +28,8 @@ set PORTS {VDDA VSS INP INN VBP VBPC OUT}
 # The NMOS pair (M11 INP side, M12 INN side) and the PMOS mirror (M13 diode, M14) common-centroid
 # (A B B A), their dummies in PCells of their own on the section's body, so that no dummy loads a signal
 # node. The followers (M5 on INP, M6 on INN) sit each in its own well on its source, so they cannot be
-# interdigitated: one above the other at the top, alike, a dummy at each end, M5 last so that INP's column
-# leaves through the top edge past nothing that moves. NMOS units (4u/2u) in line: M10 M10 M9
+# interdigitated: side by side in the top row, alike, a dummy at each end, so that INP's column leaves
+# through the top edge past nothing that moves. NMOS units (4u/2u) in line: M10 M10 M9
 # M10 M10 (tail about its diode), the sink M16 at the end. PMOS units (6u/10u) in line, the INP and INN
 # followers' (M1, M3) about VBN's and stage 3's (M7, M17), their cascodes (M2, M4 about M8, M18)
 # likewise. Rows bottom to top; stage1's devices (M12, M14, M15) in the two rows that face each other
@@ -46,11 +46,8 @@ set SECTIONS {
         {{D/M2} {M2} {M8} {M18} {M4} {D/M4}}
         {{D M1} {M7 M17} {M3 D}}
     }}
-    {p INNF {
-        {{D M6 M6 D}}
-    }}
-    {p INPF {
-        {{D M5 M5 D}}
+    {w VSS {
+        {{@INNF D M6 M6 D} {@INPF D M5 M5 D}}
     }}
 }
 set LMAX 10.0        ;# longest finger: the kit's KLayout PCells' maxL for sg13_hv devices; a longer
@@ -104,17 +101,47 @@ foreach line [split [string map [list "\n+" " "] $text] "\n"] {
 }
 if {![array size DEVS]} { fail "$NETLIST holds no transistor" }
 
+# A PCell written {^ ...} is turned over (gate pads on top, its gates rising); one written {@NET ...}, in a
+# w section, sits in an NWell of its own on NET, with an n+ ring
+proc FLIPPED {cell} { return [expr {"^" in $cell}] }
+proc WELLOF {cell} {
+    foreach f $cell { if {[string index $f 0] eq "@"} { return [string range $f 1 end] } }
+    return ""
+}
+proc FINGERS {cell} { return [lmap f $cell {expr {$f eq "^" || [string index $f 0] eq "@" ? [continue] : $f}}] }
+# a PCell's device kind, from its first device
+proc CELLKIND {cell} {
+    foreach f [FINGERS $cell] {
+        if {$f eq "D"} continue
+        if {[string match D/* $f]} { set f [string range $f 2 end] }
+        return [lindex $::DEVS($f) 0]
+    }
+}
+set WELLM 1.9        ;# a PCell's own NWell: 1.9 beyond its Activ, its n+ ring centred 1.15 beyond the
+                     ;# Activ at the sides and 1.29 above and below (clear of the gate vias)
+set WELLGAP 2.0      ;# between two such wells
+
 # every device placed, and its fingers of one size
 foreach section $SECTIONS {
     lassign $section kind body rows
     foreach row $rows {
         foreach cell $row {
-            foreach f $cell {
-                if {$f in {D ^}} continue
+            set well [WELLOF $cell]
+            if {$well ne "" && $kind ne "w"} { fail "PCell {$cell}: a well of its own only in a w section" }
+            foreach f [FINGERS $cell] {
+                if {$f eq "D"} continue
                 if {[string match D/* $f]} { set f [string range $f 2 end]; set dummy 1 } else { set dummy 0 }
                 if {![info exists DEVS($f)]} { fail "the plan places $f, which the schematic does not have" }
-                if {[lindex $DEVS($f) 0] ne $kind} { fail "$f is not a $kind device but sits in a $kind section" }
-                if {[lindex $DEVS($f) 4] ne $body} { fail "$f has its body on [lindex $DEVS($f) 4], its section on $body" }
+                set fk [lindex $DEVS($f) 0]
+                set fb [lindex $DEVS($f) 4]
+                if {$kind eq "w"} {
+                    # a PMOS in its PCell's own well, an NMOS on the substrate
+                    if {$fk eq "p" && $fb ne $well} { fail "$f has its body on $fb, its PCell's well on '$well'" }
+                    if {$fk eq "n" && ($fb ne $body || $well ne "")} { fail "$f: an NMOS in a w section sits on $body, in no well" }
+                } else {
+                    if {$fk ne $kind} { fail "$f is not a $kind device but sits in a $kind section" }
+                    if {$fb ne $body} { fail "$f has its body on $fb, its section on $body" }
+                }
                 if {!$dummy} { incr COUNT($f) }
             }
         }
@@ -136,9 +163,6 @@ proc FSIZE {f} {
     if {[string match D/* $f]} { set f [string range $f 2 end] }
     return [list $::FW($f) [lindex $::DEVS($f) 6]]
 }
-# A PCell written {^ ...} is turned over: gate pads on top, its gates rising and its stripes dropping
-proc FLIPPED {cell} { return [expr {[lindex $cell 0] eq "^"}] }
-proc FINGERS {cell} { return [expr {[FLIPPED $cell] ? [lrange $cell 1 end] : $cell}] }
 proc CELLSIZE {cell} {
     set cell [FINGERS $cell]
     set sizes {}
@@ -227,6 +251,11 @@ foreach section $SECTIONS {
             set width [expr {$width + [ACTIVW $l $nf] + $GAP}]
             set wmax [expr {max($wmax, $w)}]
             if {[FLIPPED $cell]} { set above 0.74 } else { set below 0.74 }
+            if {[WELLOF $cell] ne ""} {
+                set width [expr {$width + 2 * $WELLM + $WELLGAP - $GAP}]
+                set below [expr {max($below, 2.1)}]
+                set above [expr {max($above, 2.1)}]
+            }
         }
         set H [expr {max($H, $width / 2.0 + 0.7)}]
         lappend ROWLIST [list $kind $body $row $width $wmax $below $above]
@@ -247,10 +276,12 @@ foreach rowdef $ROWLIST {
     foreach cell $row {
         lassign [CELLSIZE $cell] w l nf
         set aw [ACTIVW $l $nf]
-        set xc [expr {$x + $aw / 2.0}]
-        lassign [CELLNETS $cell $body] stripes gates
-        lappend PLACE($r) [list R${r}C$k $kind $xc $w $l $nf $stripes $gates [FLIPPED $cell]]
-        set x [expr {$x + $aw + $GAP}]
+        set well [WELLOF $cell]
+        set wm [expr {$well ne "" ? $WELLM : 0.0}]
+        set xc [expr {$x + $wm + $aw / 2.0}]
+        lassign [CELLNETS $cell [expr {$well ne "" ? $well : $body}]] stripes gates
+        lappend PLACE($r) [list R${r}C$k [CELLKIND $cell] $xc $w $l $nf $stripes $gates [FLIPPED $cell] $well]
+        set x [expr {$x + $aw + 2 * $wm + ($well ne "" ? $WELLGAP : $GAP)}]
         incr k
     }
     incr r
@@ -271,7 +302,7 @@ for {set r 0} {$r < $NROWS} {incr r} {
 for {set r 0} {$r < $NROWS} {incr r} {
     set placed {}
     foreach p $PLACE($r) {
-        lassign $p nm kind xc w l nf stripes gates flip
+        lassign $p nm kind xc w l nf stripes gates flip well
         set dirs {}
         set home [expr {$flip ? -1 : 1}]
         set free [expr {$l >= 0.7 && $w >= 0.8}]
@@ -307,7 +338,7 @@ proc NETSOF {r side} {
     if {$r < 0 || $r >= $::NROWS} { return {} }
     # side s: what rises from the row's top; g: what drops from its bottom
     foreach p $::PLACE($r) {
-        lassign $p nm kind xc w l nf stripes gates flip dirs
+        lassign $p nm kind xc w l nf stripes gates flip well dirs
         foreach n $stripes dir $dirs { if {($dir > 0) == ($side eq "s")} { lappend nets $n } }
         if {($side eq "s") == $flip} { lappend nets {*}$gates }
     }
@@ -395,7 +426,7 @@ box values 0 0 0 0
 for {set r 0} {$r < $NROWS} {incr r} {
     set yr [lindex $ROWY $r]
     foreach p $PLACE($r) {
-        lassign $p nm kind xc w l nf stripes gates flip dirs
+        lassign $p nm kind xc w l nf stripes gates flip well dirs
         # gate contacts on one side only (the bottom, or the top of a turned PCell): the generator's box is
         # then symmetric about the Activ for a PMOS (its NWell), and 0.095 um off for an NMOS (its
         # thick-oxide layer), low for contacts below
@@ -403,6 +434,19 @@ for {set r 0} {$r < $NROWS} {incr r} {
         set dy [expr {$kind eq "n" ? -0.095 * $sg : 0.0}]
         DEV $nm [expr {$kind eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}] $xc [expr {$yr + $dy}] w $w l $l nf $nf \
             viasrc 0 viadrn 0 viagate 0 topc [expr {$flip ? 1 : 0}] botc [expr {$flip ? 0 : 1}]
+        if {$well ne ""} {
+            # its own NWell and n+ ring, the ring joined on Metal1 to each outer stripe on the well's net
+            set ha [expr {[ACTIVW $l $nf] / 2.0}]
+            R nwell [expr {$xc - $ha - $WELLM}] [expr {$yr - $w / 2.0 - 2.04}] [expr {$xc + $ha + $WELLM}] [expr {$yr + $w / 2.0 + 2.04}]
+            RINGTIE nsd nsc [expr {$xc - $ha - 1.4}] [expr {$yr - $w / 2.0 - 1.54}] [expr {$xc + $ha + 1.4}] [expr {$yr + $w / 2.0 + 1.54}]
+            set joined 0
+            foreach k [list 0 $nf] side {-1 1} {
+                if {[lindex $stripes $k] ne $well} continue
+                R m1 [SDX $xc $l $nf $k] [expr {$yr - 0.15}] [expr {$xc + $side * ($ha + 1.15)}] [expr {$yr + 0.15}]
+                set joined 1
+            }
+            if {!$joined} { fail "the well of PCell $nm on $well has no outer stripe on $well to join its ring" }
+        }
         set down [expr {$flip ? $r + 1 : $r}]
         set downside [expr {$flip ? "s" : "g"}]
         # stripes, each to the channel of its direction
@@ -558,7 +602,7 @@ foreach c [lsort -integer [array names BAND]] {
                 if {$c > 0 && $c < $NROWS} { STRIP psd psc $yb $XP }
             }
             tie {
-                if {$net eq "n"} {
+                if {$net ne "p"} {
                     STRIP psd psc $yb $XP
                 } else {
                     STRIP nsd nsc $yb $XN
