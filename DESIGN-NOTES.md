@@ -298,12 +298,16 @@ plan of rows; tracks, columns, rings and strips follow from it. Failures met, ea
   0.049 mV. Stage1's coupling had been positive feedback; the delay rose by 10 to 14 ns.
 - Each stripe rises or drops to the channel where its net's gates land, which keeps stage1, the mirror and
   stage2 in the channel between the wells.
-- With the followers' wells on their sources (sizes of 688e9dd) each follower has a section of its own.
-  With M5's well below M6's, INP's column crossed M6's INNF well and ran beside INN's column: INP moved
-  0.041 to 0.094 mV. M5 now sits on top, M6 just below: 0.011 to 0.034 mV. Extracted delay at the fast
-  slope 124 to 150 ns over typ, slow and fast (schematic 108 to 116 ns at typ); conversion at typ: code
-  76 against 75 with the schematic comparator, crossing 25 ns later, VSENSE's move 0.086 mV against
-  0.016 mV (`signoff sim signoff/limos.toml conversion --corner typ`).
+- With the followers' wells on their sources (sizes of 688e9dd) each follower needs a well of its own.
+  As two sections one above the other with M5's below, INP's column crossed M6's INNF well and ran beside
+  INN's column: INP moved 0.041 to 0.094 mV. The followers now sit side by side in the top row, each
+  PCell in its own NWell and n+ ring, which joins its outer stripes: 0.002 to 0.009 mV, and 7,351 um2
+  instead of 8,493. Extracted delay at the fast slope 129 to 154 ns over typ, slow and fast (schematic
+  108 to 116 ns at typ); conversion at typ: code 76 against 75 with the schematic comparator, crossing
+  29 ns later, VSENSE's move 0.016 mV as on the schematic (`signoff sim signoff/limos.toml conversion
+  --corner typ`).
+- A Tcl error left the previous GDS in build/layout, and a signoff run passed on it. The rule now removes
+  its target first.
 
 ## Start-up locked with the cascodes off
 

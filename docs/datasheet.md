@@ -101,7 +101,7 @@ its line.
 | Ramp capacitor | 14.9 to 35.3 pF by FSTRIM, 9% step |
 | Pedestal | about 0.125 V, plus 0 to 3 steps of about 30 mV by PTAP |
 | Core area (drawn) | 26,757 um2 |
-| Comparator area (drawn) | 8,493 um2 |
+| Comparator area (drawn) | 7,351 um2 |
 | Logic area (routed, 40% utilisation) | 42,130 um2, 1,740 cells |
 
 ## Curves
@@ -123,5 +123,5 @@ The drawn core (sensor stack, ramp mirror, pedestal and the 26 MIM units) is 422
 ![Drawn comparator](limos_cmp_layout.png)
 
 The drawn comparator (followers, NMOS pair, PMOS mirror, stages 2 and 3 and the bias-off detector) is
-75 x 114 um, 8,493 um2. Its delay at the fast range's slope is 124 to 150 ns at typ, slow and fast, on its
-extraction (signoff run of signoff/limos_cmp.toml on commit 83a3419).
+75 x 98 um, 7,351 um2. Its delay at the fast range's slope is 129 to 154 ns at typ, slow and fast, on its
+extraction (signoff run of signoff/limos_cmp.toml on commit 582a512).
