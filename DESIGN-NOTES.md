@@ -302,10 +302,12 @@ plan of rows; tracks, columns, rings and strips follow from it. Failures met, ea
   As two sections one above the other with M5's below, INP's column crossed M6's INNF well and ran beside
   INN's column: INP moved 0.041 to 0.094 mV. The followers now sit side by side in the top row, each
   PCell in its own NWell and n+ ring, which joins its outer stripes: 0.002 to 0.009 mV, and 7,351 um2
-  instead of 8,493. Extracted delay at the fast slope 129 to 154 ns over typ, slow and fast (schematic
-  108 to 116 ns at typ); conversion at typ: code 76 against 75 with the schematic comparator, crossing
-  29 ns later, VSENSE's move 0.016 mV as on the schematic (`signoff sim signoff/limos.toml conversion
-  --corner typ`).
+  instead of 8,493.
+- Dropping each net's wiring capacitance in turn, stage1's cost 34 ns of the 44 that all wiring cost.
+  M15 (its gate on stage1) now sits beside the mirror group. Extracted delay at the fast slope 125 to
+  149 ns over typ, slow and fast (schematic 108 to 116 ns at typ); conversion at typ: code 76 against 75
+  with the schematic comparator, crossing 25 ns later, VSENSE's move 0.016 mV as on the schematic
+  (`signoff sim signoff/limos.toml conversion --corner typ`).
 - A Tcl error left the previous GDS in build/layout, and a signoff run passed on it. The rule now removes
   its target first.
 

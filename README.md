@@ -98,11 +98,11 @@ caught by DRC. LVS is pending as a tool row: signoff 1.6c's LVS reader has no is
 start within 40 us at every corner), and Rb's rhigh section drawn as rppd (error_fine_model, 9.1 to
 10.4 C at the five corners). So is the logic fault, the readout's rounding sign (logic_bench).
 
-The drawn comparator (`signoff/limos_cmp.toml`) is 75 x 98 um (7,351 um2) with 192 fF of extracted
+The drawn comparator (`signoff/limos_cmp.toml`) is 75 x 98 um (7,351 um2) with 189 fF of extracted
 wiring, zero DRC errors and an LVS match. Alone, biased by kit devices, with INP behind 1 MOhm and
-0.5 pF and INN ramping at the fast range's 90 mV/us, it switches 129 to 154 ns after the crossing at
-typ, slow and fast (row at most 200 ns, the comparator's budget), and INP moves at most 0.009 mV in the
-microsecond before (signoff run of signoff/limos_cmp.toml on commit 582a512). Every bench of
+0.5 pF and INN ramping at the fast range's 90 mV/us, it switches 125 to 149 ns after the crossing at
+typ, slow and fast (row at most 200 ns, the comparator's budget), and INP moves at most 0.010 mV in the
+microsecond before (signoff run of signoff/limos_cmp.toml on commit 1fa91d4). Every bench of
 `signoff/limos.toml` simulates its extraction.
 
 One whole conversion on this machine, one ngspice thread, typical corner, 27 C, FSTRIM 7, extracted core,

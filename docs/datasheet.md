@@ -123,5 +123,5 @@ The drawn core (sensor stack, ramp mirror, pedestal and the 26 MIM units) is 422
 ![Drawn comparator](limos_cmp_layout.png)
 
 The drawn comparator (followers, NMOS pair, PMOS mirror, stages 2 and 3 and the bias-off detector) is
-75 x 98 um, 7,351 um2. Its delay at the fast range's slope is 129 to 154 ns at typ, slow and fast, on its
-extraction (signoff run of signoff/limos_cmp.toml on commit 582a512).
+75 x 98 um, 7,351 um2. Its delay at the fast range's slope is 125 to 149 ns at typ, slow and fast, on its
+extraction (signoff run of signoff/limos_cmp.toml on commit 1fa91d4).
