@@ -98,6 +98,13 @@ caught by DRC. LVS is pending as a tool row: signoff 1.6c's LVS reader has no is
 start within 40 us at every corner), and Rb's rhigh section drawn as rppd (error_fine_model, 9.1 to
 10.4 C at the five corners). So is the logic fault, the readout's rounding sign (logic_bench).
 
+The drawn comparator (`signoff/limos_cmp.toml`) is 75 x 98 um (7,351 um2) with 189 fF of extracted
+wiring, zero DRC errors and an LVS match. Alone, biased by kit devices, with INP behind 1 MOhm and
+0.5 pF and INN ramping at the fast range's 90 mV/us, it switches 125 to 149 ns after the crossing at
+typ, slow and fast (row at most 200 ns, the comparator's budget), and INP moves at most 0.010 mV in the
+microsecond before (signoff run of signoff/limos_cmp.toml on commit 1fa91d4). Every bench of
+`signoff/limos.toml` simulates its extraction.
+
 One whole conversion on this machine, one ngspice thread, typical corner, 27 C, FSTRIM 7, extracted core,
 timed with `/usr/bin/time make sim CORNER=typ TEMP=27 RANGE=...` on a built tree of commit 5018a4c (whose
 conversion deck and circuit are those of 4c6c6f0) with
@@ -109,6 +116,7 @@ a 42,130 um2 core at 40% utilisation; most of it is the readout's 11 by 17 bit p
 
 ![Error after trim](docs/error_after_trim.png)
 ![Drawn core](docs/limos_core_layout.png)
+![Drawn comparator](docs/limos_cmp_layout.png)
 ![Ramp release](docs/release.png)
 
 ## Use
@@ -128,7 +136,7 @@ make test                                  # pytest, then signoff run on every c
 | `make sweep RANGE=fast` | at every corner: FSTRIM and PTAP, then eight temperatures trimmed at 25 and 100 C; prints the settings and the error after trim |
 | `make trim T1=25 T2=100 RANGE=fast CORNER=typ` | the trim procedure below; writes FSTRIM, PTAP, GAIN and OFFSET to build/trim/words_CORNER.txt |
 | `make crossing PROCESS=ff PASSIVES=wcs` | the trimmed sweep with transistors and passives of any two corners, by hand |
-| `make layout`, `make layout-png` | draws limos_core in Magic, fixes up and extracts its GDS in build/layout/; the picture in docs/ |
+| `make layout`, `make layout-png` | draws limos_core and limos_cmp in Magic, fixes up their GDS and extracts the core in build/layout/; the pictures in docs/ |
 | `make model RANGE=fine CORNER=typ` | the real-number model at a corner: block runs for its parameters, FSTRIM on transistors, then -20 to 120 C in 1 C steps; prints the error after trim at each temperature |
 | `make flow` | the logic through the stock OpenROAD flow at 20 MHz; prints router violations and the worst setup and hold slack at the slow and fast corners with a 5% derate |
 | `make datasheet` | the datasheet's curves and its table of characteristics, from the last `make signoff` run |
@@ -182,7 +190,7 @@ decks that carry them. The project has no script of its own for them.
 |---|---|
 | xschem/ | leaf cells: limos_ota, limos_bias, limos_core, limos_cmp, limos_dnshift, limos_upshift |
 | spice/ | limos_analog, the leaves wired |
-| layout/ | the Magic script of limos_core, its GDS fix-up and its extraction |
+| layout/ | the Magic scripts of limos_core and limos_cmp, their shared helpers, the GDS fix-up and the core's extraction |
 | rtl/ | limos_ctrl, limos_readout, their top limos_logic, and the d_cosim wrapper; rtl/tb holds the Icarus testbenches |
 | model/ | the real-number model of the analog part and its testbenches with the logic |
 | flow/ | the OpenROAD flow's configuration, constraints and script |
