@@ -321,8 +321,9 @@ a plain unit PMOS, which conducts as soon as VBP falls, and VBPC then follows.
 
 With the isolbox n-wells on VTOP, the fall of VBP at start-up pushed VTOP to -0.25 V through the Miller
 network, and ngspice stopped with "timestep too small" at VTOP (the isolbox model is made for reverse
-bias only). Fix: the isolation n-wells are on VDDA, which keeps them reverse biased. They stay clear of
-VSENSE's path, so nothing else moves.
+bias only). Fix then: the isolation n-wells went to VDDA, which keeps them reverse biased. Once the
+redesigned start-up held VTOP within 0.5 mV of VSS (below), they went back to VTOP, since on VDDA they
+coupled the supply into the stack (R4-2).
 
 ## Start-up bench passed without its start-up device
 
@@ -346,6 +347,49 @@ frequency. A 1.35 pF capacitor with 52 kOhm of rppd in series gave 63 to 70 deg 
 the comparator, but the comparator's 24 unit gates on VBP brought the ota bench down to 55 deg. Fix: the
 nulling resistor is 156 kOhm (rppd, 300 um), 65 to 71 deg over the three corners in the ota bench with
 the comparator and the core as loads.
+
+## Reference loop redesigned: start-up and supply rejection (R4-1, R4-2, R5-4, R5-5)
+
+The sections above describe the first loop, Miller-compensated from VBP. Its faults and the fixes, each
+figure from `signoff sim` of the named bench unless a hand run (ngspice on the same deck, signoff's corner
+header and cells, with one netlist edited):
+
+1. VTOP 0.45 to 0.71 V below VSS from the zero-current state (R4-1). Cause: the Miller capacitor from
+   VBP to VTOP carried the start-up's pull on VBP onto VTOP while VBPC still held the pass cascode off.
+   Fix: the capacitor leaves VBP (item 2), and a second start-up device brings VBPC down with VBP.
+2. VSENSE followed VDDA above about 300 kHz (R4-2, R5-4). Cause: the Miller capacitor on VBP, which
+   follows VDDA above crossover. Fix: indirect compensation, Cc (2.4 pF MIM and 100 kOhm rppd) from VTOP
+   into the source of an NMOS cascode in the OTA's output leg, whose gate VBNC is VSS-referred:
+   VTOP/VDDA -25.8 to -27.5 dB. Two more paths were found on the way to VSENSE: the stack's isolbox
+   n-wells on VDDA (VSENSE/VDDA -1.75 dB with the new OTA; their fix, the n-wells on VTOP in schematic
+   and layout, gave 17.3 to 18.3 dB), and the old comparator's input pair with its n-well on VDDA, whose
+   gate-to-well capacitance coupled VDDA into VSENSE (30.1 dB at typ with that well on a DC source, hand
+   run). Not the VBN_SINK branch (below -45 dB). The new comparator's followers sit in wells on their own
+   sources: 25.6 to 27.6 dB at the five corners (psrr bench on 532d4d6), the 30 dB target missed by
+   2.4 to 4.4 dB.
+3. A split-length cascode in place of a biased one (upper half gated by VREF): 28 deg. Cause: its lower
+   half is in the linear region and takes half the Cc current, so the cascode's source is no low
+   impedance. Fix: a real cascode on its own bias, VBNC.
+4. VBNC left undecoupled: VTOP/VDDA -24 dB at 1.6 MHz, through M3's drain into the 1 MOhm node. Fix:
+   0.3 pF on VBNC (-26 dB).
+5. VBNC made in the OTA from a PMOS on VBP: no operating point at 120 C (fast, ff_wcs) in the startup
+   bench. Fix: VBNC from a diode stacked on the VBN diode in the bias, in that branch's current: no
+   current of its own, and every deck converges at the five corners.
+6. With VBNC stacked on VBN the start-up detector on VBN fired late; VTOP overshot to 2.95 V and settled
+   in 16.8 us at slow. Fix: the detector senses FB, and a third device lifts VBNC while the start-up is
+   on, so the OTA has its tail and cascodes before the pass device conducts: 15.2 us at slow. Sizes from
+   0.5u/10u to 0.5u/80u for the VBP pull give 14.7 to 16.6 us (hand runs): a broad optimum.
+7. Half the OTA tail for more phase margin made the start-up slew-limited (VTOP rises at I_tail/Cc,
+   13.8 us at typ). Fix: tail kept at 0.9 uA, the margin from a smaller mirror (3u/5u, +5 deg).
+8. 1-2 pF on VTOP, as planned in the architecture's section 7.2: 46 deg at 1.35 pF, 31 deg at 2.4 pF,
+   for 1 dB more rejection, since with indirect compensation the second pole falls with the load. Fix:
+   0.6 pF.
+9. A clamp in the start-up path (a PMOS gated by VTOP in series with the VBP pull) lost the operating
+   point at typ; dropped.
+
+Cost: ref_startup 6.3 to 15.6 us (5.1 us at typ before; VTOP slews at I_tail/Cc), ota_phase_margin 60 to
+66 deg, VTOP's start-up overshoot 2.48 V at typ and 2.77 V at slow (2.1 to 2.3 V before; no row bounds
+it), and the OTA and bias take 5.85 uA as before (hand operating point at typ).
 
 ## Ramp bench's current core had floating trim plates (R4-6)
 

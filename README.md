@@ -18,8 +18,9 @@ readout) goes through the kit's stock OpenROAD flow.
 
 ```
  VREF 1.2 V ──► limos_ota ──VBP──► limos_bias: pass PMOS + cascode ──► VTOP = VREF (1 + Ra/Rb)
-                  ▲                 Ra/Rb string (rhigh + rppd) ──FB──┘     │
-                  └──────────────────── FB                                  ▼
+                  ▲   ▲ VBNC        Ra/Rb string (rhigh + rppd) ──FB──┘     │  0.6 pF MIM
+                  │   Cc: VTOP into the output cascode's source (indirect)  │
+                  └──────────────────── FB    start-up on FB: VBP, VBPC down ▼
                                     VBP, VBPC, VBN_SINK ──► limos_core (drawn): P diode, N diode, N diode
                                                               long-L NMOS sink beside its diode ──► VSENSE
                                                             4 cascoded unit PMOS in halves, steered ──► VRAMP
@@ -30,7 +31,7 @@ readout) goes through the kit's stock OpenROAD flow.
  RST, RANGE, FSTRIM[3:0], PTAP[1:0] (1.2 V) ──► limos_upshift x8 ──► RST_HV, RANGE_HV/B, FS0..3_HV, │
                                                                      PT0..1_HVB                    │
                                                                                                   ▼
-                     limos_cmp (INP = VSENSE, INN = VRAMP) ──CMP_HV──► limos_dnshift ──► CMP (1.2 V)
+                     limos_cmp (drawn; INP = VSENSE, INN = VRAMP) ──CMP_HV──► limos_dnshift ──► CMP (1.2 V)
                                                                                                   │
  CLK 20 MHz, RST_N, START, RANGE ──► limos_ctrl (SystemVerilog): 2-FF sync, level stop ◄──────────┘
                                      ──► CODE[9:0], DONE, OVF, UDF, RST, RANGE
