@@ -42,8 +42,8 @@ set SECTIONS {
         {{D/M11} {M11 M12 M12 M11} {D/M11} {M19}}
     }}
     {p VDDA {
-        {{D/M13} {M13 M14 M14 M13} {D M15} {M20} {M24}}
-        {{D/M2} {M2} {M8} {M18} {M4} {D/M4}}
+        {{D/M13} {M13 M14 M14 M13} {D M15} {M18} {M20} {M24}}
+        {{D/M2} {M2} {M8} {M4} {D/M4}}
         {{D M1} {M7 M17} {M3 D}}
     }}
     {w VSS {
@@ -62,7 +62,10 @@ set EDGE 0.5         ;# channel margin above and below a row's extent
 # (1.3 fF from stage1 moved it 0.47 mV). Its tracks lie outermost in their channel with a supply track
 # beside them, its column at least QUIET from any other, and its port column runs up to the top edge,
 # away from stage 1 and 2 below it.
-set QUIET_NETS {INP}
+# inpf (INP's follower output) and the shared bias lines VBP and VBPC are quiet too: 1.0 fF from OUT to inpf
+# and 0.4 fF from OUT to VBPC carried OUT's 3.3 V edge into VSENSE (12 mV) and the core's ramp mirror
+# (VRAMP 0.54 mV at the decision: ramp_inl 0.97 LSB at slow)
+set QUIET_NETS {INP inpf VBPC VBP}
 set QUIET 3.0
 set UP_PORTS {INP}
 

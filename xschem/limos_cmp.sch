@@ -12,10 +12,10 @@ C {ipin.sym} 0 -360 0 0 {name=p5 lab=VBP}
 C {ipin.sym} 0 -330 0 0 {name=p6 lab=VBPC}
 C {opin.sym} 0 -300 0 0 {name=p7 lab=OUT}
 T {OUT is high while INP > INN and falls when INN rises past INP. OUT swings from VSS to VDDA; limos_dnshift takes it to the 1.2 V logic.} 200 -480 0 0 0.2 0.2 {}
-T {Current, in mirror units from VBP/VBPC (0.41 uA at typ, 27 C): while INN is below INP, two followers, the VBN branch and the 4-unit tail, 7 units or 2.9 uA. Stages 2 and 3 draw current only after the crossing, where a fast conversion ends.} 200 -450 0 0 0.2 0.2 {}
+T {Current, in mirror units from VBP/VBPC (0.41 uA at typ, 27 C): while INN is below INP, two followers, the VBN branch and the 4-unit tail, 7 units or 2.9 uA. Stage 2 draws current only after the crossing, where a fast conversion ends; the output inverter draws none in either state.} 200 -450 0 0 0.2 0.2 {}
 T {Kick (R4-7): INP sees only the gate of a follower whose source, drain and well stay still until the crossing; no stage-1 node or moving tail touches it.} 200 -420 0 0 0.2 0.2 {}
 T {With VBP within 0.4 V of VDDA (no bias current) the detector pulls OUT to VSS, so the down-shifted CMP reads high.} 200 -390 0 0 0.2 0.2 {}
-T {Layout: PMOS unit 6u/10u with its cascode 6u/2u, four pairs (M1/M2, M3/M4, M7/M8, M17/M18), in line with dummies as in the core. NMOS unit 4u/2u, six fingers (M9 1, M10 4, M16 1), in line with dummies.} 200 -360 0 0 0.2 0.2 {}
+T {Layout: PMOS unit 6u/10u with its cascode 6u/2u, four pairs (M1/M2, M3/M4, M7/M8, and M17/M18 of the same sizes, the output pull-up), in line with dummies as in the core. NMOS unit 4u/2u, six fingers (M9 1, M10 4, M16 1), in line with dummies.} 200 -360 0 0 0.2 0.2 {}
 T {M5 and M6: 2 x 5u/2u each, interdigitated, each in its own n-well tied to its source. M11 and M12: 2 x 4u/1u each, interdigitated. PMOS mirror finger 1.5u/3u, five (M13 2, M14 2, M15 1), in line.} 200 -330 0 0 0.2 0.2 {}
 T {INPUT FOLLOWERS} 0 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=10u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -118,22 +118,22 @@ C {lab_pin.sym} 1620 160 0 1 {name=l64 lab=VSS}
 T {one NMOS unit: holds stage2 at VSS while stage1 sits at VDDA, with no current then; M15 overrides it at the crossing, so stage2 swings rail to rail} 1700 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 320 0 0 {name=M17 l=10u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 290 0 1 {name=l65 lab=VDDA}
-C {lab_pin.sym} 1580 320 0 0 {name=l66 lab=VBP}
+C {lab_pin.sym} 1580 320 0 0 {name=l66 lab=bias_off}
 C {lab_pin.sym} 1620 350 0 1 {name=l67 lab=load_mid}
 C {lab_pin.sym} 1620 320 0 1 {name=l68 lab=VDDA}
-T {one mirror unit: holds OUT at VDDA while stage2 is low, with no current then} 1700 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 480 0 0 {name=M18 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {enable of the pull-up: on (gate at VSS) while biased, off without bias so that the keeper M26 holds OUT low. Not on VBP: a VBP-gated unit that switches from no current to its unit current at each decision kicked VBP, the core's ramp mirror and the sensor (VRAMP 2.4 mV, VSENSE 16 mV at typ)} 1700 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 480 0 0 {name=M18 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 450 0 1 {name=l69 lab=load_mid}
-C {lab_pin.sym} 1580 480 0 0 {name=l70 lab=VBPC}
+C {lab_pin.sym} 1580 480 0 0 {name=l70 lab=stage2}
 C {lab_pin.sym} 1620 510 0 1 {name=l71 lab=OUT}
 C {lab_pin.sym} 1620 480 0 1 {name=l72 lab=VDDA}
-T {its cascode} 1700 460 0 0 0.2 0.2 {}
+T {pull-up of the output inverter with M19, driven rail to rail by stage2: no static current in either state and no bias node touched} 1700 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 640 0 0 {name=M19 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 610 0 1 {name=l73 lab=OUT}
 C {lab_pin.sym} 1580 640 0 0 {name=l74 lab=stage2}
 C {lab_pin.sym} 1620 670 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1620 640 0 1 {name=l76 lab=VSS}
-T {driven rail to rail by stage2: pulls OUT through the down-shifter's threshold within nanoseconds against one unit} 1700 620 0 0 0.2 0.2 {}
+T {pull-down of the output inverter: driven rail to rail by stage2, pulls OUT through the down-shifter's threshold within nanoseconds} 1700 620 0 0 0.2 0.2 {}
 T {BIAS-OFF DETECTOR} 2400 -100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=M20 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l77 lab=VDDA}
