@@ -31,8 +31,8 @@ set PORTS {VDDA VSS INP INN VBP VBPC OUT}
 # interdigitated: side by side in the top row, alike, a dummy at each end, so that INP's column leaves
 # through the top edge past nothing that moves. NMOS units (4u/2u) in line: M10 M10 M9
 # M10 M10 (tail about its diode), the sink M16 at the end. PMOS units (6u/10u) in line, the INP and INN
-# followers' (M1, M3) about VBN's and stage 3's (M7, M17), their cascodes (M2, M4 about M8, M18)
-# likewise. Rows bottom to top; stage1's devices (M12, M14, M15) in the two rows that face each other
+# followers' (M1, M3) about VBN's and the output pull-up's enable (M7, M17), the cascodes (M2, M4 about
+# M8) likewise; the output inverter's pull-up M18 beside M15, away from inpf. Rows bottom to top; stage1's devices (M12, M14, M15) in the two rows that face each other
 # across the wells' edge, stage 2's (M15, M16, M19) at the right of theirs: each fF on stage1 costs about
 # 4 ns of delay at the fast slope.
 set SECTIONS {
