@@ -31,8 +31,8 @@ set PORTS {VDDA VSS INP INN VBP VBPC OUT}
 # interdigitated: side by side in the top row, alike, a dummy at each end, so that INP's column leaves
 # through the top edge past nothing that moves. NMOS units (4u/2u) in line: M10 M10 M9
 # M10 M10 (tail about its diode), the sink M16 at the end. PMOS units (6u/10u) in line, the INP and INN
-# followers' (M1, M3) about VBN's and stage 3's (M7, M17), their cascodes (M2, M4 about M8, M18)
-# likewise. Rows bottom to top; stage1's devices (M12, M14, M15) in the two rows that face each other
+# followers' (M1, M3) about VBN's and the output pull-up's enable (M7, M17), the cascodes (M2, M4 about
+# M8) likewise; the output inverter's pull-up M18 beside M15, away from inpf. Rows bottom to top; stage1's devices (M12, M14, M15) in the two rows that face each other
 # across the wells' edge, stage 2's (M15, M16, M19) at the right of theirs: each fF on stage1 costs about
 # 4 ns of delay at the fast slope.
 set SECTIONS {
@@ -42,8 +42,8 @@ set SECTIONS {
         {{D/M11} {M11 M12 M12 M11} {D/M11} {M19}}
     }}
     {p VDDA {
-        {{D/M13} {M13 M14 M14 M13} {D M15} {M20} {M24}}
-        {{D/M2} {M2} {M8} {M18} {M4} {D/M4}}
+        {{D/M13} {M13 M14 M14 M13} {D M15} {M18} {M20} {M24}}
+        {{D/M2} {M2} {M8} {M4} {D/M4}}
         {{D M1} {M7 M17} {M3 D}}
     }}
     {w VSS {
@@ -62,7 +62,10 @@ set EDGE 0.5         ;# channel margin above and below a row's extent
 # (1.3 fF from stage1 moved it 0.47 mV). Its tracks lie outermost in their channel with a supply track
 # beside them, its column at least QUIET from any other, and its port column runs up to the top edge,
 # away from stage 1 and 2 below it.
-set QUIET_NETS {INP}
+# inpf (INP's follower output) and the shared bias lines VBP and VBPC are quiet too: 1.0 fF from OUT to inpf
+# and 0.4 fF from OUT to VBPC carried OUT's 3.3 V edge into VSENSE (12 mV) and the core's ramp mirror
+# (VRAMP 0.54 mV at the decision: ramp_inl 0.97 LSB at slow)
+set QUIET_NETS {INP inpf VBPC VBP}
 set QUIET 3.0
 set UP_PORTS {INP}
 
