@@ -5,8 +5,9 @@ LIMOS whole-circuit conversion: analog blocks on transistors, control logic as R
 .include $ROOT/benches/whole_circuit.spi
 .model limos_ctrl d_cosim simulation="ivlng" delay=200p sim_args=["$ROOT/build/rtl/limos_ctrl.vvp"]
 
-* fine 1024 clocks, fast 256 after 32 more reset clocks (START leaves the fine range): the longest conversion, which the run stops short of (below)
-.tran 5n {3u + 51.2u - 38.4u*range + 1.6u*range}
+* fine 1024 clocks, fast 256: the longest conversion, which the run stops short of (below). RANGE is
+* steady from 0 s, range_q follows it through the power-on count, and START keeps the range: no hold
+.tran 5n {3u + 51.2u - 38.4u*range}
 
 .control
 save vddd cmp rst done ovf udf code0 code1 code2 code3 code4 code5 code6 code7 code8 code9

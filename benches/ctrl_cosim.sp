@@ -17,10 +17,13 @@ vstart start_src 0 pwl(0 0
 + 60.805u 0 60.806u 1.2 60.855u 1.2 60.856u 0
 + 116.405u 0 116.406u 1.2 116.455u 1.2 116.456u 0)
 
-* Range: fast, fine, fast, fine, fast, after the fine range of the reset, so each start
-* brings a new range and holds the ramp in reset 32 clocks more. Each change falls inside
-* the conversion before, where it must not reach range_q.
-vrange range_src 0 pwl(0 1.2
+* Range: fast, fine, fast, fine, fast. It is fine through the power-on count, which range_q
+* follows (the count ends at the 32nd rising edge after the reset, 1.675 us), and fast from
+* 1.905 us, so the first start brings a new range too. Each start holds the ramp in reset
+* 32 clocks more. Each later change falls inside the conversion before, where it must not
+* reach range_q.
+vrange range_src 0 pwl(0 0
++ 1.905u 0 1.906u 1.2
 + 5.605u 1.2 5.606u 0
 + 38.205u 0 38.206u 1.2
 + 54.805u 1.2 54.806u 0

@@ -6,15 +6,17 @@ LIMOS range change on transistors: fast, fine, fine; the first fine code after t
 .model limos_ctrl d_cosim simulation="ivlng" delay=200p sim_args=["$ROOT/build/rtl/limos_ctrl.vvp"]
 .csparam vddd_v={vddd}
 
-* fast: 32 more reset clocks (from the fine range), release, 256; fine: 32 reset clocks, 32 more, release,
-* 1024; fine: 32 reset clocks, release, 1024: the longest three conversions, which the run stops short of
-.tran 5n {3u + 50n*(33 + 256 + 32 + 33 + 1024 + 32 + 1 + 1024)}
+* fast: release after the START clock (RANGE fast from 0 s, which range_q follows through the power-on
+* count), 256; fine: 32 reset clocks, 32 more, release, 1024; fine: 32 reset clocks, release, 1024: the
+* longest three conversions, which the run stops short of
+.tran 5n {3u + 50n*(1 + 256 + 32 + 33 + 1024 + 32 + 1 + 1024)}
 
 .control
 save vddd cmp rst done ovf udf code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + xana.vramp xana.xcore.bot
 * STIMULUS: START held high from 2 us, so that the logic starts each conversion after its 32 reset
-* clocks; RANGE fast at the first START (2.025 us) and fine from 2.5 us, so the second brings a new range
+* clocks; RANGE fast from 0 s, so the first START (2.025 us) keeps the range that range_q followed in
+* the power-on count, and fine from 2.5 us, inside the fast conversion, so the second brings a new range
 alter @vstart[pwl] = [ 0 0 2.005u 0 2.006u $&vddd_v ]
 alter @vrange[pwl] = [ 0 $&vddd_v 2.5u $&vddd_v 2.501u 0 ]
 * STOP 50 NS AFTER THE THIRD DONE, as the conversion bench does after its one (0.7 V: between VDDD/2

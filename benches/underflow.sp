@@ -10,9 +10,9 @@ LIMOS underflow on transistors (DR7): the comparator is already high when the ra
 * the same resistor draws microamperes from VTOP and overloads the reference loop instead.
 rpull xana.vsense 0 20k
 
-* START at 2 us; the conversion ends in the last reset clock, so the ramp is never released. The logic
-* starts in the fine range, so a fast START holds the reset 32 clocks more
-.tran 5n {3u + 1.6u*range}
+* START at 2 us; the conversion ends in the last reset clock, so the ramp is never released. RANGE is
+* steady from 0 s and range_q follows it through the power-on count, so START keeps the range: no hold
+.tran 5n 3u
 
 .control
 save vddd cmp rst done ovf udf code0 code1 code2 code3 code4 code5 code6 code7 code8 code9

@@ -140,7 +140,8 @@ module limos_logic_tb;
   // Expected results come from the comparator: UDF when cmp is high two clocks before the release
   // (the synchroniser's second stage holds it in the last reset clock), else
   // CODE = floor(crossing) + 2 with the crossing in clocks after the releasing edge.
-  // A late pull moves VSENSE at the falling edge after the late_clock-th clock after START.
+  // A late pull moves VSENSE at the falling edge after the late_clock-th clock after START. With
+  // late_range, RANGE is the other range until the falling edge before START.
   typedef struct packed {
     int   code;
     logic ovf;
@@ -155,7 +156,7 @@ module limos_logic_tb;
 
   task automatic convert(input string label, input logic fast, input int setting, input real temperature,
                          input real pull, input bit disturb, output result_t got,
-                         input real late_pull = 0.0, input int late_clock = -1);
+                         input real late_pull = 0.0, input int late_clock = -1, input bit late_range = 1'b0);
     int     full_scale;
     int     expected_code;
     int     expected_clocks;
@@ -185,7 +186,7 @@ module limos_logic_tb;
     edge_cmps.delete();
     ramp_falls.delete();
     ramp_rises.delete();
-    range         = fast;
+    range         = late_range ? !fast : fast;
     fstrim        = 4'(setting);
     temp_c        = temperature;
     vsense_pull_v = pull;
@@ -206,7 +207,7 @@ module limos_logic_tb;
               range_q === kept_range && rst_ramp === 1'b1 && done === 1'b1);
         @(negedge clk);
         start  = 1'b0;
-        range  = fast;
+        range  = late_range ? !fast : fast;
         probed = 1'b1;
       end
     end
@@ -223,6 +224,7 @@ module limos_logic_tb;
     check($sformatf("%s: ramp held in reset between conversions", label), ramp_falls.size() == 0 && rst_ramp === 1'b1);
     ramp_falls.delete();
     ramp_rises.delete();
+    range          = fast;
     expected_reset = range_q === fast ? 1 : 1 + HOLD;
     start          = 1'b1;
 
@@ -487,6 +489,16 @@ module limos_logic_tb;
     if (!fast && error > worst_fine) worst_fine = error;
   endtask
 
+  // Reset, then release with RANGE at power_range; the next convert() waits out the power-on count
+  task automatic power_up(input logic power_range);
+    @(negedge clk);
+    rst_n = 1'b0;
+    range = power_range;
+    @(negedge clk);
+    rst_n      = 1'b1;
+    held_valid = 1'b0;
+  endtask
+
   // SEQUENCE
   initial begin
     string   params_path;
@@ -513,8 +525,11 @@ module limos_logic_tb;
     @(negedge clk);
     rst_n = 1'b1;
 
-    // FSTRIM from two fast conversions at the smallest capacitor
+    // FSTRIM from two fast conversions at the smallest capacitor. RANGE is fast from the release of
+    // rst_n, and range_q follows it through the power-on count, so the first START keeps the range
     convert("fstrim_t1", 1'b1, 0, T1_C, 0.0, 1'b0, first);
+    check($sformatf("first fast START after power-up, RANGE fast through the power-on count: %0d reset clocks",
+                    first.reset), first.reset == 1);
     convert("fstrim_t2", 1'b1, 0, T2_C, 0.0, 1'b0, second);
     if (!$value$plusargs("fstrim=%d", setting)) begin
       choose_fstrim(first.code, second.code, setting, window_met);
@@ -613,6 +628,19 @@ module limos_logic_tb;
     // LARGEST CAPACITOR AT THE HOT END: a crossing near or past full scale, as the comparator gives it
     convert("fine_fstrim15_120", 1'b0, 15, 120.0, 0.0, 1'b0, scratch);
     convert("fast_fstrim15_120", 1'b1, 15, 120.0, 0.0, 1'b0, scratch);
+
+    // POWER-UP: range_q follows RANGE through the power-on count alone. RANGE fast from the release: the
+    // first fast START is released after one clock, with plain_fast_85's code. RANGE fine through the
+    // count and fast from the falling edge before START: the START brings a new range and holds
+    power_up(1'b1);
+    convert("powered_fast_85", 1'b1, setting, 85.0, 0.0, 1'b0, scratch);
+    convert("plain_fast_85_again", 1'b1, setting, 85.0, 0.0, 1'b0, plain_fast);
+    check($sformatf("first fast START after power-up in fast: %0d reset clocks, code %0d as the next",
+                    scratch.reset, scratch.code), scratch.reset == 1 && scratch.code == plain_fast.code);
+    power_up(1'b0);
+    convert("powered_fine_fast_85", 1'b1, setting, 85.0, 0.0, 1'b0, scratch, 0.0, -1, 1'b1);
+    check($sformatf("fast START after power-up in fine, RANGE fast one clock before: %0d reset clocks, code %0d as the next",
+                    scratch.reset, scratch.code), scratch.reset == 1 + HOLD && scratch.code == plain_fast.code);
 
     $display("conversions = %0d", conversions);
     $display("fstrim = %0d", setting);

@@ -23,6 +23,8 @@ module limos_ctrl (
   logic [9:0] count;  // reset clocks while idle or holding, ramp clocks while running
   logic [9:0] full_scale;
   logic       settled;
+  logic       powered;  // the power-on count has settled once; cleared by rst_n alone
+  logic       moved;    // RANGE moved range_q after the first power-on clock: the first START holds
   logic       cmp_meta;
   logic       cmp_sync;
 
@@ -47,29 +49,44 @@ module limos_ctrl (
       count    <= '0;
       rst_ramp <= 1'b1;
       range_q  <= 1'b0;
+      powered  <= 1'b0;
+      moved    <= 1'b0;
       code     <= '0;
       done     <= 1'b0;
       ovf      <= 1'b0;
       udf      <= 1'b0;
     end else begin
       case (state)
+        // The power-on count after rst_n is the only one before which range_q follows RANGE: the
+        // steering switches and the pedestal then settle with the reset, and a first START that keeps
+        // the RANGE held at power-up is released after one clock. A move in the first clock leaves
+        // SETTLE clocks before the earliest release; a later one leaves fewer, so it marks the first
+        // START for the hold. The counts after a conversion keep range_q, or a range change between
+        // conversions would escape the hold.
         IDLE: begin
+          if (settled) powered <= 1'b1;
           if (start && settled) begin
-            if (range == range_q) state <= ARM;
+            if (range == range_q && !moved) state <= ARM;
             else state <= HOLD;
             count   <= '0;
             range_q <= range;
+            moved   <= 1'b0;
             code    <= '0;
             done    <= 1'b0;
             ovf     <= 1'b0;
             udf     <= 1'b0;
           end else if (!settled) begin
             count <= count + 10'd1;
+            if (!powered) begin
+              range_q <= range;
+              if (range != range_q && count != '0) moved <= 1'b1;
+            end
           end
         end
 
         // A new range steers the ramp mirror, which moves the pedestal: the reset holds
-        // SETTLE more clocks, so that the ramp starts from a settled pedestal.
+        // SETTLE more clocks, so that the ramp starts from a settled pedestal. So does a first
+        // START after a late move in the power-on count.
         HOLD: begin
           if (settled) state <= ARM;
           else count <= count + 10'd1;

@@ -75,7 +75,9 @@ module limos_ctrl_tb;
   // The comparator rises `crossing` clocks after the clock edge that releases the ramp.
   // It is scheduled from the falling edge before START, so crossing >= -1.5. With high_until >= 0
   // it is high from before START until high_until clocks after the START clock's edge.
-  task automatic convert(input logic fast, input real crossing, input real high_until = -1.0);
+  // moved: RANGE moved range_q late in the power-on count, so the START holds whatever range_q shows.
+  task automatic convert(input logic fast, input real crossing, input real high_until = -1.0,
+                         input bit moved = 1'b0);
     int   full_scale;
     int   expected_code;
     int   expected_clocks;
@@ -92,7 +94,7 @@ module limos_ctrl_tb;
       expected_code   = full_scale;
       expected_clocks = full_scale + 1;
     end
-    expected_reset = reset_clocks_for(fast);
+    expected_reset = moved ? 1 + HOLD : reset_clocks_for(fast);
 
     if (high_until >= 0.0) begin
       cmp = 1'b1;
@@ -207,18 +209,32 @@ module limos_ctrl_tb;
     check("results hold until the next start", {udf, ovf, done, code} === results);
   endtask
 
-  // A start sampled 31 clocks after the end must be ignored; the range probe shows it
-  task automatic early_start();
+  // A start sampled 31 clocks after the end must be ignored; the range probe shows it. In the power-on
+  // count range_q follows RANGE, so there the START keeps the range, and the convert() that follows
+  // shows it: a START taken here would release the ramp in the clock that convert() takes as its START.
+  task automatic early_start(input bit power_on = 1'b0);
     logic kept_range;
-    kept_range = range_q;
+    kept_range = power_on ? range : range_q;
     repeat (30) @(posedge clk);
     @(negedge clk);
     start = 1'b1;
-    range = !kept_range;
+    range = power_on ? kept_range : !kept_range;
     @(posedge clk);
     #1;
-    check("start ignored before 32 reset clocks", range_q === kept_range && rst_ramp === 1'b1);
+    check(power_on ? "start ignored before 32 power-on clocks, range_q following RANGE"
+                   : "start ignored before 32 reset clocks", range_q === kept_range && rst_ramp === 1'b1);
     start = 1'b0;
+  endtask
+
+  // Reset, then release with RANGE at `power_range` through the power-on count
+  task automatic power_up(input logic power_range);
+    @(negedge clk);
+    rst_n = 1'b0;
+    start = 1'b0;
+    range = power_range;
+    @(negedge clk);
+    check("range_q in reset", range_q === 1'b0);
+    rst_n = 1'b1;
   endtask
 
   // SEQUENCE
@@ -240,14 +256,17 @@ module limos_ctrl_tb;
     #1;
     count_unknowns("in reset, clocked with unknown inputs");
 
-    // Release; a start at the 31st clock is ignored, at the 32nd taken
+    // Release with RANGE fast, which range_q follows through the power-on count: a start at the 31st
+    // clock is ignored, at the 32nd taken, and released one clock later
     @(negedge clk);
     start = 1'b0;
-    range = 1'b0;
+    range = 1'b1;
     cmp   = 1'b0;
     rst_n = 1'b1;
-    early_start();
+    early_start(1'b1);
     convert(1'b1, 100.5);
+    check($sformatf("first fast START after power-up, RANGE fast through the power-on count: released %0d clocks after the start clock",
+                    last_reset), last_reset == 1);
 
     // Crossings around the synchroniser
     settle();
@@ -326,8 +345,44 @@ module limos_ctrl_tb;
     check("reset in a conversion", rst_ramp === 1'b1 && done === 1'b0 && code === '0);
     @(negedge clk);
     rst_n = 1'b1;
-    early_start();
+    early_start(1'b1);
     convert(1'b0, 500.5);
+
+    // Power-up with RANGE fine, switched to fast after the power-on count, just before START: the
+    // START brings a new range and holds
+    settle();
+    power_up(1'b0);
+    early_start(1'b1);
+    convert(1'b1, 200.5);
+    check($sformatf("fast START after power-up in fine, RANGE fast one clock before START: released %0d clocks after the start clock",
+                    last_reset), last_reset == 1 + HOLD);
+
+    // Power-up with RANGE fine, switched to fast in the 20th power-on clock: range_q follows, but 12
+    // clocks are too few for the pedestal, so the first START holds although it keeps the range
+    settle();
+    power_up(1'b0);
+    repeat (19) @(posedge clk);
+    @(negedge clk);
+    range = 1'b1;
+    @(posedge clk);
+    #1;
+    check("range_q follows RANGE in the power-on count", range_q === 1'b1);
+    repeat (11) @(posedge clk);
+    convert(1'b1, 150.5, -1.0, 1'b1);
+    check($sformatf("fast START after RANGE moved in the 20th power-on clock: released %0d clocks after the start clock",
+                    last_reset), last_reset == 1 + HOLD);
+
+    // Power-up with RANGE fast: the first START in the fine range holds; the count after it keeps range_q
+    settle();
+    power_up(1'b1);
+    repeat (31) @(posedge clk);
+    convert(1'b0, 300.5);
+    check($sformatf("fine START after power-up in fast: released %0d clocks after the start clock", last_reset),
+          last_reset == 1 + HOLD);
+    early_start();
+    convert(1'b1, 100.5);
+    check($sformatf("fast START after the fine conversion: released %0d clocks after the start clock", last_reset),
+          last_reset == 1 + HOLD);
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
