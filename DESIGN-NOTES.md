@@ -531,8 +531,8 @@ each found by comparing the model's crossing time with the conversion's (schemat
    -20 C, 1.44 mV at 27 C and 3.1 mV at 120 C in the fast range. Fix: the release is measured at -20, 50
    and 120 C.
 3. The logic latches RANGE at START, one clock before the release, and the steering move dips BOT by
-   about 2 mV just as the ramp starts; every whole-circuit conversion starts from the fine range after
-   power-up. Fix: the release is measured with RANGE held and with RANGE moved one clock before, both
+   about 2 mV just as the ramp starts; every whole-circuit conversion then started from the fine range
+   after power-up. Fix: the release is measured with RANGE held and with RANGE moved one clock before, both
    against BOT before the move, and the model takes the moved step when RANGE changed within 0.5 us of
    the release. The model's fast crossings then lie within 2.1 ns (0.04 LSB) of the transistors' at the
    five temperatures, so a code differs only where a crossing falls within a few ns of a clock edge.
@@ -543,8 +543,39 @@ switches move at START, one clock before the release, and the pedestal has no ti
 limos_ctrl holds the reset 32 clocks more when START brings a new range. The model's release runs then
 need no moved-range case, and benches/range_change.sp (fast, fine, fine on transistors) gave the same fine
 code twice, 818 at typ and 120 C, BOT 62 uV apart before the two releases (signoff sim of range_change at
-aa29be7). A fast conversion after power-up holds the extra clocks too, since the logic wakes in the fine
-range, so the conversion and underflow decks run 1.6 us longer in the fast range.
+aa29be7). A fast conversion after power-up held the extra clocks too, since the logic woke in the fine
+range, and the conversion and underflow decks ran 1.6 us longer in the fast range, which the sign-off CI
+paid in each of its fast conversions on transistors (a fast conversion at typ and 27 C simulates 5.98 us
+instead of 7.58 us). A user paid it too, in the first conversion after every reset.
+
+Fix: through the power-on count after rst_n (IDLE, not yet settled) range_q follows RANGE every clock,
+so the steering and the pedestal settle with the reset, and a first START that keeps the RANGE held from
+the release of rst_n is released after one clock. Two cases had to stay held. The count after each
+conversion also runs in IDLE unsettled; range_q following there would let a range change between
+conversions escape the hold, so a flag `powered`, set when the first count settles and cleared by rst_n
+alone, limits the following to power-on. And a RANGE moved later than the first power-on clock leaves
+the pedestal fewer than 32 clocks before the earliest release; a flag `moved` then makes the first START
+hold whatever range_q shows (a move in the first clock leaves 32 clocks, the hold 33). The control
+testbench checks a fast START after power-up in fast (1 reset clock), in fine with RANGE fast one clock
+before START, and with RANGE moved in the 20th power-on clock (33 each), and fails on the old logic, on
+following after conversions and without `moved` (`make -C rtl rtl-tb`: 904 checks, 0 failures). The
+model bench's first fast START now takes 1 reset clock, and it checks both power-up cases against its
+steady fast code at 85 C (`signoff sim signoff/limos.toml logic` at 137ce58: 2296 checks, 0 failures;
+in Icarus its codes and trim words are those of the bench and logic of 7aead90). The ctrl_cosim deck
+keeps its five held STARTs: RANGE is fine through the power-on count and fast from 1.905 us. On transistors at typ, 27 C, the fast conversion bench gave
+CODE 76 released at 2.076 us with the comparator's edge 3.7046 us later, and with the old logic and
+deck CODE 76 released at 3.677 us with the edge 3.7046 us later; the underflow bench gave UDF 1, CODE 0
+at -20 C, DONE at 2.076 us (`signoff sim signoff/limos.toml current --corner typ` and `underflow
+--corner typ` at 137ce58). The routed logic: 0 violations, setup slack 8.73 ns, hold slack 0.113 ns
+(`signoff sim signoff/limos.toml flow` at 137ce58). benches/range_change.sp, fast from power-up, then
+fine twice, at typ and 120 C: fast CODE 207, fine 818 and 818, reset clocks 65 and 33 before the fine
+releases, BOT before them 325 uV apart, against 207, 818, 818 and 325.1 uV with the logic and deck of
+7aead90 (`signoff sim signoff/limos.toml range_change --corner typ --at temp=120` at 137ce58). The
+paragraph above quotes 62 uV from aa29be7; the circuit of 7aead90 gives 325 uV with or without this
+change, and the two fine codes still agree. The fast conversion bench (`signoff sim signoff/limos.toml
+current --corner typ`, timed with /usr/bin/time on cores 6-7, load average 2 to 5 from other work) took
+27.0 to 35.3 s wall in four runs at 137ce58 and 37.5 to 53.4 s in three with the logic and deck of
+7aead90.
 
 ## Planted fault for the model
 

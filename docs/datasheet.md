@@ -37,7 +37,7 @@ which is why the specification's sensor-linearity row is still open; the code's 
 | clk | input | 20 MHz |
 | rst_n | input | asynchronous reset, active low |
 | start | input | starts a conversion after at least 32 reset clocks; ignored during a conversion |
-| range | input | range of the next conversion, latched at start |
+| range | input | range of the next conversion, latched at start, and followed through the 32 clocks after rst_n |
 | cmp | input | from limos_analog CMP, synchronised by two flip-flops |
 | gain_fine, gain_fast | input, 16 bit | GAIN words, unsigned, C/LSB in 2^-14 C |
 | offset_fine, offset_fast | input, 16 bit | OFFSET words, signed, C at mid-scale in 2^-8 C |
@@ -75,6 +75,23 @@ transistors at the typical corner and 120 C, a fine conversion after a fast one 
 fine conversion, with BOT before the two releases 62 uV apart (`signoff sim signoff/limos.toml
 range_change --corner typ --at temp=120`, benches/range_change.sp, at commit aa29be7 with the present
 comparator). A START that keeps the range is released after one clock, as before.
+
+After rst_n, the logic counts 32 reset clocks before it takes a START, and through that power-on count
+range_q follows the RANGE pin every clock, so the steering switches and the pedestal settle with the
+reset. A first START with the RANGE that was held from the release of rst_n is therefore released after
+one clock, in the fast range as in the fine. A START whose RANGE differs from the one followed holds the
+32 clocks more, as any range change does; so does a first START after RANGE moved later than the first
+power-on clock, which would leave the pedestal fewer than 32 clocks before the earliest release. After
+the power-on count range_q changes at START only: the 32 reset clocks after a conversion keep it. On
+transistors at the typical corner and 27 C, a fast conversion with RANGE held from power-up was released
+at 2.076 us and gave CODE 76, with the comparator's edge 3.7046 us after the release; with the hold of
+before (rtl/limos_ctrl.sv and benches/conversion.sp of commit 7aead90) the release came at 3.677 us, and
+the edge 3.7046 us later gave the same CODE 76 (`signoff sim signoff/limos.toml current --corner typ`,
+benches/conversion.sp, at commit 137ce58). The range change's bench starts in the fast range held from
+power-up and now releases its first conversion one clock after START; at typ and 120 C it gave fast
+CODE 207 and the fine 818 twice, with BOT before the two fine releases 325 uV apart, as with the logic
+and deck of 7aead90 (325.1 uV, the same codes) (`signoff sim signoff/limos.toml range_change --corner typ
+--at temp=120` at 137ce58). The 62 uV above came from the circuit of aa29be7.
 
 ## Electrical characteristics
 
