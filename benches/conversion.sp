@@ -7,7 +7,10 @@ LIMOS whole-circuit conversion: analog blocks on transistors, control logic as R
 
 * fine 1024 clocks, fast 256: the longest conversion, which the run stops short of (below). RANGE is
 * steady from 0 s, range_q follows it through the power-on count, and START keeps the range: no hold
-.tran 5n {3u + 51.2u - 38.4u*range}
+* 20 ns print step, which also caps the time step (ngspice's TMAX): the clock's edges set the steps anyway;
+* against 5 ns the fast conversion at typ gave the same code and a crossing 0.1 ns apart, in 15% less CPU
+* (signoff sim of the current bench at typ, on the comparator of 1279508)
+.tran 20n {3u + 51.2u - 38.4u*range}
 
 .control
 save vddd cmp rst done ovf udf code0 code1 code2 code3 code4 code5 code6 code7 code8 code9

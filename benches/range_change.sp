@@ -9,7 +9,10 @@ LIMOS range change on transistors: fast, fine, fine; the first fine code after t
 * fast: release after the START clock (RANGE fast from 0 s, which range_q follows through the power-on
 * count), 256; fine: 32 reset clocks, 32 more, release, 1024; fine: 32 reset clocks, release, 1024: the
 * longest three conversions, which the run stops short of
-.tran 5n {3u + 50n*(1 + 256 + 32 + 33 + 1024 + 32 + 1 + 1024)}
+* 20 ns print step, which also caps the time step (ngspice's TMAX): the clock's edges set the steps anyway;
+* against 5 ns the fast conversion at typ gave the same code and a crossing 0.1 ns apart, in 15% less CPU
+* (signoff sim of the current bench at typ, on the comparator of 1279508)
+.tran 20n {3u + 50n*(1 + 256 + 32 + 33 + 1024 + 32 + 1 + 1024)}
 
 .control
 save vddd cmp rst done ovf udf code0 code1 code2 code3 code4 code5 code6 code7 code8 code9

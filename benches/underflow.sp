@@ -12,7 +12,10 @@ rpull xana.vsense 0 20k
 
 * START at 2 us; the conversion ends in the last reset clock, so the ramp is never released. RANGE is
 * steady from 0 s and range_q follows it through the power-on count, so START keeps the range: no hold
-.tran 5n 3u
+* 20 ns print step, which also caps the time step (ngspice's TMAX): the clock's edges set the steps anyway;
+* against 5 ns the fast conversion at typ gave the same code and a crossing 0.1 ns apart, in 15% less CPU
+* (signoff sim of the current bench at typ, on the comparator of 1279508)
+.tran 20n 3u
 
 .control
 save vddd cmp rst done ovf udf code0 code1 code2 code3 code4 code5 code6 code7 code8 code9

@@ -70,28 +70,16 @@ conversion that ends with OVF lasts exactly 1024 (fine) or 256 (fast) clocks.
 
 When START brings a range other than the last one, the range's steering switches move and dip the
 pedestal by about 2 mV; RST then stays high 32 clocks more (1.6 us) before the release, so that the ramp
-starts from a settled pedestal. The first conversion after a range change gives the steady code: on
-transistors at the typical corner and 120 C, a fine conversion after a fast one gave 818, as did the next
-fine conversion, with BOT before the two releases 62 uV apart (`signoff sim signoff/limos.toml
-range_change --corner typ --at temp=120`, benches/range_change.sp, at commit aa29be7 with the present
-comparator). A START that keeps the range is released after one clock, as before.
+starts from a settled pedestal. A START that keeps the range is released after one clock. The first
+conversion after a range change gives the steady code: on transistors at the typical corner and 120 C,
+fast CODE 207, then fine 818 and 818, BOT before the two fine releases 0.33 mV apart (benches/range_change.sp,
+`signoff sim signoff/limos.toml range_change --corner typ --at temp=120` at commit 137ce58).
 
-After rst_n, the logic counts 32 reset clocks before it takes a START, and through that power-on count
-range_q follows the RANGE pin every clock, so the steering switches and the pedestal settle with the
-reset. A first START with the RANGE that was held from the release of rst_n is therefore released after
-one clock, in the fast range as in the fine. A START whose RANGE differs from the one followed holds the
-32 clocks more, as any range change does; so does a first START after RANGE moved later than the first
-power-on clock, which would leave the pedestal fewer than 32 clocks before the earliest release. After
-the power-on count range_q changes at START only: the 32 reset clocks after a conversion keep it. On
-transistors at the typical corner and 27 C, a fast conversion with RANGE held from power-up was released
-at 2.076 us and gave CODE 76, with the comparator's edge 3.7046 us after the release; with the hold of
-before (rtl/limos_ctrl.sv and benches/conversion.sp of commit 7aead90) the release came at 3.677 us, and
-the edge 3.7046 us later gave the same CODE 76 (`signoff sim signoff/limos.toml current --corner typ`,
-benches/conversion.sp, at commit 137ce58). The range change's bench starts in the fast range held from
-power-up and now releases its first conversion one clock after START; at typ and 120 C it gave fast
-CODE 207 and the fine 818 twice, with BOT before the two fine releases 325 uV apart, as with the logic
-and deck of 7aead90 (325.1 uV, the same codes) (`signoff sim signoff/limos.toml range_change --corner typ
---at temp=120` at 137ce58). The 62 uV above came from the circuit of aa29be7.
+After RST_N the logic counts 32 reset clocks before it takes a START, and through that power-on count
+range_q follows the RANGE pin, so the switches and the pedestal settle with the reset. A first START
+with the RANGE held since RST_N rose is released after one clock; one whose RANGE differs, or follows a
+RANGE move after the first power-on clock, holds the 32 clocks more. After the power-on count range_q
+changes at START only.
 
 ## Electrical characteristics
 
