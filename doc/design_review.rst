@@ -4,14 +4,15 @@ Design review
 The plan was reviewed six times, by readers who had only the requirements and the plan. The first
 round found DR1 to DR12, the second R2-1 and R2-2, the review of the amendment after the first cut
 R3-1 to R3-5, the review of the built design R4-1 to R4-8, the review of its amendment R5-1 to R5-5,
-and the review of the pedestal taps, built for span_half at ff_wcs without a new sensor law, R6-1 and
-R6-2.
-R4-1, R4-2, R4-5, R4-7, R5-4 and R5-5 belong to the reference loop and the comparator and stay open
-until those blocks are redesigned. Each row gives the failing case, its severity, the fix (or why there is none), the test or
+the review of the pedestal taps, built for span_half at ff_wcs without a new sensor law, R6-1 and
+R6-2, and the review of three changes that the plan does not carry (the reference loop's 0.6 pF on VTOP
+and its VBNC port, the comparator's topology, the logic following RANGE through the power-on count),
+made after they were built, I12-1 to I12-8. Each row gives the failing case, its severity, the fix (or why there is none), the test or
 run that covers it, and the result of its last run. "CI of 6813248" and "CI of 27b6e06" are `.ci/run` on a
 fresh clone of those commits, with the core extracted and five corners (typ, slow, fast, ff_wcs, ss_bcs);
 the second adds the model, the logic and the flow. "CI of 4c6c6f0" is the same on the redesigned core,
-with the pedestal taps and the headroom rows.
+with the pedestal taps and the headroom rows. "CI of b9ca795" is the same with the redesigned reference
+loop and comparator, the comparator drawn and extracted, and the range hold.
 
 .. list-table::
    :header-rows: 1
@@ -140,15 +141,15 @@ with the pedestal taps and the headroom rows.
    * - R4-1
      - From the zero-current state VTOP falls 0.47 to 0.73 V below VSS: the start-up device pulls VBP down and the Miller network carries it onto VTOP while VBPC holds the pass cascode off. The P diode's n-well on VTOP would inject beside the sensor.
      - high
-     - The start-up also pulls VBPC, so the pass device conducts as VBP falls; the isolbox n-wells leave VDDA only once that holds (R5-5).
-     - startup bench, VTOP's minimum; a project row of at least -50 mV at every corner
-     - open: belongs to the reference loop's redesign
+     - Indirect compensation (Cc from VTOP into the source of the OTA's output cascode), so no capacitor hangs from VBP; the start-up senses FB, pulls VBP and VBPC down together and lifts the cascode bias VBNC.
+     - startup bench, VTOP's lowest point from the zero-current state and over the 1 ms supply ramp; project row vtop_at_startup (at least -50 mV, every corner); ref_startup; planted fault startup_removed
+     - vtop_at_startup -0.07 to -0.44 mV; ref_startup 6.2 to 15.8 us; the fault caught (200 us at every corner) (CI of b9ca795)
    * - R4-2
      - VSENSE follows VDDA above about 300 kHz (+0.65 dB at 1 MHz, typ, AC): the Miller capacitor hangs from VBP, which follows VDDA above the loop's crossover. supply_shift is static.
      - high
-     - Indirect (cascode) compensation of the OTA, then 1-2 pF on VTOP (R5-4).
-     - an AC bench; a project row of VSENSE/VDDA at most -20 dB from 1 kHz to 10 MHz
-     - open: belongs to the reference loop's redesign
+     - Indirect (cascode) compensation of the OTA and 0.6 pF on VTOP (R5-4); the stack's isolbox n-wells moved from VDDA to VTOP; the comparator's input followers in wells on their own sources (the old input pair's well on VDDA coupled VDDA into VSENSE).
+     - psrr bench (AC on VDDA); project row sensor_supply_rejection (at least 20 dB, every corner)
+     - 23.8 to 25.8 dB, met; the 30 dB target missed by 4.2 to 6.2 dB (CI of b9ca795)
    * - R4-3
      - At ss_bcs VSENSE(-20 C) lies 2.9 to 3.5 sigma above the 0.125 V pedestal (sigma 7 to 9 mV); mismatch was judged at typ only.
      - medium
@@ -164,9 +165,9 @@ with the pedestal taps and the headroom rows.
    * - R4-5
      - RANGE is latched one clock before the release and BOT dips 2 mV: the first fine conversion after fast ones reads up to 0.4 C differently.
      - medium
-     - limos_ctrl holds the reset 32 more clocks when START brings a new range; the model's release runs lose their moved-range case; the datasheet drops the caveat.
+     - limos_ctrl holds the reset 32 more clocks when START brings a new range; through the power-on count range_q follows RANGE, so a first START with the RANGE held since reset needs no hold; the model's release runs lose their moved-range case; the datasheet drops the caveat.
      - control testbench and logic bench, the reset clocks from START of every conversion (33 after a new range, 1 with the range kept) and the first fine code after a fast one against a steady one; benches/range_change.sp (fast, fine, fine on transistors), run by hand
-     - logic_bench 0 failures of 2241 checks (signoff sim of the logic bench at aa29be7); range_change at typ, 120 C: fine codes 818 and 818, BOT 62 uV apart before the two releases (signoff sim at aa29be7)
+     - logic_bench 0 failures (CI of b9ca795); range_change at typ, 120 C: fast 208, fine 819 and 819, BOT 3.8 uV apart before the two fine releases (signoff sim at b9ca795)
    * - R4-6
      - The ramp bench reached its operating point only through ngspice's transient fallback in 12 of its runs.
      - medium
@@ -176,9 +177,9 @@ with the pedestal taps and the headroom rows.
    * - R4-7
      - The comparator's kick moves VSENSE by about 1 mV before the crossing (slow, 120 C, fast range), about 0.2 C, varying with temperature.
      - medium
-     - Shield the input pair or hold VSENSE with a small capacitor; target 0.2 mV.
-     - conversion bench, VSENSE's move before the crossing
-     - open: belongs to the comparator's redesign
+     - Each input drives a PMOS follower whose source, drain and well stay still until the crossing, into an NMOS pair whose INP side carries the tail until then; the output stage no longer switches a VBP-biased unit, and OUT's wiring keeps away from the INP side and the bias lines (its edge had kicked VSENSE by 12 mV and VRAMP by 0.54 mV after the decision).
+     - conversion and current benches, vsense_move_mv (VSENSE's largest move in the microsecond before the crossing); comparator bench of limos_cmp.toml; ramp_inl
+     - 0.02 mV at typ (signoff sim of the current bench at b9ca795); at slow and ss_bcs the window holds the core's release transient (design notes); ramp_inl 0.07 to 0.22 LSB (CI of b9ca795)
    * - R4-8
      - A whole fast conversion simulates to the end of its range (DONE at 5.7 of 15.8 us at code 70); CI took 190 CPU-minutes, against 120 minutes on a 2-core machine.
      - medium
@@ -206,15 +207,15 @@ with the pedestal taps and the headroom rows.
    * - R5-4
      - A capacitor on VTOP alone needs about 6 pF for -20 dB at 1 MHz and takes the phase margin below 45 deg.
      - medium
-     - Indirect (cascode) compensation, then 1-2 pF on VTOP.
+     - Indirect (cascode) compensation with 0.6 pF on VTOP: with this compensation 1.35 pF and 2.4 pF took the phase margin to 46 and 31 deg for about 1 dB more rejection (design notes).
      - AC supply-rejection row; ota_phase_margin; ref_startup
-     - open: belongs to the reference loop's redesign
+     - rejection 23.8 to 25.8 dB; ota_phase_margin 55.8 to 65.5 deg, the 60 deg target missed at typ, slow and ss_bcs; ref_startup 6.2 to 15.8 us (CI of b9ca795)
    * - R5-5
      - A -0.2 V start-up target sits 50 mV from a recorded failure (the isolbox model is made for reverse bias only).
      - medium
-     - VTOP at least -50 mV at every corner; the n-wells stay on VDDA until the start-up bench shows it.
+     - VTOP at least -50 mV at every corner; the n-wells moved to VTOP once the start-up bench showed it.
      - startup bench, VTOP's minimum, project row at every corner
-     - open: belongs to the reference loop's redesign
+     - -0.07 to -0.44 mV with the n-wells on VTOP, no ngspice failure (CI of b9ca795)
    * - R6-1
      - The search measured the tap step at T1 only and took it as constant, but a step in codes is the segment's resistance times C over the clock, and the segment's mix has about -1300 ppm/K: at 120 C the step is 0.875 of its 25 C value. A part one code below ff_wcs at 100 C (codes 135, 194; 112 at the top tap) chose FSTRIM 3 and PTAP 2 with 120 C predicted at 246.6 and reading about 249, past the window and window_high's 97%; the lowest-tap rule puts the predicted top as near 247 as the tap grid allows.
      - high
@@ -227,3 +228,51 @@ with the pedestal taps and the headroom rows.
      - Both points are converted at the top tap (R6-1), so the order does not matter; a top-tap conversion that reads UDF leaves PTAP at 0; the tap conversions are made only where the window refuses the setting whose span is nearest 55%, which at the five corners is ff_wcs alone.
      - trim tests (both orders with taps, UDF at the top tap, no tap conversions at typ's codes)
      - trim tests pass; only ff_wcs makes tap conversions, in sweep_fast, supply and model (CI of 4c6c6f0)
+   * - I12-1
+     - The OTA's cascode bias VBNC is two stacked NMOS diodes, which fall with temperature and process; at ff and 120 C the output-side input device could leave saturation, the loop gain collapse at the hot end only and VTOP sag there, as curvature that the trim cannot remove.
+     - medium
+     - None needed so far: the ota bench's loop gain at 1 Hz stays above 107 dB at every corner, fast (ff, 120 C) and ff_wcs included, which a triode input device would not allow.
+     - ota bench gain_db and pm_deg at five corners; sensor bench and error rows
+     - gain_db 107.6 (ff_wcs) to 112.5 dB (ss_bcs); error_fast_trimmed 0.61 to 1.62 C, dev_code_c 0.12 to 0.63 C (CI of b9ca795); at 3.0 V only the slow corner (-20 C) runs, so ff at 120 C and 3.0 V is not simulated
+   * - I12-2
+     - A cascode in the output leg only would leave the input devices' drains unequal and moving with VDDA, an offset the loop cannot correct.
+     - medium
+     - Both legs of the OTA are cascoded from VBNC (limos_ota); the -30 dB target is missed and recorded (R4-2).
+     - supply bench (supply_shift); psrr bench
+     - supply_shift 0.13 to 0.34 C (stretch 0.5 C met); rejection 23.8 to 25.8 dB (CI of b9ca795)
+   * - I12-3
+     - The phase margin rests on a small VTOP load, partly parasitic; the n-wells on VTOP and the extracted route add to it. VBNC is a new port between limos_ota and limos_bias that the plan's port list lacks.
+     - low
+     - The ota bench loads the loop with the extracted core, n-wells included; every deck takes VBNC from limos_bias. The plan's port list is not this project's to amend: the closing note asks for it.
+     - ota bench at five corners on the extracted core
+     - 55.8 to 65.5 deg, row met, target 60 deg missed at three corners (CI of b9ca795)
+   * - I12-4
+     - The reference settles in up to 16 us but the power-on count is 32 clocks (1.6 us): a first START soon after RST_N converts on an unsettled ramp current and pedestal, unflagged.
+     - medium
+     - The datasheet asks for RST_N at least 20 us after VDDA reaches 3.0 V; no longer count in the logic.
+     - datasheet, operation; no bench converts from the zero-current state
+     - open: a usage condition, not checked by a bench
+   * - I12-5
+     - Start-up is shown for the zero-current state only, not the supply ramp or crossed corners.
+     - low
+     - The startup bench already runs both starts (zero-current state and the 1 ms supply ramp) at the five corners, the crossed ones ff_wcs and ss_bcs included.
+     - startup bench, settle_us and vtop_min_mv over both starts
+     - ref_startup 6.2 to 15.8 us, VTOP at least -0.44 mV; the plan's 10 us target missed at slow, typ and ff_wcs (CI of b9ca795)
+   * - I12-6
+     - The comparator is not shown at the real input levels and corners; a tail out of saturation at the cold end would add a delay drift that the trim cannot remove.
+     - low
+     - None needed if the benches hold: the whole-circuit benches cross at each corner's VSENSE from -20 to 120 C, the comparator bench at INP 0.15 and 1.1 V.
+     - sweep_fast, underflow (bias-off and -20 C cases) at five corners; cmp_delay_fast at typ, slow and fast; the model's comparator runs at -20, 50 and 120 C
+     - delay 139 to 171 ns; drift at the fast slope 9 to 15 ns; underflow rows met at five corners (CI of b9ca795)
+   * - I12-7
+     - A START during the power-on count is not defined: dropped (no DONE) or deferred in a range that keeps following RANGE.
+     - medium
+     - As built, a START pulse in the count is ignored and a START held high is taken when the count ends; the datasheet says so.
+     - control testbench (START toggled in the holds); datasheet, operation
+     - open: documented; no testbench case gives START in every power-on clock
+   * - I12-8
+     - RANGE is sampled by separate flops (range_q and the move flag); an asynchronous RANGE edge at the end of the count could leave them disagreeing.
+     - low
+     - RANGE and START are synchronous to CLK (datasheet); no synchroniser added.
+     - datasheet, operation
+     - open: a usage condition

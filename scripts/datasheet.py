@@ -27,14 +27,14 @@ from limos import bench, measure, model  # noqa: E402
 
 PROG = "python3 scripts/datasheet.py"
 DPI = 80
-TRANSISTORS = "transistors, core extracted"
+TRANSISTORS = "transistors, core and comparator extracted"
 SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "routed logic"}
 SOURCE_NOTES = (
-    ("model", "the real-number model, its parameters from block runs on transistors with the core extracted"),
+    ("model", "the real-number model, its parameters from block runs on transistors with the core and comparator extracted"),
     ("RTL in Icarus", "the logic's SystemVerilog in Icarus Verilog around the real-number model"),
     ("routed logic", "the logic through the stock OpenROAD flow on sg13g2_stdcell"),
     ("extracted core", "the drawn limos_core alone, from its extraction, biased by kit devices"),
-    (TRANSISTORS, "the whole circuit on transistors, limos_core from its extraction"),
+    (TRANSISTORS, "the whole circuit on transistors, limos_core and limos_cmp from their extractions"),
 )
 FAST_ERROR_ROW = "error_fast_trimmed"
 FINE_ERROR_ROW = "error_fine_model"
@@ -537,14 +537,14 @@ def build(options):
 def outputs_of(whole, core, corners, run_name, folders, sensor, fast, fine, ramps, typical, conversion_time, conversion):
     ramp_rows = [row for row in whole.rows if row.figure == "ramp.inl_lsb" and not row.stretch]
     figures = [
-        ("sensor_code.png", "VSENSE and the fast code against temperature at every corner, transistors with the core extracted",
+        ("sensor_code.png", "VSENSE and the fast code against temperature at every corner, transistors with the core and comparator extracted",
          sensor_plot(sensor, run_name)),
-        ("error_after_trim.png", "Error after two-point trim: fast range on transistors with the core extracted, fine range on the model",
+        ("error_after_trim.png", "Error after two-point trim: fast range on transistors with the core and comparator extracted, fine range on the model",
          error_plot(fast, fine, row_named(whole, FAST_ERROR_ROW).high, row_named(whole, FINE_ERROR_ROW).high, run_name)),
-        ("ramp_inl.png", "Fine ramp integral nonlinearity against VRAMP at every corner, transistors with the core extracted",
+        ("ramp_inl.png", "Fine ramp integral nonlinearity against VRAMP at every corner, transistors with the core and comparator extracted",
          inl_plot(ramps, ramp_rows[0].high if ramp_rows else None, run_name)),
         ("conversion.png", f"One fast conversion at the {typical} corner, {corners[typical].get('temp', 27):g} C, "
-         "transistors with the core extracted and the logic as RTL",
+         "transistors with the core and comparator extracted and the logic as RTL",
          conversion_plot(conversion_time, conversion, typical, corners[typical].get("temp", 27), run_name)),
     ]
     captions = [(name, f"{caption}; {run_name}") for name, caption, _ in figures]

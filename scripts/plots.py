@@ -54,7 +54,7 @@ def release(corner):
     bottom.plot(time, waves["rst_hv"])
     bottom.set_ylabel("RST_HV (V)")
     bottom.set_xlabel("time (us)")
-    figure.suptitle(f"Ramp release, fast range, every trim unit on, {corner} corner (core extracted, other blocks schematic)")
+    figure.suptitle(f"Ramp release, fast range, every trim unit on, {corner} corner (core and comparator extracted, other blocks schematic)")
     figure.tight_layout()
     path = DOCS / "release.png"
     figure.savefig(path, dpi=80)
@@ -75,7 +75,7 @@ def sensor():
     left.legend()
     right.set_xlabel("temperature (C)")
     right.set_ylabel("code deviation from its line (C)")
-    figure.suptitle("Sensor and code curvature, (VSENSE - VPED) / I, at every corner (core extracted, other blocks schematic)")
+    figure.suptitle("Sensor and code curvature, (VSENSE - VPED) / I, at every corner (core and comparator extracted, other blocks schematic)")
     figure.tight_layout()
     path = DOCS / "sensor.png"
     figure.savefig(path, dpi=80)

@@ -128,7 +128,7 @@ def test_known_run_gives_known_table(run, tmp_path):
     assert datasheet.main(arguments(run, out)) == 0
     table = read_table(out / "characteristics.csv")
     assert table["error_fast_trimmed", "slow"]["least"] == "3.5"
-    assert table["error_fast_trimmed", "ss_bcs"]["source"] == "transistors, core extracted"
+    assert table["error_fast_trimmed", "ss_bcs"]["source"] == "transistors, core and comparator extracted"
     assert table["error_fine_model", "typ"]["source"] == "model"
     ratio = table["slope_ratio", "typ"]
     assert (ratio["least"], ratio["greatest"], ratio["values"]) == ("3.97", "4.02", "3")

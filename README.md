@@ -52,68 +52,74 @@ above the pedestal when cold, a larger capacitor still keeps the hot end inside 
 
 ## Results
 
-The figures below are from `.ci/run` on a fresh clone of commit 4c6c6f0, beside the project
-(2026-12-25, 20 min 5 s on 8 cores, 131 CPU-minutes by the `user` line of `time bash .ci/run`): pytest
-187 passed, then `signoff run` on both configurations. Every transistor bench simulates the drawn core
-from its extraction; the other blocks are schematics, so signoff labels the figures "on the schematic".
-The model's figures come from the real-number model with parameters from block runs at the same corner.
-Each corner chooses its own FSTRIM and PTAP and is trimmed at its own 25 and 100 C. Both runs end SIGNOFF
-OPEN, with every miss on signoff/pending. The datasheet's table (docs/characteristics.md) holds the same
-run's figures in full.
+The figures below are from `.ci/run` on a fresh clone of commit b9ca795, beside the project
+(2026-12-25, 25 min 14 s on 8 cores, 170.5 CPU-minutes by the `user` line of `time bash .ci/run`, over
+the 150 the project allows: see signoff/pending): pytest 190 passed, then `signoff run` on the three
+configurations. Every transistor bench simulates the drawn core and the drawn comparator from their
+extractions; the reference loop and the level shifters are schematics. The model's figures come from
+the real-number model with parameters from block runs at the same corner. Each corner chooses its own
+FSTRIM and PTAP and is trimmed at its own 25 and 100 C. limos.toml and limos_core.toml end SIGNOFF OPEN,
+with every miss on signoff/pending; limos_cmp.toml ends SIGNOFF PASS. The datasheet's table
+(docs/characteristics.md) holds the same run's figures in full.
 
 | Row (limit) | typ | slow | fast | ff_wcs | ss_bcs | Status |
 |---|---|---|---|---|---|---|
-| FSTRIM and PTAP chosen | 6, 0 | 1, 0 | 13, 0 | 2, 3 | 11, 0 | |
-| error_fast_trimmed, fast range after trim (at most 3 C) | 0.46 C | 1.62 C | 0.68 C | 0.81 C | 0.79 C | met |
-| error_fast_mismatch, 4 samples at typ (at most 3 C) | 0.59 to 1.38 C, FSTRIM 6 and PTAP 0 in each | | | | | met |
-| error_fine_model, fine range after trim on the model (at most 2 C; stretch 1.5 C) | 0.26 C | 1.21 C | 0.82 C | 0.86 C | 0.22 C | met, stretch met |
-| model_vs_transistors, fast codes at five temperatures (within 1 LSB) | 0 | 0 | 1 | 0 | 0 | met |
-| window_low, fast code at -20 C (at least 1) | 64 | 25 | 103 | 86 | 14 | met |
-| window_high, fast code at 120 C (at most 254) | 206 | 165 | 241 | 225 | 155 | met |
-| span_half (at least 0.5) | 0.555 | 0.547 | 0.539 | 0.543 | 0.551 | met |
-| sensor_linearity, VSENSE (at most 1 C) | 3.41 C | 3.35 C | 3.50 C | 3.41 C | 3.44 C | pending |
-| code curvature dev_code_c (design target 0.4 C) | 0.17 C | 0.63 C | 0.54 C | 0.26 C | 0.13 C | target missed at slow and fast |
-| stack current's law d2(T ln I)/dT2 (guide, no limit) | 0.20 %/K | 0.21 %/K | 0.18 %/K | 0.23 %/K | 0.16 %/K | |
-| sensor_headroom, VSENSE(-20 C) above the pedestal, 10 samples (at least 24 mV) | 193 to 210 mV | 69 to 85 mV | 319 to 334 mV | 355 to 372 mV | 32 to 48 mV | met |
-| sensor_headroom_sigma, at ss_bcs (at most 6.0 mV) | | | | | 4.75 mV | met |
-| ramp_inl, fine (at most 1 LSB) | 0.152 | 0.158 | 0.089 | 0.082 | 0.077 | met |
-| slope_ratio, 10 samples a corner (4.00 +-1%) | 3.987 to 4.016 | 3.985 to 4.019 | 3.991 to 4.012 | | | met |
-| slope ratio's sigma over those 10 samples (design target 0.25%) | 0.245% | 0.289% | 0.168% | | | target missed at slow |
-| ramp_leakage, every trim unit off (at most 0.05%) | 0.00001% | 0.00001% | 0.011% | 0.011% | 0.000003% | met |
-| supply_shift, 3.0 to 3.6 V (at most 2 C; stretch 0.5 C) | 0.112 C | 0.113 C | 0.130 C | 0.090 C | 0.109 C | met, stretch met |
-| analog_current (at most 150 uA, typ) | 22.0 uA | | | | | met |
-| ota_phase_margin (at least 45 deg) | 65.5 | 68.6 | 63.4 | 67.7 | 63.6 | met |
-| ref_startup (at most 20 us) | 5.14 us | 6.78 us | 3.32 us | 5.63 us | 4.02 us | met |
+| FSTRIM and PTAP chosen | 6, 0 | 1, 0 | 12, 3 | 2, 3 | 11, 0 | |
+| error_fast_trimmed, fast range after trim (at most 3 C) | 1.00 C | 1.62 C | 0.82 C | 0.61 C | 0.79 C | met |
+| error_fast_mismatch, 4 samples at typ (at most 3 C) | 0 to 0.73 C, FSTRIM 6 and PTAP 0 in each | | | | | met |
+| error_fine_model, fine range after trim on the model (at most 2 C; stretch 1.5 C) | 0.28 C | 1.36 C | 0.45 C | 0.70 C | 0.45 C | met, stretch met |
+| model_vs_transistors, fast codes at five temperatures (within 1 LSB) | 1 | 1 | 0 | 0 | 0 | met |
+| window_low, fast code at -20 C (at least 1) | 66 | 27 | 73 | 88 | 15 | met |
+| window_high, fast code at 120 C (at most 254) | 208 | 166 | 209 | 227 | 156 | met |
+| span_half (at least 0.5) | 0.555 | 0.543 | 0.531 | 0.543 | 0.551 | met |
+| sensor_linearity, VSENSE (at most 1 C) | 3.41 C | 3.34 C | 3.50 C | 3.41 C | 3.44 C | pending |
+| code curvature dev_code_c (design target 0.4 C) | 0.17 C | 0.63 C | 0.53 C | 0.27 C | 0.12 C | target missed at slow and fast |
+| sensor_headroom, VSENSE(-20 C) above the pedestal, 10 samples (at least 24 mV) | 193 to 211 mV | 69 to 87 mV | 319 to 336 mV | 355 to 373 mV | 32 to 49 mV | met |
+| sensor_headroom_sigma, at ss_bcs (at most 6.0 mV) | | | | | 5.74 mV | met |
+| ramp_inl, fine (at most 1 LSB) | 0.132 | 0.216 | 0.073 | 0.098 | 0.115 | met |
+| slope_ratio, 10 samples a corner (4.00 +-1%) | 3.982 to 4.010 | 3.978 to 4.012 | 3.986 to 4.008 | | | met |
+| ramp_leakage, every trim unit off (at most 0.05%) | 0.00001% | 0.000001% | 0.011% | 0.011% | 0.000003% | met |
+| supply_shift, 3.0 to 3.6 V (at most 2 C; stretch 0.5 C) | 0.187 C | 0.134 C | 0.339 C | 0.220 C | 0.133 C | met, stretch met |
+| analog_current (at most 150 uA, typ); goal at most 11.8 uA | 10.45 uA | | | | | met, goal met |
+| fast_conversion_nj, goal (at most 0.5 nJ) | 0.441 nJ | | | | | goal met |
+| ota_phase_margin (at least 45 deg; target 60 deg) | 58.8 | 57.3 | 62.0 | 65.5 | 55.8 | met, target missed at typ, slow and ss_bcs |
+| ref_startup (at most 20 us) | 10.8 us | 15.8 us | 6.2 us | 10.4 us | 8.3 us | met |
+| vtop_at_startup, VTOP's lowest point (at least -50 mV) | -0.21 mV | -0.44 mV | -0.07 mV | -0.07 mV | -0.32 mV | met |
+| sensor_supply_rejection, worst 1 kHz to 10 MHz (at least 20 dB; target 30 dB) | 24.4 dB | 24.2 dB | 25.7 dB | 25.8 dB | 23.8 dB | met, target missed |
 | cmp_low_at_release (DR2) | 0 | 0 | 0 | 0 | 0 | met |
 | underflow_flag and underflow_code at -20 C (DR7) | UDF, 0 | UDF, 0 | UDF, 0 | UDF, 0 | UDF, 0 | met |
 | logic_bench, failures of the logic's self-checking bench (0) | 0 failures | | | | | met |
 | logic_reset, unknown outputs after reset in Icarus (0) | 0 | | | | | met |
 | flow_violations, router violations (0) | 0 | | | | | met |
-| flow_setup_slack, flow_hold_slack, slow and fast with 5% derate (at least 0 ns) | setup 8.83 ns, hold 0.11 ns | | | | | met |
+| flow_setup_slack, flow_hold_slack, slow and fast with 5% derate (at least 0 ns) | setup 8.73 ns, hold 0.11 ns | | | | | met |
 
-The drawn core (`signoff/limos_core.toml`) is 422 x 63 um (26,757 um2) with 1,007 fF of extracted
+The comparator's own delay td rises 1.2 to 7.1 ns and its offset 0.6 to 0.9 mV from -20 to 120 C at the
+five corners (the model bench's comparator runs); at the fast range's slope of 90 mV/us that is a drift
+of 9 to 15 ns, within the 25 ns asked. VSENSE moves 0.02 mV at typ in the microsecond before the
+crossing (conversion bench, target 0.2 mV); at slow and ss_bcs, where the ramp crosses within a
+microsecond of the release, that window holds the core's own release transient (design notes).
+
+The drawn core (`signoff/limos_core.toml`) is 422 x 63 um (26,757 um2) with 1,006 fF of extracted
 wiring. It has zero DRC errors, its extraction matches the schematic in the pex check, and its own slope
 ratio is 3.996 at typ, slow and fast. The planted layout fault (isolboxes drawn 0.6 um too narrow) is
-caught by DRC. LVS is pending as a tool row: signoff 1.6c's LVS reader has no isolbox. In
-`signoff/limos.toml` the planted circuit faults are caught: the start-up device removed (ref_startup, no
-start within 40 us at every corner), and Rb's rhigh section drawn as rppd (error_fine_model, 9.1 to
-10.4 C at the five corners). So is the logic fault, the readout's rounding sign (logic_bench).
+caught by DRC. LVS is pending as a tool row: signoff 1.6c's LVS reader has no isolbox. The stack's
+isolbox n-wells are on VTOP. In `signoff/limos.toml` the planted circuit faults are caught: the
+start-up's three devices removed (ref_startup, no start within 200 us at every corner), and Rb's rhigh
+section drawn as rppd (error_fine_model, 9.3 to 10.2 C at the five corners). So is the logic fault, the
+readout's rounding sign (logic_bench).
 
-The drawn comparator (`signoff/limos_cmp.toml`) is 75 x 98 um (7,351 um2) with 189 fF of extracted
-wiring, zero DRC errors and an LVS match. Alone, biased by kit devices, with INP behind 1 MOhm and
-0.5 pF and INN ramping at the fast range's 90 mV/us, it switches 125 to 149 ns after the crossing at
-typ, slow and fast (row at most 200 ns, the comparator's budget), and INP moves at most 0.010 mV in the
-microsecond before (signoff run of signoff/limos_cmp.toml on commit 1fa91d4). Every bench of
-`signoff/limos.toml` simulates its extraction.
+The drawn comparator (`signoff/limos_cmp.toml`, SIGNOFF PASS) is 7,404 um2 with 197 fF of extracted
+wiring, zero DRC errors and an LVS match of its 26 devices. Alone, biased by kit devices, with INP behind
+1 MOhm and 0.5 pF and INN ramping at the fast range's 90 mV/us, it switches 139 to 171 ns after the
+crossing at typ, slow and fast (row at most 200 ns, the comparator's budget).
 
-One whole conversion on this machine, one ngspice thread, typical corner, 27 C, FSTRIM 7, extracted core,
-timed with `/usr/bin/time make sim CORNER=typ TEMP=27 RANGE=...` on a built tree of commit 5018a4c (whose
-conversion deck and circuit are those of 4c6c6f0) with
-nothing else running: 25 s for a fast conversion (CODE 118) and 69 s for a fine one (CODE 464). Each run
-stops 50 ns after DONE.
+One whole fast conversion at typ through the current bench (`signoff sim signoff/limos.toml current
+--corner typ`, one ngspice thread, core and comparator extracted) took 37.6 s of CPU on commit 1279508
+with the decks' 20 ns step, against 25 s for the fast conversion of 4c6c6f0 with its schematic
+comparator (README of then). Each run stops 50 ns after DONE.
 
-The logic (limos_ctrl and limos_readout) through the stock flow is 1,740 cells (fillers not counted) on
-a 42,130 um2 core at 40% utilisation; most of it is the readout's 11 by 17 bit product (design notes).
+The logic (limos_ctrl and limos_readout) through the stock flow is 1,798 cells (flow bench at 137ce58,
+fillers not counted); most of it is the readout's 11 by 17 bit product (design notes).
 
 ![Error after trim](docs/error_after_trim.png)
 ![Drawn core](docs/limos_core_layout.png)

@@ -72,8 +72,14 @@ When START brings a range other than the last one, the range's steering switches
 pedestal by about 2 mV; RST then stays high 32 clocks more (1.6 us) before the release, so that the ramp
 starts from a settled pedestal. A START that keeps the range is released after one clock. The first
 conversion after a range change gives the steady code: on transistors at the typical corner and 120 C,
-fast CODE 207, then fine 818 and 818, BOT before the two fine releases 0.33 mV apart (benches/range_change.sp,
-`signoff sim signoff/limos.toml range_change --corner typ --at temp=120` at commit 137ce58).
+fast CODE 208, then fine 819 and 819, BOT before the two fine releases 3.8 uV apart (benches/range_change.sp,
+`signoff sim signoff/limos.toml range_change --corner typ --at temp=120` at commit b9ca795).
+
+RST_N is to be released once VDDA is valid and the reference has settled, at least 20 us after VDDA
+reaches 3.0 V (the reference settles within 16 us at every corner, startup bench); a conversion started
+earlier runs on an unsettled ramp current and pedestal and is not flagged. START and RANGE are
+synchronous to CLK. A START pulse during the power-on count is ignored (no DONE), and a START held high is
+taken when the count ends, so the host gives its first START 32 clocks after RST_N or holds it.
 
 After RST_N the logic counts 32 reset clocks before it takes a START, and through that power-on count
 range_q follows the RANGE pin, so the switches and the pedestal settle with the reset. A first START
