@@ -2,9 +2,12 @@
 
 import concurrent.futures
 import dataclasses
+import hashlib
 import os
 import re
+import shutil
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +16,10 @@ RANGES = {"fine": 0, "fast": 1}
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE = re.compile(r"^\s*(Error\b(?!: measure\s+cross_s\b)|ERROR\b|Fatal|error:)|Timestep too small|simulation\(s\) aborted|Unable to open", re.M)
 FIGURES = ("code", "ovf", "udf", "cmp_at_release", "ivdda_ua", "vsense_mv", "release_s")
+# Conversions that two benches of one sign-off run both ask for (the full-scale search, the sweep's
+# temperatures) are simulated once: the first to claim a deck's inputs runs it, the others take its log
+SHARED = ROOT / "build" / "conversions"
+INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?', re.I | re.M)
 
 
 class ConversionError(Exception):
@@ -136,11 +143,73 @@ def printed_values(text):
     return values
 
 
-def run(job, header, netlist, base):
+def inputs_key(text, folder):
+    """A digest of all that a conversion deck simulates: its text without the title line, the content of
+    every file it includes (not where it lies) and of the compiled logic it links, comment lines left out,
+    so that equal keys give equal runs."""
+    digest = hashlib.sha256(uncommented(INCLUDE.sub(".include", text.split("\n", 1)[1])).encode())
+    for path in INCLUDE.findall(text):
+        digest.update(hashlib.sha256(uncommented(Path(path).read_text(errors="replace")).encode()).digest())
+    digest.update(hashlib.sha256((folder / "limos_ctrl.vvp").read_bytes()).digest())
+    return digest.hexdigest()
+
+
+def uncommented(text):
+    """SPICE text without its comment lines, which name the bench that wrote a netlist but simulate nothing."""
+    return "\n".join(line for line in text.splitlines() if not line.startswith("*"))
+
+
+def owner_alive(lock):
+    try:
+        pid = int((lock / "pid").read_text())
+    except (OSError, ValueError):
+        return True  # being written: its owner has just claimed it
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        pass
+    return True
+
+
+def run(job, header, netlist, base, shared=SHARED, polls=3600):
+    """One conversion. Where another bench of the run simulates the same inputs, its log is taken (the
+    copy says so in its first line) and parsed as if this bench had run it; `polls` bounds the waits of
+    half a second for another bench's run, after which this bench simulates the deck itself."""
     folder = Path(base) / job.name
     folder.mkdir(parents=True, exist_ok=True)
-    _, text = simulate(job.name, deck_text(job, header, netlist, folder), base, temps=[job.temp])
-    return parse(text, job, folder / f"{job.name}.log")
+    text = deck_text(job, header, netlist, folder)
+    key = inputs_key(text, folder)
+    shared.mkdir(parents=True, exist_ok=True)
+    done, lock = shared / f"{key}.log", shared / f"{key}.lock"
+    log = folder / f"{job.name}.log"
+    for _ in range(polls):
+        if done.exists():
+            (folder / f"{job.name}.sp").write_text(text)
+            log.write_text(f"* log of an identical deck run by another bench: {done}\n" + done.read_text(errors="replace"))
+            output = log.read_text(errors="replace")
+            check_log(output, job.name, log, temps=[job.temp])
+            return parse(output, job, log)
+        try:
+            lock.mkdir()
+        except FileExistsError:
+            if not owner_alive(lock):
+                shutil.rmtree(lock, ignore_errors=True)
+                continue
+            time.sleep(0.5)
+            continue
+        try:
+            (lock / "pid").write_text(str(os.getpid()))
+            _, output = simulate(job.name, text, base, temps=[job.temp])
+            partial = shared / f"{key}.{os.getpid()}.tmp"
+            partial.write_text(output)
+            partial.replace(done)
+            return parse(output, job, log)
+        finally:
+            shutil.rmtree(lock, ignore_errors=True)
+    _, output = simulate(job.name, text, base, temps=[job.temp])
+    return parse(output, job, log)
 
 
 def run_all(jobs, header, netlist, base, workers=None):

@@ -19,7 +19,7 @@ SOURCES = [ROOT / "model" / "limos_model_tb.sv", ROOT / "model" / "limos_analog_
            ROOT / "rtl" / "limos_logic.sv", ROOT / "rtl" / "limos_ctrl.sv", ROOT / "rtl" / "limos_readout.sv"]
 
 SWEEP_C = tuple(range(-20, 121))
-CHECK_C = (-20, 15, 50, 85, 120)
+CHECK_C = (-20, 0, 45, 85, 120)  # five of the sweep bench's temperatures, whose conversions it shares
 COMPARATOR_C = (-20, 50, 120)
 RELEASE_C = (-20, 50, 120)  # as in the release deck's foreach
 HOLD_V = 0.4          # VRAMP above the pedestal in the sensor's DC sweep

@@ -57,3 +57,37 @@ def test_whole_circuit_decks_stop_after_done(deck):
     assert re.search(r"(?m)^stop when v\(done\) > 0\.7$", control)
     assert commands.index("stop") < commands.index("run") < commands.index("resume")
     assert re.search(r"(?m)^  stop when time > \$&stop_s$", control)
+
+
+def test_equal_decks_are_simulated_once(tmp_path, monkeypatch):
+    # two benches asking for the same conversion share one run; other cells make another run
+    header = tmp_path / "header.spi"
+    header.write_text(".temp 27\n.param vdd=3.3\n.option seed=1\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\nr1 a 0 1k\n")
+    calls = []
+
+    def simulate(name, text, base, temps=None):
+        calls.append(name)
+        folder = Path(base) / name
+        (folder / f"{name}.log").write_text(STOPPED)
+        return folder, STOPPED
+
+    monkeypatch.setattr(convert, "simulate", simulate)
+    shared = tmp_path / "shared"
+    job = convert.Job(27, "fast", None, 7)
+    first = convert.run(job, header, netlist, tmp_path / "a", shared=shared)
+    second = convert.run(job, header, netlist, tmp_path / "b", shared=shared)
+    assert calls == [job.name]
+    assert first.code == second.code == 110
+    copied = (tmp_path / "b" / job.name / f"{job.name}.log").read_text().splitlines()[0]
+    assert copied.startswith("* log of an identical deck run by another bench")
+    netlist.write_text("* cells\nr1 a 0 2k\n")
+    convert.run(job, header, netlist, tmp_path / "c", shared=shared)
+    assert len(calls) == 2
+    # a netlist written for another bench, the same cells under another comment, is the same run
+    netlist2 = tmp_path / "other" / "cells.spice"
+    netlist2.parent.mkdir()
+    netlist2.write_text("* The cells of another bench\nr1 a 0 2k\n")
+    convert.run(job, header, netlist2, tmp_path / "d", shared=shared)
+    assert len(calls) == 2

@@ -98,7 +98,7 @@ the routed logic.
 In the CI run of commit 4c6c6f0 (2026-12-25), at the five corners (typ, slow, fast, and the crossings
 ff_wcs and ss_bcs), the fast range's error after trim is 0.46 to 1.62 C on transistors with the core
 extracted, and the fine range's is 0.22 to 1.21 C on the model, against 3 C and 2 C. The model's fast
-codes lie within 1 LSB of the transistors' at -20, 15, 50, 85 and 120 C at every corner. The code shifts
+codes lie within 1 LSB of the transistors' at -20, 0, 45, 85 and 120 C at every corner. The code shifts
 0.090 to 0.130 C from 3.0 to 3.6 V, and the analog part draws 22.0 uA at 3.3 V and 27 C (typical
 corner). VSENSE stays at least 32 mV above the pedestal at -20 C in ten mismatch samples at every
 corner. The specification's sensor-linearity row is not met: VSENSE alone deviates 3.35 to 3.50 C from
