@@ -541,6 +541,43 @@ converts at the top tap only at ff_wcs, 20 min 5 s and 131. A conversion's own t
 coarser print step: the d_cosim clock's edges set ngspice's steps (a fast conversion took 23 to 28 s at
 5, 10 and 20 ns).
 
+## CI past its CPU budget again (issue 12)
+
+With the comparator drawn and extracted in every bench, the reference loop redesigned and fast
+conversions holding 32 more reset clocks after power-up, the CI of 7aead90 took 172.2 CPU-minutes and
+that of b9ca795 170.5. A fast conversion at typ took 44 s of CPU through the current bench (25 s on
+4c6c6f0). Cuts, each checked on the figures it feeds:
+
+- The whole-circuit decks' step capped at 20 ns instead of 5 ns: the same code and a crossing 0.1 ns
+  apart at typ, 15% less CPU (current bench on 1279508). With the new circuit the 20 ns cap does cut
+  steps, where the old one did not (above).
+- range_q follows RANGE through the power-on count, so a fast conversion after power-up no longer holds
+  1.6 us (of 7.6 us simulated).
+- Conversions that two benches of one run ask for are simulated once (limos/convert.py): the sweep and
+  model benches' full-scale search at every corner, the supply bench's where 3.3 V is the corner's
+  supply, the trim points, and the model's check temperatures, now five of the sweep's (-20, 0, 45, 85,
+  120 C instead of -20, 15, 50, 85, 120 C). The first bench to claim a deck's inputs runs it; the key is
+  the deck's text and the content of every file it includes and of the compiled logic, comments and paths
+  left out, so a mismatch sample's seed or a fault's patched netlist is another run. At typ the supply and
+  sweep benches run side by side simulated 13 conversions instead of 17, with the same codes.
+
+## Comparator decision kicked the shared bias (CI of 7aead90)
+
+The first CI with the redesigned comparator failed ramp_inl at every corner (2.2 to 14.2 LSB) and
+ref_startup at typ (no settling within 40 us), and slope_ratio lost a sample at slow to a time step too
+small at the stack's isolbox. Cause: at each decision OUT swung 3.3 V in nanoseconds, and the output's
+pull-up, a VBP/VBPC-biased unit, went from no current to its unit current. Its channel charge and 1.0 fF
+from OUT to inpf and 0.4 fF from OUT to VBPC in the drawn comparator kicked VBP, VBPC and VSENSE
+(12 mV), and the core's ramp mirror with them (VRAMP 0.54 mV within 25 ns of the decision). In the
+startup bench, whose VRAMP sits 7 mV below VSENSE, each kick flipped the comparator back: a relaxation
+oscillation of VTOP (+-17 mV, 7.9 us period). Removing the two coupling capacitors from the extracted
+netlist by hand took the VRAMP glitch to 0.07 mV and the VSENSE dip to 0.2 mV (ramp deck at typ). Fix:
+the output stage is an inverter driven by stage 2 (pull-up M18 1u/4u, enabled by M17 from the bias-off
+detector), which touches no bias line; in the layout OUT's column and tracks keep away from inpf, VBP and
+VBPC (quiet nets), and M18 moved beside M15. ramp_inl 0.13 (typ) and 0.22 LSB (slow), startup 10.8 us
+at typ (signoff sim on 1279508); the delay rose to 139 to 171 ns (limos_cmp.toml, row 200 ns) since
+stage 2 now drives the inverter's threshold instead of one unit current.
+
 ## VSENSE figure read before it settled
 
 The conversion deck printed VSENSE at the run's last point as vsense_mv. After DONE the ramp resets and

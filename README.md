@@ -52,10 +52,10 @@ above the pedestal when cold, a larger capacitor still keeps the hot end inside 
 
 ## Results
 
-The figures below are from `.ci/run` on a fresh clone of commit b9ca795, beside the project
-(2026-12-25, 25 min 14 s on 8 cores, 170.5 CPU-minutes by the `user` line of `time bash .ci/run`, over
-the 150 the project allows: see signoff/pending): pytest 190 passed, then `signoff run` on the three
-configurations. Every transistor bench simulates the drawn core and the drawn comparator from their
+The figures below are from `.ci/run` on a fresh clone of commit b73bddb, beside the project
+(2026-12-25, 19 min 49 s on 8 cores, 129.7 CPU-minutes by the `user` line of `time bash .ci/run`; the
+CI of b9ca795, the same circuit before conversions were shared between benches, took 170.5): pytest 191
+passed, then `signoff run` on the three configurations. Every transistor bench simulates the drawn core and the drawn comparator from their
 extractions; the reference loop and the level shifters are schematics. The model's figures come from
 the real-number model with parameters from block runs at the same corner. Each corner chooses its own
 FSTRIM and PTAP and is trimmed at its own 25 and 100 C. limos.toml and limos_core.toml end SIGNOFF OPEN,
@@ -79,7 +79,7 @@ with every miss on signoff/pending; limos_cmp.toml ends SIGNOFF PASS. The datash
 | ramp_inl, fine (at most 1 LSB) | 0.132 | 0.216 | 0.073 | 0.098 | 0.115 | met |
 | slope_ratio, 10 samples a corner (4.00 +-1%) | 3.982 to 4.010 | 3.978 to 4.012 | 3.986 to 4.008 | | | met |
 | ramp_leakage, every trim unit off (at most 0.05%) | 0.00001% | 0.000001% | 0.011% | 0.011% | 0.000003% | met |
-| supply_shift, 3.0 to 3.6 V (at most 2 C; stretch 0.5 C) | 0.187 C | 0.134 C | 0.339 C | 0.220 C | 0.133 C | met, stretch met |
+| supply_shift, 3.0 to 3.6 V (at most 2 C; stretch 0.5 C) | 0.187 C | 0.134 C | 0.339 C | 0.221 C | 0.134 C | met, stretch met |
 | analog_current (at most 150 uA, typ); goal at most 11.8 uA | 10.45 uA | | | | | met, goal met |
 | fast_conversion_nj, goal (at most 0.5 nJ) | 0.441 nJ | | | | | goal met |
 | ota_phase_margin (at least 45 deg; target 60 deg) | 58.8 | 57.3 | 62.0 | 65.5 | 55.8 | met, target missed at typ, slow and ss_bcs |
