@@ -62,11 +62,8 @@ def sweep(range_name):
 def supply(range_name):
     header, netlist, folder = convert.environment_paths()
     temp = float(os.environ["SIGNOFF_TEMP"])
-    # trimmed at 3.3 V; where that is the corner's own supply the decks are the sweep bench's, which
-    # then simulates them once for both
-    trim_vdda = None if float(os.environ.get("SIGNOFF_VDD", "nan")) == 3.3 else 3.3
-    chosen = full_scale(header, netlist, folder, trim_vdda)
-    jobs = ([convert.Job(point, range_name, trim_vdda, chosen.setting, chosen.ptap) for point in TRIM_C]
+    chosen = full_scale(header, netlist, folder, 3.3)
+    jobs = ([convert.Job(point, range_name, 3.3, chosen.setting, chosen.ptap) for point in TRIM_C]
             + [convert.Job(temp, range_name, volts, chosen.setting, chosen.ptap) for volts in SUPPLIES_V])
     results = convert.run_all(jobs, header, netlist, folder)
     trimmed, shifted = results[:len(TRIM_C)], results[len(TRIM_C):]

@@ -53,11 +53,23 @@ class Conversion:
     log: Path
 
 
-def header_lines(header, keep_vdd=True):
-    """The corner's header without its .temp, and without its VDDA where the deck sets its own."""
-    drop = (r"\.temp\b",) + (() if keep_vdd else (r"\.param\s+vdd\s*=",))
-    lines = Path(header).read_text().splitlines()
-    return [line for line in lines if not any(re.match(pattern, line.strip(), re.I) for pattern in drop)]
+def header_lines(header, vdda=None):
+    """The corner's header without its .temp, and with VDDA set to vdda where that is given. The corner's
+    own line stands where it holds the same supply, so that a deck at the corner's supply reads alike
+    whether or not the bench names it, and two benches can share its run."""
+    lines = [line for line in Path(header).read_text().splitlines() if not re.match(r"\.temp\b", line.strip(), re.I)]
+    if vdda is None:
+        return lines
+    supply = f".param vdd={vdda:g}"
+    for index, line in enumerate(lines):
+        if match := re.match(r"\.param\s+vdd\s*=\s*(\S+)\s*$", line.strip(), re.I):
+            try:
+                same = float(match[1]) == vdda
+            except ValueError:
+                same = False
+            lines[index] = line if same else supply
+            return lines
+    return lines + [supply]
 
 
 def deck_body(deck, params=()):
@@ -79,7 +91,7 @@ def deck_text(job, header, netlist, folder):
     """The conversion deck at one temperature, range and supply, after the corner's header."""
     if job.range_name not in RANGES:
         raise ConversionError(f"range {job.range_name!r} is not one of {', '.join(RANGES)}")
-    kept = header_lines(header, keep_vdd=job.vdda is None)
+    kept = header_lines(header, job.vdda)
     body = deck_body(DECK, ("range", "fstrim", "ptap"))
     # ngspice lowers the case of a path in sim_args, so the compiled logic is linked into the folder
     logic = folder / "limos_ctrl.vvp"
@@ -88,8 +100,6 @@ def deck_text(job, header, netlist, folder):
     body = [re.sub(r'sim_args=\["[^"]*"\]', 'sim_args=["./limos_ctrl.vvp"]', line) for line in body]
     lines = [f"* LIMOS conversion {job.name}", *kept, f".temp {job.temp:g}", f".param range={RANGES[job.range_name]}",
              f".param fstrim={job.fstrim}", f".param ptap={job.ptap}"]
-    if job.vdda is not None:
-        lines.append(f".param vdd={job.vdda:g}")
     lines += [f'.include "{netlist}"', *body, ".end", ""]
     return "\n".join(lines)
 

@@ -341,7 +341,8 @@ def run_bench():
 
     # TRIM POINTS AND THE FIVE CHECK TEMPERATURES
     jobs = [convert_job(range_name, setting, temp, vdda) for range_name in ("fine", "fast") for temp in bench.TRIM_C]
-    # each transistor conversion starts from power-up, so a fast START brings a new range and holds the reset
+    # each transistor conversion starts from power-up with RANGE held, so its fast START holds no reset
+    # clocks more; the logic is reset before each check conversion likewise
     for temp in CHECK_C:
         jobs += ["reset", convert_job("fast", setting, temp, vdda)]
     points = model_conversions(vvp, params_path, jobs, folder, "model_trim")

@@ -91,3 +91,21 @@ def test_equal_decks_are_simulated_once(tmp_path, monkeypatch):
     netlist2.write_text("* The cells of another bench\nr1 a 0 2k\n")
     convert.run(job, header, netlist2, tmp_path / "d", shared=shared)
     assert len(calls) == 2
+
+
+def test_deck_at_the_corners_supply_reads_as_without_it(tmp_path):
+    # a bench that names the corner's own supply writes the deck of one that does not, so they share a run
+    header = tmp_path / "header.spi"
+    header.write_text(".option seed=1\n.param vdd=3.3\n.param vddd=1.2\n.temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("r1 a 0 1k\n")
+
+    def deck(vdda):
+        job = convert.Job(27, "fast", vdda, 7)
+        folder = tmp_path / job.name
+        folder.mkdir()
+        return convert.deck_text(job, header, netlist, folder).split("\n", 1)[1]
+
+    assert deck(3.3) == deck(None)
+    other = deck(3.6)
+    assert ".param vdd=3.6" in other and ".param vdd=3.3" not in other
