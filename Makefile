@@ -6,6 +6,9 @@ LEAVES := limos_ota limos_bias limos_core limos_cmp limos_dnshift limos_upshift
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 CORNER ?= typ
+# TEMP reaches the scripts as --temp only: make would export a TEMP typed on its command line to every
+# recipe, and iverilog takes TEMP as its temporary folder where TMP and TMPDIR are unset
+unexport TEMP
 TEMP ?= 27
 RANGE ?= fast
 T1 ?= 25

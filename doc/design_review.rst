@@ -276,3 +276,9 @@ loop and comparator, the comparator drawn and extracted, and the range hold.
      - RANGE and START are synchronous to CLK (datasheet); no synchroniser added.
      - datasheet, operation
      - open: a usage condition
+   * - I20-1
+     - Fresh tree: `make sim ... TEMP=27` fails; iverilog takes TEMP as its temporary folder.
+     - high
+     - `unexport TEMP` in both Makefiles.
+     - .ci/run: that command first, TMP and TMPDIR unset
+     - CODE 119 at typ, 27 C (fresh clone, ee41908 and mend)

@@ -1,4 +1,6 @@
 # Works both as `make -C rtl` and included from the repository root.
+# A TEMP given to the top make comes here through MAKEFLAGS; iverilog would take it as its temporary folder
+unexport TEMP
 RTL_DIR   := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
 RTL_BUILD := $(RTL_DIR)/../build/rtl
 IVERILOG  ?= iverilog

@@ -578,6 +578,21 @@ VBPC (quiet nets), and M18 moved beside M15. ramp_inl 0.13 (typ) and 0.22 LSB (s
 at typ (signoff sim on 1279508); the delay rose to 139 to 171 ns (limos_cmp.toml, row 200 ns) since
 stage 2 now drives the inverter's threshold instead of one unit current.
 
+## make sim with TEMP failed on a fresh tree (issue 20)
+
+On a fresh clone of 7bd9be1, with TMP and TMPDIR unset, the README's first command
+`make sim CORNER=typ TEMP=27 RANGE=fast` stopped in `make rtl` with exit 2 and no code: "iverilog: Error
+opening temporary file 27/ivrlg...". Cause: make exports a variable given on its command line to every
+recipe and hands it to `$(MAKE) -C rtl` through MAKEFLAGS, and iverilog takes TEMP as its temporary folder
+where TMP and TMPDIR are unset. CI missed it because it built with `make all`, with no TEMP, and never ran
+the README's first command; once build/rtl exists the command works. Check: .ci/run now runs that command
+on the clean tree with TMP and TMPDIR unset before anything else builds, and fails on a non-zero exit or
+output without `CODE =`; on a fresh clone of ee41908 (the check, before the mend) it failed with the same
+iverilog error. Fix: `unexport TEMP` in the top Makefile and in rtl/Makefile; `unexport` in the top one
+alone still fails in rtl/, which gets TEMP through MAKEFLAGS. The scripts still get it as --temp. With both,
+the same command on a fresh tree gave CODE 119 (typ, 27 C, FSTRIM 7). The one make that a tool starts,
+the flow bench's ORFS make, gets no TEMP either: flow/run_flow.py clears MAKEFLAGS before it calls ORFS.
+
 ## VSENSE figure read before it settled
 
 The conversion deck printed VSENSE at the run's last point as vsense_mv. After DONE the ramp resets and
