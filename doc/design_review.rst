@@ -282,3 +282,9 @@ loop and comparator, the comparator drawn and extracted, and the range hold.
      - `unexport TEMP` in both Makefiles.
      - .ci/run: that command first, TMP and TMPDIR unset
      - CODE 119 at typ, 27 C (fresh clone, ee41908 and mend)
+   * - I21-1
+     - Datasheet quoted older runs' figures; VREF's row gave no stability condition.
+     - medium
+     - Figures from the named runs; VREF must hold its trim value.
+     - reading the datasheet against docs/characteristics.md and the README
+     - mended: datasheet, README's logic line

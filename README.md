@@ -118,8 +118,9 @@ One whole fast conversion at typ through the current bench (`signoff sim signoff
 with the decks' 20 ns step, against 25 s for the fast conversion of 4c6c6f0 with its schematic
 comparator (README of then). Each run stops 50 ns after DONE.
 
-The logic (limos_ctrl and limos_readout) through the stock flow is 1,798 cells (flow bench at 137ce58,
-fillers not counted); most of it is the readout's 11 by 17 bit product (design notes).
+The logic (limos_ctrl and limos_readout) through the stock flow is 1,756 cells on a core of 42,424 um2
+(`make flow` on commit 1a8fc6d, fillers not counted); most of it is the readout's 11 by 17 bit product
+(design notes).
 
 ![Error after trim](docs/error_after_trim.png)
 ![Drawn core](docs/limos_core_layout.png)
